@@ -1,0 +1,44 @@
+* ---------------------------------------------------------------------------
+* core.spice    nine slices, ladder, bias and end link
+* ---------------------------------------------------------------------------
+
+.subckt decflash_core VDD VSS VINP VINN VREFP VREFN IBIAS CLK CAL
++ TRIM44 TRIM43 TRIM42 TRIM41 TRIM40 TRIM39 TRIM38 TRIM37 TRIM36 TRIM35 TRIM34 TRIM33 TRIM32 TRIM31 TRIM30
++ TRIM29 TRIM28 TRIM27 TRIM26 TRIM25 TRIM24 TRIM23 TRIM22 TRIM21 TRIM20 TRIM19 TRIM18 TRIM17 TRIM16 TRIM15
++ TRIM14 TRIM13 TRIM12 TRIM11 TRIM10 TRIM9 TRIM8 TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ THERM30 THERM29 THERM28 THERM27 THERM26 THERM25 THERM24 THERM23 THERM22 THERM21 THERM20 THERM19 THERM18 THERM17 THERM16 THERM15
++ THERM14 THERM13 THERM12 THERM11 THERM10 THERM9 THERM8 THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 THERM0
++ RANGE_LO RANGE_HI
+
+* references and bias
+XLAD      VREFP VREFN T1 T2 T3 T4 T5 T6 T7 VSS decflash_ladder
+XBIAS     VDD VSS IBIAS I0 I1 I2 I3 I4 I5 I6 I7 I8 decflash_bias
+
+* slices
+* Slice i compares with T(i) against T(8-i), so it crosses zero at (4i-16) LSB.
+XS0       VDD VSS VINP VINN VREFN VREFP CAL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 I0 CLK
++ OUTP1 OUTN1 OUTP0 OUTN0 THERM2 THERM1 THERM0 RANGE_LO decflash_slice
+XS1       VDD VSS VINP VINN T1 T7 CAL TRIM9 TRIM8 TRIM7 TRIM6 TRIM5 I1 CLK
++ OUTP2 OUTN2 OUTP1 OUTN1 THERM6 THERM5 THERM4 THERM3 decflash_slice
+XS2       VDD VSS VINP VINN T2 T6 CAL TRIM14 TRIM13 TRIM12 TRIM11 TRIM10 I2 CLK
++ OUTP3 OUTN3 OUTP2 OUTN2 THERM10 THERM9 THERM8 THERM7 decflash_slice
+XS3       VDD VSS VINP VINN T3 T5 CAL TRIM19 TRIM18 TRIM17 TRIM16 TRIM15 I3 CLK
++ OUTP4 OUTN4 OUTP3 OUTN3 THERM14 THERM13 THERM12 THERM11 decflash_slice
+XS4       VDD VSS VINP VINN T4 T4 CAL TRIM24 TRIM23 TRIM22 TRIM21 TRIM20 I4 CLK
++ OUTP5 OUTN5 OUTP4 OUTN4 THERM18 THERM17 THERM16 THERM15 decflash_slice
+XS5       VDD VSS VINP VINN T5 T3 CAL TRIM29 TRIM28 TRIM27 TRIM26 TRIM25 I5 CLK
++ OUTP6 OUTN6 OUTP5 OUTN5 THERM22 THERM21 THERM20 THERM19 decflash_slice
+XS6       VDD VSS VINP VINN T6 T2 CAL TRIM34 TRIM33 TRIM32 TRIM31 TRIM30 I6 CLK
++ OUTP7 OUTN7 OUTP6 OUTN6 THERM26 THERM25 THERM24 THERM23 decflash_slice
+XS7       VDD VSS VINP VINN T7 T1 CAL TRIM39 TRIM38 TRIM37 TRIM36 TRIM35 I7 CLK
++ OUTP8 OUTN8 OUTP7 OUTN7 THERM30 THERM29 THERM28 THERM27 decflash_slice
+XS8       VDD VSS VINP VINN VREFP VREFN CAL TRIM44 TRIM43 TRIM42 TRIM41 TRIM40 I8 CLK
++ LINKP LINKN OUTP8 OUTN8 DUMMY3 DUMMY2 DUMMY1 RANGE_HI decflash_slice
+
+* end link
+* Preamp 8 drives preamp 0 crossed through 8 RL a side (its own string and
+* this one), so each end node sees a neighbour beyond it as the inner nodes
+* do. At zero input in calibration the link carries no current.
+XLINK     LINKP LINKN OUTN0 OUTP0 LTP1 LTP2 LTP3 LTN1 LTN2 LTN3 VSS decflash_string
+
+.ends decflash_core

@@ -1,0 +1,28 @@
+* ---------------------------------------------------------------------------
+* ladder.spice    reference ladder, eight res_high_po segments
+* ---------------------------------------------------------------------------
+
+.subckt decflash_ladder VREFP VREFN T1 T2 T3 T4 T5 T6 T7 VSS
+
+* segments, 1 kOhm each
+* Wide poly keeps the tap-to-tap mismatch near 0.1 % and the heads small
+* against the body, so the ratio holds across the resistor corners.
+XR1       VREFN  T1     VSS  sky130_fd_pr__res_high_po w=1.41 l=3.13
+XR2       T1     T2     VSS  sky130_fd_pr__res_high_po w=1.41 l=3.13
+XR3       T2     T3     VSS  sky130_fd_pr__res_high_po w=1.41 l=3.13
+XR4       T3     T4     VSS  sky130_fd_pr__res_high_po w=1.41 l=3.13
+XR5       T4     T5     VSS  sky130_fd_pr__res_high_po w=1.41 l=3.13
+XR6       T5     T6     VSS  sky130_fd_pr__res_high_po w=1.41 l=3.13
+XR7       T6     T7     VSS  sky130_fd_pr__res_high_po w=1.41 l=3.13
+XR8       T7     VREFP  VSS  sky130_fd_pr__res_high_po w=1.41 l=3.13
+
+* estimated wiring
+CW1       T1     VSS    10f
+CW2       T2     VSS    10f
+CW3       T3     VSS    10f
+CW4       T4     VSS    10f
+CW5       T5     VSS    10f
+CW6       T6     VSS    10f
+CW7       T7     VSS    10f
+
+.ends decflash_ladder

@@ -1,0 +1,69 @@
+* ---------------------------------------------------------------------------
+* preamp.spice    double-pair preamp with trim DAC
+* ---------------------------------------------------------------------------
+
+.subckt decflash_preamp VDD VSS VINP VINN REFP REFN CAL TRIM4 TRIM3 TRIM2 TRIM1
++ TRIM0 IBIAS OUTP OUTN
+
+* loads
+XRL1      VDD    OUTP   VSS  sky130_fd_pr__res_high_po w=0.35 l=8.69  $ 9 kOhm, Itail RL near 0.45 V with bandwidth at ss
+XRL2      VDD    OUTN   VSS  sky130_fd_pr__res_high_po w=0.35 l=8.69  $ matches XRL1
+
+* input quad
+XM1       OUTN   GP     TAIL1  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ weak inversion, V* near 0.08 V at 22.5 uA, 16 um2 for offset
+XM2       OUTP   REFP   TAIL1  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ matches XM1
+XM3       OUTP   GN     TAIL2  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ matches XM1
+XM4       OUTN   REFN   TAIL2  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ matches XM1
+* tails and local bias
+XM5       IBIAS  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=18 L=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16  $ nine units, takes the 5 uA slice current
+XM6       TAIL1  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=180 L=1 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4  $ 90 units, 50 uA, wide so it holds at Vds 0.1 V
+XM7       TAIL2  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=180 L=1 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4  $ 90 units, 50 uA
+* trim DAC sources
+XM10      DAC0   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit, 0.56 uA
+XM11      DAC1   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ two units
+XM12      DAC2   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ four units
+XM13      DAC3   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ eight units
+XM14      DAC4   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=32 L=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22  $ sixteen units
+* trim DAC steering
+XM20      OUTN   TRIM0  DAC0   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch, a set bit pulls OUTN down
+XM21      OUTP   TB0    DAC0   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
+XM22      OUTN   TRIM1  DAC1   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
+XM23      OUTP   TB1    DAC1   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
+XM24      OUTN   TRIM2  DAC2   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
+XM25      OUTP   TB2    DAC2   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
+XM26      OUTN   TRIM3  DAC3   VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ wider so the 4.4 uA bit keeps its drop small
+XM27      OUTP   TB3    DAC3   VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as XM26
+XM28      OUTN   TRIM4  DAC4   VSS  sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ wider so the 8.9 uA bit keeps its drop small
+XM29      OUTP   TB4    DAC4   VSS  sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as XM28
+* trim bit inverters
+XM30      TB0    TRIM0  VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static after calibration
+XM31      TB0    TRIM0  VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, static after calibration
+XM32      TB1    TRIM1  VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XM30
+XM33      TB1    TRIM1  VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as XM31
+XM34      TB2    TRIM2  VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XM30
+XM35      TB2    TRIM2  VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as XM31
+XM36      TB3    TRIM3  VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XM30
+XM37      TB3    TRIM3  VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as XM31
+XM38      TB4    TRIM4  VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XM30
+XM39      TB4    TRIM4  VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as XM31
+* calibration switches
+XM40      CALB   CAL    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter for the switch phases
+XM41      CALB   CAL    VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
+XM42      VINP   CALB   GP     VSS  sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ low on-resistance, the gate of XM1 is the main input pole
+XM43      VINP   CAL    GP     VDD  sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74  $ low on-resistance at 1.7 V, where the NMOS alone is weak
+XM44      REFP   CAL    GP     VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference path, only needs to settle within a cycle
+XM45      REFP   CALB   GP     VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM44
+XM46      VINN   CALB   GN     VSS  sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ as XM42
+XM47      VINN   CAL    GN     VDD  sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74  $ as XM43
+XM48      REFN   CAL    GN     VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XM44
+XM49      REFN   CALB   GN     VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM45
+
+* estimated wiring
+CW1       OUTP   VSS    8f
+CW2       OUTN   VSS    8f
+CW3       GP     VSS    4f
+CW4       GN     VSS    4f
+CW5       TAIL1  VSS    3f
+CW6       TAIL2  VSS    3f
+
+.ends decflash_preamp

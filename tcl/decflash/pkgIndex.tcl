@@ -1,0 +1,9 @@
+# ---------------------------------------------------------------------------
+# pkgIndex.tcl    decflash measurement package index
+# ---------------------------------------------------------------------------
+
+package ifneeded decflash 1.0 [list apply {{dir} {
+    source [file join $dir table.tcl]
+    source [file join $dir measure.tcl]
+    package provide decflash 1.0
+}} $dir]
