@@ -69,14 +69,22 @@ module decflash_cal (
     // 1 to 3 count the latch results of the three strobes that follow it.
     logic [1:0]                slot;
     logic [2:0]                step;
+    logic [CHANNELS-1:0]       vote;
     logic [CHANNELS-1:0]       first_vote;
     logic [CHANNELS-1:0]       second_vote;
     logic [CHANNELS-1:0]       majority;
     logic [CHANNELS-1:0][4:0]  code;
     logic                      finished;
 
-    assign majority = (first_vote & second_vote) | (first_vote & decision) |
-                      (second_vote & decision);
+    // The latches fire on the rising edge, and one near its null can resolve
+    // late. The decisions are therefore registered on the falling edge, while
+    // the SR latches hold, and the search reads only the registered votes.
+    always_ff @(negedge clk or negedge search_rst_n)
+        if (!search_rst_n) vote <= '0;
+        else               vote <= decision;
+
+    assign majority = (first_vote & second_vote) | (first_vote & vote) |
+                      (second_vote & vote);
 
     always_ff @(posedge clk or negedge search_rst_n) begin
         if (!search_rst_n) begin
@@ -89,8 +97,8 @@ module decflash_cal (
         end else if (!finished) begin
             slot <= slot + 2'd1;
             case (slot)
-                2'd1: first_vote  <= decision;
-                2'd2: second_vote <= decision;
+                2'd1: first_vote  <= vote;
+                2'd2: second_vote <= vote;
                 2'd3: begin
                     for (int i = 0; i < CHANNELS; i++)
                         code[i] <= next_code(code[i], majority[i], step);

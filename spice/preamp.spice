@@ -19,11 +19,11 @@ XM5       IBIAS  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=18 L=1 nf=2 ad=2.6
 XM6       TAIL1  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=180 L=1 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4  $ 90 units, 50 uA, wide so it holds at Vds 0.1 V
 XM7       TAIL2  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=180 L=1 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4  $ 90 units, 50 uA
 * trim DAC sources
-XM10      DAC0   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit, 0.56 uA
-XM11      DAC1   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ two units
-XM12      DAC2   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ four units
-XM13      DAC3   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=16 L=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9  $ eight units
-XM14      DAC4   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=32 L=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22  $ sixteen units
+XM10      DAC0   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=2.5 L=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one unit, 0.68 uA, range 26 mV at ss -40 C
+XM11      DAC1   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ two units
+XM12      DAC2   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74  $ four units
+XM13      DAC3   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=20 L=1 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9  $ eight units
+XM14      DAC4   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=40 L=1 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22  $ sixteen units
 * trim DAC steering
 XM20      OUTN   TRIM0  DAC0   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch, a set bit pulls OUTN down
 XM21      OUTP   TB0    DAC0   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
@@ -31,9 +31,9 @@ XM22      OUTN   TRIM1  DAC1   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 a
 XM23      OUTP   TB1    DAC1   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
 XM24      OUTN   TRIM2  DAC2   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
 XM25      OUTP   TB2    DAC2   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
-XM26      OUTN   TRIM3  DAC3   VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ wider so the 4.4 uA bit keeps its drop small
+XM26      OUTN   TRIM3  DAC3   VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ wider so the 5.4 uA bit keeps its drop small
 XM27      OUTP   TB3    DAC3   VSS  sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as XM26
-XM28      OUTN   TRIM4  DAC4   VSS  sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ wider so the 8.9 uA bit keeps its drop small
+XM28      OUTN   TRIM4  DAC4   VSS  sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ wider so the 10.9 uA bit keeps its drop small
 XM29      OUTP   TB4    DAC4   VSS  sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as XM28
 * trim bit inverters
 XM30      TB0    TRIM0  VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, static after calibration

@@ -19,9 +19,10 @@ vrst   rst_a   0  pwl(0 1.8 5n 1.8 5.1n 0 44.9n 0 45n 1.8)
 vhigh  high_a  0  1.8
 vlow   low_a   0  0
 
-* Channel 0 reads high on steps 0, 2 and 4 only (samples at 110, 130 and
-* 150 ns plus 160 ns per step pair), which walks 16, 10, 14, 10, 12, 11, 11.
-vd0    d0_a    0  pulse(0 1.8 100n 100p 100p 59.8n 160n)
+* Channel 0 reads high on steps 0, 2 and 4 only (captured on the falling
+* edges at 100, 120 and 140 ns plus 160 ns per step pair), which walks 16,
+* 10, 14, 10, 12, 11, 11.
+vd0    d0_a    0  pulse(0 1.8 90n 100p 100p 59.8n 160n)
 
 ain [rst_a clk_a low_a high_a low_a high_a low_a high_a low_a high_a d0_a]
 +   [rst_n clk d8 d7 d6 d5 d4 d3 d2 d1 d0] to_digital

@@ -1,0 +1,351 @@
+# ---------------------------------------------------------------------------
+# offset.tcl    node threshold before and after calibration
+# ---------------------------------------------------------------------------
+
+set bench_folder [file normalize [file dirname [info script]]]
+lappend auto_path [file join [file dirname $bench_folder] tcl]
+package require decflash
+
+# ---------------------------------------------------------------------------
+# Bench constants
+# ---------------------------------------------------------------------------
+
+# Preamp i compares with (i - 4) x 100 mV. An end node can join the measured
+# list once the bench holds an end with its link.
+set slices         {2 3 4 5 6}
+set measured_nodes {4}
+set reference_step 0.1
+
+# Rising clock edges at 10 ns + 20 ns k, as in offset.inc. Each cycle pauses
+# 1 ns into the precharge phase: the SR latches hold the decision there, and
+# a new input or code has 9 ns to settle before the next strobe.
+set period     20e-9
+set first_edge 10e-9
+set read_delay 11e-9
+set stop_time  10e-6
+set time_step  1e-9
+
+# threshold search, differential volts
+set search_step  2e-3
+set search_limit 64e-3
+set resolution   0.05e-3
+
+# The preamp's gate node settles in several nanoseconds at ss, -40 C, so each
+# new input gets one strobe that is not counted, as a code does in the
+# calibration. A decision near the threshold can still depend on the one
+# before by a few tens of microvolts, so the bracket is checked this far out.
+set settle_cycles 1
+set repeat_margin 0.2e-3
+
+# A latch input this far from zero must give its sign as the decision.
+set polarity_margin 0.05
+
+# user and system time of a running process, from Linux's /proc
+proc cpu_seconds {process} {
+    set channel [open /proc/$process/stat]
+    set fields [split [string trim [read $channel]]]
+    close $channel
+    expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}
+}
+
+proc fail {message} {
+    puts stderr "offset: $message"
+    exit 1
+}
+
+# ---------------------------------------------------------------------------
+# Bench state
+# ---------------------------------------------------------------------------
+
+# Alters wait in pending until the next cycle is run.
+set pending     {}
+set cycle       -1
+set bits        [dict create]
+set split_votes 0
+
+proc queue {command} {
+    lappend ::pending $command
+}
+
+proc set_input {volts} {
+    global vcm
+    queue [format "alter vinp dc = %.9g" [expr {$vcm + 0.5 * $volts}]]
+    queue [format "alter vinn dc = %.9g" [expr {$vcm - 0.5 * $volts}]]
+}
+
+proc set_cal {on} {
+    queue "alter vcal dc = [expr {$on ? $::vdd : 0}]"
+}
+
+# codes: dict of slice and code. Only bits that change are altered.
+proc set_codes {codes} {
+    global bits vdd
+    dict for {slice code} $codes {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set level [expr {($code >> $bit) & 1}]
+            set name vtrim$slice$bit
+            if {![dict exists $bits $name] || [dict get $bits $name] != $level} {
+                queue "alter $name dc = [expr {$level ? $vdd : 0}]"
+                dict set bits $name $level
+            }
+        }
+    }
+}
+
+proc every_slice {code} {
+    set codes [dict create]
+    foreach slice $::slices {
+        dict set codes $slice $code
+    }
+    return $codes
+}
+
+# ---------------------------------------------------------------------------
+# Clock cycles
+# ---------------------------------------------------------------------------
+
+# Sends the pending alters and runs to the next pause. Returns the node
+# latches' decisions and the preamp outputs (OUTP - OUTN), by slice.
+proc run_cycle {} {
+    global spice cycle pending slices period first_edge read_delay vdd
+    incr cycle
+    set pause [expr {$first_edge + $cycle * $period + $read_delay}]
+    set start [expr {$cycle == 0 ? "tran $::time_step $::stop_time" : "resume"}]
+    set commands [list {*}$pending "delete all" [format "stop when time > %.6e" $pause] \
+        $start "let n = length(time)" "let now = time\[n-1\]"]
+    set pending {}
+    set names now
+    foreach slice $slices {
+        lappend commands "let d$slice = v(q${slice}0)\[n-1\]" \
+            "let o$slice = v(outp$slice)\[n-1\] - v(outn$slice)\[n-1\]"
+        lappend names d$slice o$slice
+    }
+    lappend commands "print [join $names]"
+    set values [decflash::parse_print [decflash::spice_send $spice $commands] $names]
+
+    # The first point past the pause, one time step later at most.
+    set now [dict get $values now]
+    if {$now < $pause || $now > $pause + 2.0 * $::time_step} {
+        error [format "cycle %d paused at %.4g ns, not just after %.4g ns" \
+            $cycle [expr {1e9 * $now}] [expr {1e9 * $pause}]]
+    }
+    set result [dict create]
+    foreach slice $slices {
+        if {[catch {decflash::logic_level [dict get $values d$slice] $vdd} level]} {
+            error [format "node %d, cycle %d at %.4g ns: %s" $slice $cycle [expr {1e9 * $now}] $level]
+        }
+        dict set result level $slice $level
+        dict set result output $slice [dict get $values o$slice]
+    }
+    puts $::log [format "cycle %3d %8.3f ns  %s  %s" $cycle [expr {1e9 * $now}] \
+        [join [dict values [dict get $result level]] {}] \
+        [join [lmap value [dict values [dict get $result output]] {format %+.4f $value}]]]
+    return $result
+}
+
+proc decide {node input} {
+    set_input $input
+    for {set count 0} {$count < $::settle_cycles} {incr count} {
+        run_cycle
+    }
+    set level [dict get [run_cycle] level $node]
+    puts $::log [format "node %d at %+.5f mV: %d" $node [expr {1e3 * $input}] $level]
+    return $level
+}
+
+proc ideal_threshold {node} {
+    expr {($node - 4) * $::reference_step}
+}
+
+# Signed threshold errors of the measured nodes.
+proc threshold_errors {} {
+    global measured_nodes search_step search_limit resolution repeat_margin
+    set errors [dict create]
+    foreach node $measured_nodes {
+        set ideal [ideal_threshold $node]
+        if {[catch {decflash::find_threshold [list decide $node] $ideal $search_step \
+                $search_limit $resolution $repeat_margin} found]} {
+            error "threshold of node $node: $found"
+        }
+        dict set errors $node [expr {[dict get $found threshold] - $ideal}]
+    }
+    return $errors
+}
+
+# ---------------------------------------------------------------------------
+# Polarity
+# ---------------------------------------------------------------------------
+
+# Q0 must be high when the latch input OUTP - OUTN is positive, and the
+# measured node's input must move that input the same way.
+proc check_latches {} {
+    global slices measured_nodes search_limit polarity_margin
+    foreach input [list $search_limit [expr {-$search_limit}]] {
+        set_input $input
+        set result [run_cycle]
+        foreach slice $slices {
+            set output [dict get $result output $slice]
+            set level [dict get $result level $slice]
+            if {abs($output) > $polarity_margin && $level != ($output > 0)} {
+                error [format "node %d decided %d with its latch input at %.4g V" $slice $level $output]
+            }
+        }
+        foreach node $measured_nodes {
+            set output [dict get $result output $node]
+            if {!(abs($output) > $polarity_margin) || ($output > 0) != ($input > 0)} {
+                error [format "node %d output %.4g V at input %.4g V" $node $output $input]
+            }
+        }
+    }
+}
+
+# A higher code must move each preamp output up, so that decision 1 means
+# the code is too high.
+proc check_trim {} {
+    global slices
+    set_cal 1
+    set_codes [every_slice 31]
+    set high [dict get [run_cycle] output]
+    set_codes [every_slice 0]
+    set low [dict get [run_cycle] output]
+    foreach slice $slices {
+        if {!([dict get $high $slice] > [dict get $low $slice])} {
+            error [format "node %d output %.4g V at code 31 and %.4g V at code 0" \
+                $slice [dict get $high $slice] [dict get $low $slice]]
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Calibration
+# ---------------------------------------------------------------------------
+
+# All preamps at once, as rtl/decflash_cal.sv: set the trial codes, let one
+# cycle settle, take three decisions and keep the majority.
+proc calibrate {} {
+    global slices
+    set codes [every_slice $decflash::cal_start_code]
+    set_cal 1
+    for {set step 0} {$step < [decflash::cal_step_count]} {incr step} {
+        set_codes $codes
+        run_cycle
+        set votes [dict create]
+        for {set vote 0} {$vote < 3} {incr vote} {
+            set levels [dict get [run_cycle] level]
+            foreach slice $slices {
+                dict lappend votes $slice [dict get $levels $slice]
+            }
+        }
+        foreach slice $slices {
+            set slice_votes [dict get $votes $slice]
+            if {[llength [lsort -unique $slice_votes]] > 1} {
+                incr ::split_votes
+            }
+            dict set codes $slice [decflash::cal_next_code [dict get $codes $slice] \
+                [decflash::majority $slice_votes] $step]
+        }
+        puts $::log "step $step: [dict values $codes]"
+    }
+    return $codes
+}
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VCM} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+foreach name {SIGNOFF_VDD SIGNOFF_VCM} {
+    if {![string is double -strict $env($name)] || !($env($name) > 0 && $env($name) < 10)} {
+        fail "$name '$env($name)' is not a voltage"
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+set vcm $env(SIGNOFF_VCM)
+set folder $env(SIGNOFF_DIR)
+set include [file join $bench_folder offset.inc]
+foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $include] {
+    if {![file isfile $path]} {
+        fail "$path: no such file"
+    }
+}
+if {![file isdirectory $folder]} {
+    fail "$folder: no such folder"
+}
+
+set deck [file join $folder offset.sp]
+set channel [open $deck w]
+puts $channel "* offset bench, slices 2 to 6"
+puts $channel ".include \"$env(SIGNOFF_HEADER)\""
+puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
+puts $channel ".include \"$include\""
+puts $channel ".end"
+close $channel
+
+set log [open [file join $folder offset.log] w]
+fconfigure $log -buffering line
+set result [catch {
+    set spice [decflash::spice_open $folder [file join $folder ngspice.log]]
+    decflash::spice_send $spice [list "source $deck"]
+    set saved {}
+    foreach slice $slices {
+        lappend saved v(q${slice}0) v(outp$slice) v(outn$slice)
+    }
+    decflash::spice_send $spice [list "save [join $saved]"]
+
+    # The first strobes settle the SR latches, which start undecided.
+    set_cal 0
+    set_codes [every_slice $decflash::cal_start_code]
+    set_input 0
+    run_cycle
+    run_cycle
+    check_latches
+    check_trim
+
+    set_cal 0
+    set_codes [every_slice $decflash::cal_start_code]
+    run_cycle
+    set before [threshold_errors]
+    puts $log "before: $before, cycle $cycle"
+
+    set codes [calibrate]
+    set_cal 0
+    set_codes $codes
+    run_cycle
+    set after [threshold_errors]
+    puts $log "after: $after, cycle $cycle"
+
+    decflash::spice_send $spice [list "rusage all"]
+    set cpu [cpu_seconds [pid $spice]]
+} message]
+if {[info exists spice]} {
+    decflash::spice_close $spice
+}
+close $log
+if {$result} {
+    fail $message
+}
+
+# ---------------------------------------------------------------------------
+# Figures, in input-referred millivolts
+# ---------------------------------------------------------------------------
+
+foreach slice $slices {
+    puts "code_node$slice = [dict get $codes $slice]"
+}
+foreach node $measured_nodes {
+    puts [format "threshold_before_mv_node%d = %.4f" $node [expr {1e3 * [dict get $before $node]}]]
+    puts [format "before_mv_node%d = %.4f" $node [expr {1e3 * abs([dict get $before $node])}]]
+    puts [format "threshold_mv_node%d = %.4f" $node [expr {1e3 * [dict get $after $node]}]]
+    puts [format "residual_mv_node%d = %.4f" $node [expr {1e3 * abs([dict get $after $node])}]]
+}
+lassign [decflash::worst_node $before] node error
+puts [format "before_mv = %.4f" [expr {1e3 * abs($error)}]]
+lassign [decflash::worst_node $after] node error
+puts [format "residual_mv = %.4f" [expr {1e3 * abs($error)}]]
+puts [format "offset: %d clock cycles, %d split votes, ngspice %.1f s of CPU" \
+    [expr {$cycle + 1}] $split_votes $cpu]
+exit 0

@@ -1,0 +1,70 @@
+=====================
+decflash design notes
+=====================
+
+1 Design failures
+=================
+
+Each failure met while building decflash is kept here with its cause and
+its fix. Figures are from the schematic and name the run that made them.
+A failure whose fix is not yet built says so.
+
+1.1 Preamp bandwidth limited by the input switches
+--------------------------------------------------
+
+``signoff sim signoff/decflash.toml slice_ac --corner ss`` (85 C) first gave
+a -3 dB bandwidth of 124 MHz against the specification's 150 MHz. The CMOS
+switches from VINP and VINN to the input pair's gates were near minimum size,
+and their on-resistance with the 16 µm² gates made the main pole. The
+switches were widened (NMOS 6 µm, PMOS 12 µm) and the same run then gave
+189 MHz.
+
+At ss, 1.7 V, -40 C the same switches still close the signal path:
+``signoff sim signoff/decflash.toml slice_ac --corner ss --at temp=-40``
+gives 32.5 MHz, because at a 0.9 V common mode both devices are nearly off
+with body effect at the low supply. The fix (low-threshold switches, wider)
+is not built yet, so the case is listed in signoff/pending.
+
+1.2 Trim sweeps that never ended
+--------------------------------
+
+The first trim deck found each threshold with a 600-point DC sweep of the
+three-slice network. The parked latches (StrongARM tail off, SR latch
+holding) made ngspice step gmin at almost every point, so one corner took
+about 16 minutes at tt and more than 30 at ff. The deck now finds each
+threshold by false position on a few operating points, 22 in all, and
+``signoff sim signoff/decflash.toml trim --corner ff`` ends in 11 s of CPU.
+
+1.3 Trim range short at slow and cold
+-------------------------------------
+
+With a unit of 0.556 µA the trim bench gave ±21.0 mV at ss, -40 C (step
+1.71 mV) against the specification's 24 mV, while tt and ff met it. The
+unit current is fixed by the mirror, but gm of the input quad rises in the
+cold, so the input-referred step shrinks there. Every unit finger of the DAC
+sources was widened from 2 µm to 2.5 µm (0.68 µA at tt). The trim bench then
+gave 27.3 mV at ss with a 2.10 mV step at ff, 85 C, inside the 2.6 mV step
+budget. The MSB source (nf = 16) carries 16.7 units at ss and 15.4 at ff,
+because the kit's per-finger current depends on the finger count, so the
+step from code 15 to 16 differs from the mean step at the corners.
+
+1.4 Calibration logic merged with the analog nets
+-------------------------------------------------
+
+The first whole-converter deck named its digital bridge nets clk, cal and
+done beside the analog nets CLK, CAL and DONE. ngspice node names ignore
+case, so each pair was one node: the bridge drove the latch clock, and CAL
+rose to 3.2 V. Every trim code stayed at its reset value. The digital nets
+now carry an l prefix, and the nominal run at tt ends calibration with every
+code at 15 or 16.
+
+1.5 Tail headroom of preamp 0 at slow and cold
+----------------------------------------------
+
+``signoff sim signoff/decflash.toml preamp_op --corner ss`` (1.7 V, -40 C)
+puts preamp 0's first tail at Vds = 0.100 V with both gates at T0, where it
+carries 42.4 µA, 11.6% below the 48.0 µA that its mirror sets, against a 5%
+budget. The tail (W = 180 µm, L = 1 µm) is only moderately inverted, and its
+short channel loses current to channel-length modulation against the
+diode, which sits at its own VGS. A longer tail at the same inversion level
+is the planned fix and is not built yet.

@@ -1,0 +1,467 @@
+=======================
+decflash design review
+=======================
+
+1 Design
+========
+
+decflash is a 5-bit, 50 MS/s interpolating flash ADC hard macro for SKY130.
+Nine resistor-loaded double-pair preamps with 5-bit trim DACs drive a
+res_high_po string that interpolates by four, and StrongARM latches on its
+taps make the thermometer code. Calibration logic trims every preamp after
+reset.
+
+The plan was reviewed before any design work. The reviewers had no part in
+the plan and were given only the requirements and the plan. They worked
+concrete cases through it at the worst corner with real loads, recomputed its
+budgets and reported only faults they could show, each with its failing case.
+The plan was then fixed, and the fixes are part of the decflash architecture.
+A second review of the plan found one further case, the end thresholds. The
+first landing was later read against the plan in the same way and a few of
+its cases were run, which gave findings R13 to R19.
+
+No requirement was eased by any fix. Every figure below is from the schematic
+unless stated otherwise.
+
+2 Findings
+==========
+
+Each finding is listed in the following table with its failing case, its
+severity, the fix, the test or run that covers it and the figure that run
+gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 24 7 22 17 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+   * - R1 Preamp gain
+     - Itail RL / V* = 45 µA x 9 kΩ / 0.13 V gave a gain of 3.1 at tt and
+       2.4 at ff, 85 C with low resistors, below the 3.5 row. Every
+       latch-offset term of the linearity budget was 1.6 times too small.
+     - High
+     - Input quad near weak inversion (V* near 0.09 V, at least 4 µm² of
+       gate a device) with Itail RL near 0.45 V.
+     - slice_ac at ss, 85 C (the row), at tt and ff, and at the ss, res
+       and cap low, 85 C crossing.
+     - 4.11 V/V and 187 MHz at ss, 85 C. 4.05 V/V at tt. The gain misses
+       3.5 at ff, 85 C (3.46 V/V) and at the crossing (3.17 V/V). Section
+       4.1.
+   * - R2 Trim range and step
+     - An always-steering DAC reaches ±15.5 steps, so a 1.5 mV step gives
+       23.25 mV against 24 mV. The step moves 1.4 to 1.5 times between
+       ss, -40 C and ff, 85 C.
+     - High
+     - Preamp offset 5.5 mV sigma, range ±26 mV at ss, -40 C, step at most
+       2.6 mV at ff, 85 C, residual budgeted as one step.
+     - trim bench at tt, ss and ff (range at ss, step at ff), offset bench
+       at ff.
+     - The trim bench has not been run at the three corners yet.
+   * - R3 Search schedule
+     - Trial codes from 16 with steps 8, 4, 2, 2, 1, 1 reach -2 to 34. A
+       null at code 30.4 tries 32, wraps to 0 and ends at code 2, 1.8 LSB
+       off.
+     - High
+     - Trial codes saturate at 0 and 31. The result lies within one code of
+       any null from -1 to 32, and within one code after a flipped first
+       decision for a null within three codes of the start.
+     - RTL bench sweeping each channel's null from -1 to 32 with and without
+       a flipped first decision, and one whole-converter case with a null
+       above code 30.
+     - Neither the sweep nor the whole-converter case has been run yet.
+   * - R4 String ends
+     - Preamps 0 and 8 have one string neighbour. THERM[0] moved 0.35 LSB
+       and RANGE_LO 0.59 LSB, and INL reached 0.38 LSB without mismatch.
+     - High
+     - End preamps at half load and twice the current, then replaced by the
+       crossed end link of R12. The model solves the same network.
+     - agreement bench at tt without mismatch, printing the transitions of
+       RANGE_LO, THERM[0..3], THERM[27..30] and RANGE_HI from the nominal
+       ramp.
+     - The end transitions have not been run yet.
+   * - R5 Linearity terms
+     - The node latch's offset is carried into the neighbouring taps, about
+       1.25 times the planned spread, and the ramp reads transitions in
+       0.1 LSB steps. At a gain of 3.1 the typical rows failed in 18 to 65%
+       of seeds.
+     - Medium
+     - Both terms budgeted, latch offset 7 mV sigma, gain from R1.
+     - ramp rows on both seeds at every corner, and a model sweep over many
+       seeds as a make target.
+     - The ramp rows have not been run yet.
+   * - R6 Tail headroom of preamp 0
+     - With both gates of preamp 0's pair at T0 = 0.7 V at ss, 1.7 V, -40 C
+       the tail sat at 0.04 to 0.12 V and lost 20 to 30% of its current.
+     - Medium
+     - Near-weak-inversion quad (R1) and a wide weak-inversion tail mirrored
+       locally. Budget: tail current within 5% of nominal at Vds = 0.10 V,
+       still conducting at VINP = 0.65 V.
+     - preamp_op at ss, 1.7 V, -40 C, VINP at 0.70 V and 0.65 V, in CAL
+       and converting.
+     - Tail at 0.100 V carries 42.4 µA, 11.6% below the 48.0 µA nominal, so
+       the 5% budget is missed. At VINP = 0.65 V it still conducts
+       (0.084 V, 41.6 µA). Section 4.2.
+   * - R7 Two-slice offset bench
+     - With two slices both nodes are string ends, so a calibrated
+       threshold moves 10 to 17 mV for string ratios of 4 to 8 with no
+       mismatch, against the 3 mV row.
+     - High
+     - Calibrate every preamp of the bench at once and measure slice 4 in
+       a network symmetric about it (R15).
+     - offset bench once without mismatch, which must print under 0.3 mV.
+     - The offset bench has not been run without mismatch yet.
+   * - R8 Ramp CPU time
+     - About 8,000 unknowns at 300 to 500 timepoints a cycle over 347
+       cycles take 25 to 40 minutes a run. A planted fault on a
+       three-corner ramp row would push CI past its limit.
+     - Medium
+     - At most 20 minutes of CPU a run at the slowest corner with
+       mismatch, bench minutes set to 1.5 times the slower of tt and ss,
+       no planted fault on a ramp row, and only the needed nodes saved.
+     - .options acct figures of the ramp at tt and ss, and one timed whole
+       CI run.
+     - The ramp's CPU time has not been measured yet.
+   * - R9 Tap delays
+     - The input moves 2.3 LSB/ns at full scale and 23 MHz. A middle tap
+       lagging its node by 0.4 ns puts 0.9 LSB on every fourth threshold.
+     - Medium
+     - String at 4 RL, tap delay spread at most 100 ps at ss, 85 C, tap
+       delays carried in the model.
+     - tap-delay characterisation deck feeding the model's SNDR at ss.
+     - Waits for the real-number model, which is not built yet.
+   * - R10 Overdrive headroom
+     - A preamp overdriven to full scale at ss, -40 C, 1.7 V has one output
+       near 0.6 V, so its input device is in triode and cannot stay
+       saturated as the plan stated.
+     - Medium
+     - The saturation claim was dropped for an overdrive-recovery budget of
+       0.1 LSB 2 ns after the input returns, later replaced by the dynamic
+       check of R17.
+     - overdrive at ss, 85 C and at ss, -40 C, 1.7 V.
+     - At 2 ns, 1.17 LSB at 85 C and 5.32 LSB at -40 C (worst direction),
+       so the 0.1 LSB budget is not met. Section 4.3.
+   * - R11 IBIAS shunt
+     - A 1 MΩ shunt beside the 10 µA source at a diode VGS near 0.6 V took
+       0.6 µA, 6% of the bias.
+     - Low
+     - 100 MΩ beside the source.
+     - Operating point of slice_ac at every corner run for R1.
+     - 9.99 µA reaches the bias tree at every corner, and preamp 4's tail
+       carries 45.2 to 48.9 µA. Section 4.1.
+   * - R12 End thresholds (second review, case 1)
+     - With each pair seeing half the input, half loads and doubled currents
+       at preamps 0 and 8 still moved t = -16 by 0.4 LSB and t = -15 by
+       0.24 LSB.
+     - High
+     - Preamp 8 closes onto preamp 0, crossed, through 8 RL a side, with
+       standard loads and currents at both ends. Built in the first landing.
+     - offset bench holding an end with its link, and the end thresholds
+       printed by the ramp.
+     - Neither run has been made yet.
+   * - R13 Trim range at ss, -40 C
+     - Unit 0.556 µA gave ±21.0 mV (step 1.71 mV) against 24 mV, because
+       gm rises in the cold while the unit is fixed.
+     - High
+     - A larger unit with the ff, 85 C step held within the residual
+       budget, a unit that tracks gm, or a sixth bit.
+     - trim bench at tt, ss and ff.
+     - The trim bench has not been run with the new unit yet.
+   * - R14 Ladder mismatch
+     - Each 1.41 µm by 3.13 µm segment has about 1.5% sigma, so
+       T(i) - T(8-i) carries about 1 mV sigma that calibration cannot
+       remove.
+     - High
+     - Segments near w = 5.7 µm, l = 16 µm (about 0.3% sigma).
+     - offset bench measuring a slice with unequal references (slice 2 or
+       6).
+     - The offset bench has not been run on such a slice yet.
+   * - R15 Truncated bench network
+     - With preamps 3 to 6 alone, node 4's second neighbours do not cancel
+       and its calibrated threshold sits 2.1 mV off without mismatch.
+     - Medium
+     - A bench network symmetric about each measured node.
+     - offset bench without mismatch, under 0.3 mV.
+     - The offset bench has not been run without mismatch yet.
+   * - R16 Decision capture
+     - The decisions were sampled on the rising edge that fires the
+       latches, so a late latch near its null could change a vote inside
+       the capture window.
+     - High
+     - The nine decisions are registered on the falling edge.
+     - RTL bench and ramp with the new schedule, and the flow constrains
+       the path.
+     - The RTL bench, the ramp and the flow have not been run on the new
+       schedule yet.
+   * - R17 Overdrive-recovery budget
+     - A saturated output near 1.1 V decays with 0.7 to 0.8 ns, so 0.5 to
+       1 LSB remains 2 ns after the input returns, against 0.1 LSB.
+     - Medium
+     - Replaced by a full-scale 23 MHz sine at ss, 85 C, each latch's
+       threshold on both slopes within 0.25 LSB of the model. The SNDR row
+       judges the rest.
+     - the 23 MHz transient beside the model bench.
+     - Waits for the real-number model, which is not built yet. R10's run
+       confirms the case (1.11 to 1.17 LSB at 2 ns, ss, 85 C).
+   * - R18 Interpolation error
+     - A truncated probe put slice 4's thresholds up to 0.2 LSB from a
+       linear solve of its network, against a 0.05 LSB budget.
+     - Medium
+     - Measure it on the whole converter without mismatch, then mend the
+       cause or carry the measured figure into the DNL budget.
+     - nominal ramp printing each threshold's deviation.
+     - The nominal ramp has not been run yet.
+   * - R19 Input switches
+     - At ss, 1.7 V, -40 C the CMOS switch from VINP to the pair's gate is
+       nearly off, so the input sees many kΩ and the -3 dB point falls to
+       32.5 MHz.
+     - High
+     - Switches that conduct when slow and cold (low-threshold devices,
+       wider), with the gate-node pole above 1 GHz over 0.7 to 1.1 V at
+       every corner and crossing.
+     - slice_ac at ss, -40 C as a row of the project's configuration, with
+       the gate-node pole printed.
+     - 32.5 MHz with the first-cut switch, as found. The repaired switch
+       has not been run yet. Section 4.1.
+
+3 Stability and start-up
+========================
+
+decflash contains no feedback amplifier and no self-biased block. The
+preamps are open-loop, and the latches regenerate only while the clock is
+high and are precharged every cycle. The bias tree is a plain mirror fed by
+IBIAS from outside the macro, so it has no zero-current state to leave. No
+stability or start-up row applies.
+
+4 Review runs
+=============
+
+Every run below is a schematic simulation with estimated wire loads, made by
+``signoff sim`` from the repository root. ``make review`` repeats all of
+them. The crossing corners are defined in ``benches/crossings.toml``, which
+holds the specification's gain and bandwidth limits at those corners.
+
+4.1 Slice gain, bandwidth and bias
+----------------------------------
+
+The slice_ac operating point and AC run gave the figures in the following
+table. The tail current is that of preamp 4, and IBIAS is the current that
+reaches the bias tree after the 100 MΩ shunt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (V/V)
+     - Bandwidth (MHz)
+     - Tail (µA)
+     - Tail Vds (V)
+     - Output CM (V)
+     - IBIAS (µA)
+   * - ss, 1.7 V, 85 C
+     - 4.11
+     - 187
+     - 47.7
+     - 0.330
+     - 1.07
+     - 9.99
+   * - tt, 1.8 V, 27 C
+     - 4.05
+     - 243
+     - 47.4
+     - 0.325
+     - 1.24
+     - 9.99
+   * - tt, 1.8 V, 85 C
+     - 3.83
+     - 241
+     - 48.3
+     - 0.352
+     - 1.22
+     - 9.99
+   * - ff, 1.9 V, 85 C
+     - 3.46
+     - 290
+     - 48.9
+     - 0.374
+     - 1.38
+     - 9.99
+   * - ss, 1.7 V, -40 C
+     - 4.62
+     - 32.5
+     - 45.2
+     - 0.268
+     - 1.14
+     - 9.99
+   * - ss, 1.7 V, 85 C, res and cap low
+     - 3.17
+     - 243
+     - 47.7
+     - 0.331
+     - 1.23
+     - 9.99
+   * - ff, 1.7 V, 85 C, res and cap low
+     - 3.41
+     - 273
+     - 48.2
+     - 0.373
+     - 1.19
+     - 9.99
+
+The runs were made by the following commands. slice_ac runs at 85 C at every
+corner of the configuration unless a temperature is given, because its rows
+set 85 C.
+
+.. code-block:: sh
+
+   signoff sim signoff/decflash.toml slice_ac --corner ss
+   signoff sim signoff/decflash.toml slice_ac --corner tt --at temp=27
+   signoff sim signoff/decflash.toml slice_ac --corner tt
+   signoff sim signoff/decflash.toml slice_ac --corner ff
+   signoff sim signoff/decflash.toml slice_ac --corner ss --at temp=-40
+   signoff sim benches/crossings.toml slice_ac --corner ss_rlow_hot
+   signoff sim benches/crossings.toml slice_ac --corner ff_low_hot
+
+The gain row of the specification is met at its own corner (ss, 85 C). It is
+missed at ff, 85 C and at both crossings, where low poly resistance lowers
+RL. The planned 3.7 at the worst corner was not reached, and these cases
+stay open with R1. The bandwidth at ss, -40 C is the input-switch pole of
+R19.
+
+4.2 Tail headroom of preamp 0
+-----------------------------
+
+preamp_op holds slice 0 as in the core (REFP on VREFN, REFN on VREFP) with
+its string, preamp 1 beside it, preamp 8 with its string and the crossed end
+link, the ladder and the bias tree, fed through the bench sources. VINN is
+mirrored about 0.9 V. Nominal is ten times the current that the bias tree
+delivers to preamp 0's diode (4.80 µA), which is the tail's mirror ratio.
+Tail 1 serves the pair that compares VINP with REFP. The operating points at
+ss, 1.7 V, -40 C are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - VINP (V)
+     - Tail 1 Vds (V)
+     - Tail 1 (µA)
+     - Tail 1 from nominal
+     - Tail 2 Vds (V)
+     - Tail 2 (µA)
+     - Tail 2 from nominal
+   * - CAL
+     - 0.70
+     - 0.0997
+     - 42.4
+     - -11.6%
+     - 0.439
+     - 46.7
+     - -2.7%
+   * - CAL
+     - 0.65
+     - 0.0997
+     - 42.4
+     - -11.6%
+     - 0.439
+     - 46.7
+     - -2.7%
+   * - Converting
+     - 0.70
+     - 0.0995
+     - 42.4
+     - -11.6%
+     - 0.439
+     - 46.7
+     - -2.7%
+   * - Converting
+     - 0.65
+     - 0.0835
+     - 41.6
+     - -13.3%
+     - 0.465
+     - 46.9
+     - -2.2%
+
+The run was made by the following command.
+
+.. code-block:: sh
+
+   signoff sim signoff/decflash.toml preamp_op --corner ss
+
+The tail current is probed as
+``@m.xs0.xpre.xm6.msky130_fd_pr__nfet_01v8[id]``, and it equals the sum of
+its pair's drain currents to within 1e-6 %, which confirms the model card
+name. In CAL the input does not reach the pair, so both CAL rows agree.
+
+Tail 1 sits at the 0.10 V of the budget and loses 11.6% of its current
+there, so the 5% budget is missed. Against tail 2 of the same preamp, which
+runs at 0.44 V, the loss is 9.1%. The tail still conducts at VINP = 0.65 V.
+
+4.3 Overdrive recovery
+----------------------
+
+overdrive drives slices 3 to 5 and preamp 6 (the slice_ac network) with the
+input held at +0.4 V or -0.4 V differential. At 2.0 ns the input returns
+with a 100 ps edge to +12.5 mV, half an LSB above node 4's threshold. The
+clock is parked low, so the latches stay precharged. The residual of node
+4's differential output is taken from the end of the edge and referred to
+the input by the node's gain at the final input, in 25 mV LSB. The gate lag
+is the drop across preamp 4's input switch (its pair's gate less VINP). The
+results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - From
+     - 1 ns (LSB)
+     - 2 ns (LSB)
+     - 5 ns (LSB)
+     - 12 ns (LSB)
+     - Gate lag at 2 ns (mV)
+   * - ss, 1.7 V, 85 C (gain 4.10)
+     - +0.4 V
+     - 3.74
+     - 1.11
+     - 0.018
+     - -0.012
+     - 1.7
+   * - ss, 1.7 V, 85 C (gain 4.10)
+     - -0.4 V
+     - -4.14
+     - -1.17
+     - -0.021
+     - 0.007
+     - -1.8
+   * - ss, 1.7 V, -40 C (gain 4.61)
+     - +0.4 V
+     - 5.95
+     - 4.57
+     - 2.45
+     - 0.65
+     - 76
+   * - ss, 1.7 V, -40 C (gain 4.61)
+     - -0.4 V
+     - -6.80
+     - -5.32
+     - -2.93
+     - -0.73
+     - -47
+
+The runs were made by the following commands.
+
+.. code-block:: sh
+
+   signoff sim signoff/decflash.toml overdrive --corner ss --at temp=85
+   signoff sim signoff/decflash.toml overdrive --corner ss
+
+At 85 C the node settles with the loads' time constant and holds about
+1.1 to 1.2 LSB at 2 ns, in line with R17. At -40 C the pair's gate still lags the
+input by tens of millivolts 2 ns after the edge, and the residual decays with
+a time constant near 5 ns, which matches the 32.5 MHz input-switch pole of
+R19. This case will change with that repair and must be run again.

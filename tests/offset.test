@@ -1,0 +1,435 @@
+# ---------------------------------------------------------------------------
+# offset.test    trim schedule, threshold search and ngspice pipe
+# ---------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root    [file normalize [file join [file dirname [info script]] ..]]
+set cases   [file join $root tests cases]
+set scratch [file join $root build tcl tests offset]
+file mkdir $scratch
+lappend auto_path [file join $root tcl]
+package require decflash
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+# Trial codes of one channel, from the start code, for a list of decisions.
+proc trial_codes {decisions} {
+    set code $decflash::cal_start_code
+    set codes [list $code]
+    set step 0
+    foreach decision $decisions {
+        set code [decflash::cal_next_code $code $decision $step]
+        lappend codes $code
+        incr step
+    }
+    return $codes
+}
+
+# Trial codes against a preamp whose output crosses zero at code null.
+proc search_null {null} {
+    set code $decflash::cal_start_code
+    set codes [list $code]
+    for {set step 0} {$step < [decflash::cal_step_count]} {incr step} {
+        set code [decflash::cal_next_code $code [expr {$code > $null}] $step]
+        lappend codes $code
+    }
+    return $codes
+}
+
+proc read_case {name} {
+    set channel [open [file join $::cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# decision functions
+proc above {threshold input} {
+    expr {$input > $threshold}
+}
+
+proc below {threshold input} {
+    expr {$input < $threshold}
+}
+
+# Decides as above, except that the n-th decision is flipped.
+proc flip_once {threshold n input} {
+    incr ::decisions_made
+    set decision [expr {$input > $threshold}]
+    expr {$::decisions_made == $n ? !$decision : $decision}
+}
+
+proc search {threshold args} {
+    decflash::find_threshold [list above $threshold] {*}$args
+}
+
+# ---------------------------------------------------------------------------
+# Calibration schedule
+# ---------------------------------------------------------------------------
+
+test cal_next_code-1.1 {first moves are 6 codes from 16} -body {
+    list [decflash::cal_next_code 16 1 0] [decflash::cal_next_code 16 0 0]
+} -result {10 22}
+
+test cal_next_code-1.2 {moves of 4, 4, 2 and 1 codes} -body {
+    list [decflash::cal_next_code 10 1 1] [decflash::cal_next_code 10 0 1] \
+        [decflash::cal_next_code 14 1 2] [decflash::cal_next_code 14 0 2] \
+        [decflash::cal_next_code 18 1 3] [decflash::cal_next_code 18 0 3] \
+        [decflash::cal_next_code 16 1 4] [decflash::cal_next_code 16 0 4]
+} -result {6 14 10 18 16 20 15 17}
+
+test cal_next_code-1.3 {last step drops the code by one or keeps it} -body {
+    list [decflash::cal_next_code 15 1 5] [decflash::cal_next_code 15 0 5]
+} -result {14 15}
+
+test cal_next_code-1.4 {saturation at 0} -body {
+    list [decflash::cal_next_code 3 1 0] [decflash::cal_next_code 6 1 0] \
+        [decflash::cal_next_code 1 1 3] [decflash::cal_next_code 0 1 4] \
+        [decflash::cal_next_code 0 1 5]
+} -result {0 0 0 0 0}
+
+test cal_next_code-1.5 {saturation at 31} -body {
+    list [decflash::cal_next_code 28 0 0] [decflash::cal_next_code 27 0 1] \
+        [decflash::cal_next_code 30 0 3] [decflash::cal_next_code 31 0 4] \
+        [decflash::cal_next_code 31 0 5]
+} -result {31 31 31 31 31}
+
+test cal_next_code-1.6 {six steps} -body {
+    decflash::cal_step_count
+} -result 6
+
+test cal_next_code-2.1 {null at 23.4 codes} -body {
+    search_null 23.4
+} -result {16 22 26 22 24 23 23}
+
+test cal_next_code-2.2 {null at 9.6 codes} -body {
+    search_null 9.6
+} -result {16 10 6 10 8 9 9}
+
+test cal_next_code-2.3 {null at 15.5, no offset, ends at 15} -body {
+    search_null 15.5
+} -result {16 10 14 18 16 15 15}
+
+test cal_next_code-2.4 {null above the range saturates at 31} -body {
+    search_null 33
+} -result {16 22 26 30 31 31 31}
+
+test cal_next_code-2.5 {null below the range saturates at 0} -body {
+    search_null -1
+} -result {16 10 6 2 0 0 0}
+
+test cal_next_code-2.6 {a flipped first decision is recovered, null 17.5} -body {
+    trial_codes {1 0 0 1 0 0}
+} -result {16 10 14 18 16 17 17}
+
+test cal_next_code-2.7 {every null from -1 to 32 ends within one code} -body {
+    set misses {}
+    for {set tenth -10} {$tenth < 320} {incr tenth} {
+        set null [expr {$tenth / 10.0 + 0.05}]
+        set code [lindex [search_null $null] end]
+        if {abs($code - $null) > 1.0} {
+            lappend misses $null $code
+        }
+    }
+    set misses
+} -result {}
+
+test cal_next_code-3.1 {code outside 0 .. 31 fails} -body {
+    list [catch {decflash::cal_next_code 32 0 0} one] $one \
+        [catch {decflash::cal_next_code -1 0 0} two] $two
+} -result {1 {code '32' outside 0 .. 31} 1 {code '-1' outside 0 .. 31}}
+
+test cal_next_code-3.2 {decision other than 0 or 1 fails} -body {
+    decflash::cal_next_code 16 2 0
+} -returnCodes error -result {decision '2' is not 0 or 1}
+
+test cal_next_code-3.3 {step past the last fails} -body {
+    decflash::cal_next_code 16 0 6
+} -returnCodes error -result {step '6' outside 0 .. 5}
+
+# ---------------------------------------------------------------------------
+# Majority
+# ---------------------------------------------------------------------------
+
+test majority-1.1 {two of three in every position} -body {
+    list [decflash::majority {1 1 0}] [decflash::majority {1 0 1}] \
+        [decflash::majority {0 1 1}] [decflash::majority {1 1 1}]
+} -result {1 1 1 1}
+
+test majority-1.2 {one of three in every position} -body {
+    list [decflash::majority {1 0 0}] [decflash::majority {0 1 0}] \
+        [decflash::majority {0 0 1}] [decflash::majority {0 0 0}]
+} -result {0 0 0 0}
+
+test majority-1.3 {even count fails} -body {
+    decflash::majority {1 0}
+} -returnCodes error -result {majority of 2 votes, an odd count is needed}
+
+test majority-1.4 {vote other than 0 or 1 fails} -body {
+    decflash::majority {1 0.5 0}
+} -returnCodes error -result {vote '0.5' is not 0 or 1}
+
+# ---------------------------------------------------------------------------
+# Logic levels
+# ---------------------------------------------------------------------------
+
+test logic_level-1.1 {levels near the rails} -body {
+    list [decflash::logic_level 1.79 1.8] [decflash::logic_level 0.02 1.8]
+} -result {1 0}
+
+test logic_level-1.2 {the band follows the supply} -body {
+    list [decflash::logic_level 1.6 1.7] [catch {decflash::logic_level 1.6 1.9}]
+} -result {1 1}
+
+test logic_level-1.3 {a level between the rails fails} -body {
+    decflash::logic_level 0.9 1.8
+} -returnCodes error -result {latch output at 0.9 V has not resolved}
+
+test logic_level-1.4 {a level that is not a number fails} -body {
+    decflash::logic_level nan 1.8
+} -returnCodes error -result {level 'nan' against supply '1.8' is not a number}
+
+# ---------------------------------------------------------------------------
+# Threshold search
+# ---------------------------------------------------------------------------
+
+# The bracket ends within resolution, so its middle lies within half of it.
+proc within {found threshold resolution} {
+    expr {abs([dict get $found threshold] - $threshold) <= 0.5 * $resolution
+        && [dict get $found low] < $threshold && $threshold < [dict get $found high]
+        && [dict get $found high] - [dict get $found low] <= $resolution}
+}
+
+test find_threshold-1.1 {threshold outside the first bracket, above} -body {
+    within [search 12.3e-3 0 2e-3 64e-3 0.05e-3] 12.3e-3 0.05e-3
+} -result 1
+
+test find_threshold-1.2 {threshold below, and the count of decisions} -body {
+    set found [search -7.1e-3 0 2e-3 64e-3 0.05e-3]
+    list [within $found -7.1e-3 0.05e-3] [dict get $found decisions]
+} -result {1 13}
+
+test find_threshold-1.3 {threshold inside the first bracket} -body {
+    within [search 0.43e-3 0 2e-3 64e-3 0.05e-3] 0.43e-3 0.05e-3
+} -result 1
+
+test find_threshold-1.4 {search about a centre other than zero} -body {
+    within [search 103.1e-3 0.1 2e-3 64e-3 0.05e-3] 103.1e-3 0.05e-3
+} -result 1
+
+test find_threshold-1.5 {finer resolution} -body {
+    within [search 1.2345e-3 0 2e-3 64e-3 0.001e-3] 1.2345e-3 0.001e-3
+} -result 1
+
+test find_threshold-1.6 {a threshold twice as large or of the other sign is not found} -body {
+    set found [search 5.2e-3 0 2e-3 64e-3 0.05e-3]
+    list [within $found 10.4e-3 0.05e-3] [within $found -5.2e-3 0.05e-3]
+} -result {0 0}
+
+test find_threshold-2.1 {decision falling with the input fails} -body {
+    decflash::find_threshold {below 0.5e-3} 0 2e-3 64e-3 0.05e-3
+} -returnCodes error -result {decision falls from 1 at -0.002 to 0 at 0.002}
+
+test find_threshold-2.2 {falling decision far from the centre fails} -body {
+    decflash::find_threshold {below 12.3e-3} 0 2e-3 64e-3 0.05e-3
+} -returnCodes error -result {no threshold within 0.064 of 0: decision 1 down to -0.064}
+
+test find_threshold-2.3 {threshold beyond the limit fails} -body {
+    search 70e-3 0 2e-3 64e-3 0.05e-3
+} -returnCodes error -result {no threshold within 0.064 of 0: decision 0 up to 0.064}
+
+# Threshold 1.1 mV: decisions at -2, 2, 0, 1, 1.5 ... mV. The fifth, flipped,
+# leaves a bracket of [1.5, 1.53125] mV; the tenth is the check of the low end.
+test find_threshold-2.4 {a flipped decision in the bisection fails} -body {
+    set ::decisions_made 0
+    decflash::find_threshold {flip_once 1.1e-3 5} 0 2e-3 64e-3 0.05e-3
+} -returnCodes error -result {decisions at 0.0015 and 0.00153125 did not repeat}
+
+test find_threshold-2.5 {a flipped check of the bracket fails} -body {
+    set ::decisions_made 0
+    decflash::find_threshold {flip_once 1.1e-3 10} 0 2e-3 64e-3 0.05e-3
+} -returnCodes error -result {decisions at 0.00109375 and 0.001125 did not repeat}
+
+test find_threshold-2.6 {decision other than 0 or 1 fails} -body {
+    decflash::find_threshold {apply {{input} {return x}}} 0 2e-3 64e-3 0.05e-3
+} -returnCodes error -result {decision 'x' at input -0.002 is not 0 or 1}
+
+test find_threshold-2.7 {resolution of zero fails} -body {
+    search 1e-3 0 2e-3 64e-3 0
+} -returnCodes error -result {need step > 0, resolution > 0, limit >= step and margin >= 0}
+
+# Threshold 1.1 mV, bracket [1.09375, 1.125] mV: the tenth decision, the
+# check of the low end, is flipped. Taken at 0.05 mV below the bracket, it
+# still fails; taken at 0.2 mV below, the threshold stands. A decision that
+# depends on its history is then found within the margin.
+test find_threshold-3.1 {a flipped check fails at the margin} -body {
+    set ::decisions_made 0
+    decflash::find_threshold {flip_once 1.1e-3 10} 0 2e-3 64e-3 0.05e-3 0.05e-3
+} -returnCodes error -result {decisions at 0.00104375 and 0.001175 did not repeat}
+
+# Decides 1 from 1.0 mV after a 0 and from 1.06 mV after a 1.
+proc hysteresis {input} {
+    set threshold [expr {$::last_decision ? 1.06e-3 : 1.0e-3}]
+    set ::last_decision [expr {$input > $threshold}]
+}
+
+test find_threshold-3.2 {history within the margin passes} -body {
+    set ::last_decision 0
+    set found [decflash::find_threshold hysteresis 0 2e-3 64e-3 0.05e-3 0.2e-3]
+    expr {abs([dict get $found threshold] - 1.03e-3) <= 0.06e-3}
+} -result 1
+
+test find_threshold-3.3 {history beyond the margin fails} -body {
+    set ::last_decision 0
+    decflash::find_threshold hysteresis 0 2e-3 64e-3 0.05e-3 0.02e-3
+} -returnCodes error -match glob -result {decisions at * and * did not repeat}
+
+test find_threshold-3.4 {negative margin fails} -body {
+    search 1e-3 0 2e-3 64e-3 0.05e-3 -0.1e-3
+} -returnCodes error -result {need step > 0, resolution > 0, limit >= step and margin >= 0}
+
+# ---------------------------------------------------------------------------
+# Worst node
+# ---------------------------------------------------------------------------
+
+test worst_node-1.1 {larger negative error in either order} -body {
+    list [decflash::worst_node {4 0.5e-3 6 -1.2e-3}] [decflash::worst_node {6 -1.2e-3 4 0.5e-3}]
+} -result {{6 -1.2e-3} {6 -1.2e-3}}
+
+test worst_node-1.2 {larger positive error in either order} -body {
+    list [decflash::worst_node {4 0.9e-3 8 -0.3e-3}] [decflash::worst_node {8 -0.3e-3 4 0.9e-3}]
+} -result {{4 0.9e-3} {4 0.9e-3}}
+
+test worst_node-1.3 {one node} -body {
+    decflash::worst_node {4 -0.2e-3}
+} -result {4 -0.2e-3}
+
+test worst_node-1.4 {no node fails} -body {
+    decflash::worst_node {}
+} -returnCodes error -result {worst of no nodes}
+
+# ---------------------------------------------------------------------------
+# ngspice print output
+# ---------------------------------------------------------------------------
+
+test parse_print-1.1 {values of the names asked for} -body {
+    decflash::parse_print [read_case print_values.txt] {now d4 O4}
+} -result {now 3.8101700000e-08 d4 6.9958049131e-08 o4 -3.6012345678e-03}
+
+test parse_print-1.2 {garbled line fails} -body {
+    decflash::parse_print [read_case print_garbled.txt] {now d4 o4}
+} -returnCodes error -result {ngspice printed 'd4 = 6.99580o4 = -3.6012345678e-03', which is not a number}
+
+test parse_print-1.3 {missing line fails} -body {
+    decflash::parse_print [read_case print_missing.txt] {now d4 o4}
+} -returnCodes error -result {ngspice printed no value for d4}
+
+test parse_print-1.4 {a name printed twice fails} -body {
+    decflash::parse_print "d4 = 1.8\nd4 = 0.0" {d4}
+} -returnCodes error -result {ngspice printed d4 twice}
+
+test parse_print-1.5 {empty output fails} -body {
+    decflash::parse_print "" {now}
+} -returnCodes error -result {ngspice printed no value for now}
+
+# ---------------------------------------------------------------------------
+# ngspice pipe
+# ---------------------------------------------------------------------------
+
+# An RC of 1 ns, paused at 5 ns, its source stepped from 1 V to 2 V, and
+# resumed to 6 ns.
+test spice-1.1 {pause, alter and resume an RC step} -body {
+    set spice [decflash::spice_open $scratch [file join $scratch pipe_rc.log]]
+    decflash::spice_send $spice [list "source [file join $cases pipe_rc.cir]" "save v(out)"]
+    set commands {"let n = length(time)" "let now = time[n-1]" "let vout = v(out)[n-1]" "print now vout"}
+    set first [decflash::parse_print [decflash::spice_send $spice \
+        [list "stop when time > 5n" "tran 10p 20n" {*}$commands]] {now vout}]
+    set second [decflash::parse_print [decflash::spice_send $spice \
+        [list "delete all" "alter v1 dc = 2" "stop when time > 6n" "resume" {*}$commands]] {now vout}]
+    decflash::spice_close $spice
+    set step_time [dict get $first now]
+    set now [dict get $second now]
+    set expected [expr {2.0 - exp(-($now - $step_time) / 1e-9)}]
+    list [format %.4f [dict get $first vout]] \
+        [expr {abs($now - 6e-9) < 0.02e-9}] \
+        [expr {abs([dict get $second vout] - $expected) < 0.002}]
+} -result {1.0000 1 1}
+
+test spice-1.2 {an ngspice error fails the command} -body {
+    set spice [decflash::spice_open $scratch [file join $scratch pipe_error.log]]
+    set caught [catch {decflash::spice_send $spice [list "print nosuch"]} message]
+    decflash::spice_close $spice
+    list $caught $message
+} -match glob -result {1 {ngspice: Warning from checkvalid: vector nosuch*}}
+
+test spice-1.3 {a missing deck fails} -body {
+    set spice [decflash::spice_open $scratch [file join $scratch pipe_missing.log]]
+    set caught [catch {decflash::spice_send $spice \
+        [list "source [file join $cases no_such_deck.cir]"]} message]
+    decflash::spice_close $spice
+    list $caught [string match ngspice:* $message]
+} -result {1 1}
+
+test spice-1.4 {ngspice ending early fails} -body {
+    set spice [decflash::spice_open $scratch [file join $scratch pipe_quit.log]]
+    set caught [catch {decflash::spice_send $spice [list quit]} message]
+    decflash::spice_close $spice
+    list $caught $message
+} -result {1 {ngspice ended before '@@decflash 2'}}
+
+test spice-1.5 {a missing run folder fails} -body {
+    decflash::spice_open [file join $scratch no_such_folder] [file join $scratch pipe_none.log]
+} -returnCodes error -match glob -result {*no_such_folder: no such folder}
+
+# ---------------------------------------------------------------------------
+# Bench failures
+# ---------------------------------------------------------------------------
+
+# Runs benches/offset.tcl with the given SIGNOFF_ variables, others unset.
+proc run_bench {settings} {
+    set names {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VCM}
+    foreach name $names {
+        unset -nocomplain ::env($name)
+    }
+    dict for {name value} $settings {
+        set ::env($name) $value
+    }
+    set status [catch {exec [info nameofexecutable] [file join $::root benches offset.tcl] \
+        2>@1} output options]
+    foreach name $names {
+        unset -nocomplain ::env($name)
+    }
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        return -code error $output
+    }
+    list $status $output
+}
+
+set bench_folder [file join $scratch bench]
+file mkdir $bench_folder
+set bench_settings [dict create SIGNOFF_DIR $bench_folder \
+    SIGNOFF_HEADER [file join $cases offset_header.spice] \
+    SIGNOFF_NETLIST [file join $cases offset_no_cells.spice] SIGNOFF_VDD 1.8 SIGNOFF_VCM 0.9]
+
+test bench-1.1 {unset SIGNOFF_NETLIST fails} -body {
+    run_bench [dict remove $bench_settings SIGNOFF_NETLIST]
+} -match glob -result {1 {offset: SIGNOFF_NETLIST is not set*}}
+
+test bench-1.2 {missing netlist fails} -body {
+    run_bench [dict replace $bench_settings SIGNOFF_NETLIST [file join $cases no_cells.spice]]
+} -match glob -result {1 {offset: *no_cells.spice: no such file*}}
+
+test bench-1.3 {supply that is not a voltage fails} -body {
+    run_bench [dict replace $bench_settings SIGNOFF_VDD 1.8V]
+} -match glob -result {1 {offset: SIGNOFF_VDD '1.8V' is not a voltage*}}
+
+# The deck loads, but its cells are missing, so ngspice stops at the first.
+test bench-1.4 {an ngspice error fails the bench} -body {
+    run_bench $bench_settings
+} -match glob -result {1 {offset: ngspice: Error: unknown subckt: *}}
+
+cleanupTests
