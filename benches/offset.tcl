@@ -10,10 +10,17 @@ package require decflash
 # Bench constants
 # ---------------------------------------------------------------------------
 
-# Preamp i compares with (i - 4) x 100 mV. An end node can join the measured
-# list once the bench holds an end with its link.
-set slices         {2 3 4 5 6}
-set measured_nodes {4}
+# Preamp i compares with (i - 4) x 100 mV. The whole core is simulated, so
+# the end nodes see the link and every node its real neighbours.
+set networks {
+    core {
+        include  offset_core.inc
+        title    "the whole converter core"
+        slices   {0 1 2 3 4 5 6 7 8}
+        nodes    {0 4 8}
+        prefix   xcore.
+    }
+}
 set reference_step 0.1
 
 # Rising clock edges at 10 ns + 20 ns k, as in offset.inc. Each cycle pauses
@@ -58,10 +65,16 @@ proc fail {message} {
 # ---------------------------------------------------------------------------
 
 # Alters wait in pending until the next cycle is run.
-set pending     {}
-set cycle       -1
-set bits        [dict create]
-set split_votes 0
+proc reset_state {network} {
+    global networks slices measured_nodes pending cycle bits split_votes prefix
+    set slices         [dict get $networks $network slices]
+    set prefix         [dict get $networks $network prefix]
+    set measured_nodes [dict get $networks $network nodes]
+    set pending        {}
+    set cycle          -1
+    set bits           [dict create]
+    set split_votes    0
+}
 
 proc queue {command} {
     lappend ::pending $command
@@ -107,7 +120,7 @@ proc every_slice {code} {
 # Sends the pending alters and runs to the next pause. Returns the node
 # latches' decisions and the preamp outputs (OUTP - OUTN), by slice.
 proc run_cycle {} {
-    global spice cycle pending slices period first_edge read_delay vdd
+    global spice cycle pending slices period first_edge read_delay vdd prefix
     incr cycle
     set pause [expr {$first_edge + $cycle * $period + $read_delay}]
     set start [expr {$cycle == 0 ? "tran $::time_step $::stop_time" : "resume"}]
@@ -117,7 +130,7 @@ proc run_cycle {} {
     set names now
     foreach slice $slices {
         lappend commands "let d$slice = v(q${slice}0)\[n-1\]" \
-            "let o$slice = v(outp$slice)\[n-1\] - v(outn$slice)\[n-1\]"
+            "let o$slice = v(${prefix}outp$slice)\[n-1\] - v(${prefix}outn$slice)\[n-1\]"
         lappend names d$slice o$slice
     }
     lappend commands "print [join $names]"
@@ -177,22 +190,25 @@ proc threshold_errors {} {
 # ---------------------------------------------------------------------------
 
 # Q0 must be high when the latch input OUTP - OUTN is positive, and the
-# measured node's input must move that input the same way.
+# measured node's input must move that input the same way about its ideal
+# threshold.
 proc check_latches {} {
     global slices measured_nodes search_limit polarity_margin
-    foreach input [list $search_limit [expr {-$search_limit}]] {
-        set_input $input
-        set result [run_cycle]
-        foreach slice $slices {
-            set output [dict get $result output $slice]
-            set level [dict get $result level $slice]
-            if {abs($output) > $polarity_margin && $level != ($output > 0)} {
-                error [format "node %d decided %d with its latch input at %.4g V" $slice $level $output]
+    foreach node $measured_nodes {
+        foreach offset [list $search_limit [expr {-$search_limit}]] {
+            set input [expr {[ideal_threshold $node] + $offset}]
+            set_input $input
+            set result [run_cycle]
+            foreach slice $slices {
+                set output [dict get $result output $slice]
+                set level [dict get $result level $slice]
+                if {abs($output) > $polarity_margin && $level != ($output > 0)} {
+                    error [format "node %d decided %d with its latch input at %.4g V" \
+                        $slice $level $output]
+                }
             }
-        }
-        foreach node $measured_nodes {
             set output [dict get $result output $node]
-            if {!(abs($output) > $polarity_margin) || ($output > 0) != ($input > 0)} {
+            if {!(abs($output) > $polarity_margin) || ($output > 0) != ($offset > 0)} {
                 error [format "node %d output %.4g V at input %.4g V" $node $output $input]
             }
         }
@@ -250,6 +266,79 @@ proc calibrate {} {
 }
 
 # ---------------------------------------------------------------------------
+# Network run
+# ---------------------------------------------------------------------------
+
+# One ngspice session: check the latches and the trim, measure the thresholds
+# at the reset code, calibrate, and measure them again.
+proc measure_network {network} {
+    global env networks bench_folder folder slices spice log cycle split_votes prefix
+    reset_state $network
+    set include [file join $bench_folder [dict get $networks $network include]]
+    if {![file isfile $include]} {
+        error "$include: no such file"
+    }
+
+    set deck [file join $folder offset_$network.sp]
+    set channel [open $deck w]
+    puts $channel "* offset bench, [dict get $networks $network title]"
+    puts $channel ".include \"$env(SIGNOFF_HEADER)\""
+    puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
+    puts $channel ".include \"[file join $bench_folder offset.inc]\""
+    puts $channel ".include \"$include\""
+    puts $channel ".include \"[file join $bench_folder .. spice core.spice]\""
+    puts $channel ".end"
+    close $channel
+
+    set log [open [file join $folder offset_$network.log] w]
+    fconfigure $log -buffering line
+    set result [catch {
+        set spice [decflash::spice_open $folder [file join $folder ngspice_$network.log]]
+        decflash::spice_send $spice [list "source $deck"]
+        set saved {}
+        foreach slice $slices {
+            lappend saved v(q${slice}0) v(${prefix}outp$slice) v(${prefix}outn$slice)
+        }
+        decflash::spice_send $spice [list "save [join $saved]"]
+
+        # The first strobes settle the SR latches, which start undecided.
+        set_cal 0
+        set_codes [every_slice $decflash::cal_start_code]
+        set_input [ideal_threshold [lindex [dict get $networks $network nodes] 0]]
+        run_cycle
+        run_cycle
+        check_latches
+        check_trim
+
+        set_cal 0
+        set_codes [every_slice $decflash::cal_start_code]
+        run_cycle
+        set before [threshold_errors]
+        puts $log "before: $before, cycle $cycle"
+
+        set codes [calibrate]
+        set_cal 0
+        set_codes $codes
+        run_cycle
+        set after [threshold_errors]
+        puts $log "after: $after, cycle $cycle"
+
+        decflash::spice_send $spice [list "rusage all"]
+        set cpu [cpu_seconds [pid $spice]]
+    } message options]
+    if {[info exists spice]} {
+        decflash::spice_close $spice
+        unset spice
+    }
+    close $log
+    if {$result} {
+        return -options $options $message
+    }
+    dict create codes $codes before $before after $after cycles [expr {$cycle + 1}] \
+        split_votes $split_votes cpu $cpu
+}
+
+# ---------------------------------------------------------------------------
 # Run
 # ---------------------------------------------------------------------------
 
@@ -266,8 +355,7 @@ foreach name {SIGNOFF_VDD SIGNOFF_VCM} {
 set vdd $env(SIGNOFF_VDD)
 set vcm $env(SIGNOFF_VCM)
 set folder $env(SIGNOFF_DIR)
-set include [file join $bench_folder offset.inc]
-foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $include] {
+foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $bench_folder offset.inc]] {
     if {![file isfile $path]} {
         fail "$path: no such file"
     }
@@ -276,76 +364,30 @@ if {![file isdirectory $folder]} {
     fail "$folder: no such folder"
 }
 
-set deck [file join $folder offset.sp]
-set channel [open $deck w]
-puts $channel "* offset bench, slices 2 to 6"
-puts $channel ".include \"$env(SIGNOFF_HEADER)\""
-puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
-puts $channel ".include \"$include\""
-puts $channel ".end"
-close $channel
-
-set log [open [file join $folder offset.log] w]
-fconfigure $log -buffering line
-set result [catch {
-    set spice [decflash::spice_open $folder [file join $folder ngspice.log]]
-    decflash::spice_send $spice [list "source $deck"]
-    set saved {}
-    foreach slice $slices {
-        lappend saved v(q${slice}0) v(outp$slice) v(outn$slice)
+# A failure fails the run before any figure is printed.
+set results [dict create]
+foreach network [dict keys $networks] {
+    if {[catch {measure_network $network} result]} {
+        fail "$network network: $result"
     }
-    decflash::spice_send $spice [list "save [join $saved]"]
-
-    # The first strobes settle the SR latches, which start undecided.
-    set_cal 0
-    set_codes [every_slice $decflash::cal_start_code]
-    set_input 0
-    run_cycle
-    run_cycle
-    check_latches
-    check_trim
-
-    set_cal 0
-    set_codes [every_slice $decflash::cal_start_code]
-    run_cycle
-    set before [threshold_errors]
-    puts $log "before: $before, cycle $cycle"
-
-    set codes [calibrate]
-    set_cal 0
-    set_codes $codes
-    run_cycle
-    set after [threshold_errors]
-    puts $log "after: $after, cycle $cycle"
-
-    decflash::spice_send $spice [list "rusage all"]
-    set cpu [cpu_seconds [pid $spice]]
-} message]
-if {[info exists spice]} {
-    decflash::spice_close $spice
+    dict set results $network $result
 }
-close $log
-if {$result} {
-    fail $message
+if {[catch {decflash::offset_figures $results} figures]} {
+    fail $figures
 }
 
 # ---------------------------------------------------------------------------
 # Figures, in input-referred millivolts
 # ---------------------------------------------------------------------------
 
-foreach slice $slices {
-    puts "code_node$slice = [dict get $codes $slice]"
+foreach {name value} $figures {
+    puts "$name = $value"
 }
-foreach node $measured_nodes {
-    puts [format "threshold_before_mv_node%d = %.4f" $node [expr {1e3 * [dict get $before $node]}]]
-    puts [format "before_mv_node%d = %.4f" $node [expr {1e3 * abs([dict get $before $node])}]]
-    puts [format "threshold_mv_node%d = %.4f" $node [expr {1e3 * [dict get $after $node]}]]
-    puts [format "residual_mv_node%d = %.4f" $node [expr {1e3 * abs([dict get $after $node])}]]
+set cpu 0.0
+dict for {network result} $results {
+    puts [format "offset, %s network: %d clock cycles, %d split votes, ngspice %.1f s of CPU" \
+        $network [dict get $result cycles] [dict get $result split_votes] [dict get $result cpu]]
+    set cpu [expr {$cpu + [dict get $result cpu]}]
 }
-lassign [decflash::worst_node $before] node error
-puts [format "before_mv = %.4f" [expr {1e3 * abs($error)}]]
-lassign [decflash::worst_node $after] node error
-puts [format "residual_mv = %.4f" [expr {1e3 * abs($error)}]]
-puts [format "offset: %d clock cycles, %d split votes, ngspice %.1f s of CPU" \
-    [expr {$cycle + 1}] $split_votes $cpu]
+puts [format "offset: ngspice %.1f s of CPU in all" $cpu]
 exit 0

@@ -1,8 +1,10 @@
 * slice_ac.sp    preamp gain and bandwidth with string and latch loads
+* ---------------------------------------------------------------------------
 
 .include slices.inc
 .param vdiff=0
 .param vcm=0.9
+.csparam ibias_source = {ibias}
 
 * calibration off, clock parked low so the latches sit precharged
 VCAL      CAL    0      0
@@ -14,7 +16,8 @@ op
 let tail_ua = 1e6*@m.xs4.xpre.xm6.msky130_fd_pr__nfet_01v8[id]
 let tail_vds_v = v(xs4.xpre.tail1)
 print tail_ua tail_vds_v
-let ibias_ua = 10e6*0 + 1e6*(10e-6 - v(ibias)/100e6)
+* bias current past the 100 MOhm shunt
+let ibias_ua = 1e6*(ibias_source - v(ibias)/100e6)
 print ibias_ua
 let cm_v = (v(outp4)+v(outn4))/2
 print cm_v

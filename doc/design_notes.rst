@@ -68,3 +68,34 @@ budget. The tail (W = 180 µm, L = 1 µm) is only moderately inverted, and its
 short channel loses current to channel-length modulation against the
 diode, which sits at its own VGS. A longer tail at the same inversion level
 is the planned fix and is not built yet.
+
+1.6 Interpolated thresholds pulled by preamp compression
+--------------------------------------------------------
+
+``signoff sim signoff/decflash.toml ramp --corner tt --samples 0`` with
+equal string segments gave a DNL of 0.25 LSB and an INL of 0.39 LSB with no
+mismatch. In every slice the first tap sat 0.16 LSB low and the third
+0.15 LSB high, while the middle tap held its place. Near a tap's threshold
+the far preamp is three LSB from its own null and already compressed, so it
+pulls less than a linear preamp would. The string's outer segments were
+lengthened to 1.156 RL and the inner ones shortened to 0.844 RL, keeping
+4 RL in all, which moves the outer taps to where the compressed outputs
+cross. The same run then gave 0.06 LSB of DNL and 0.10 LSB of INL, and the
+mismatch samples at tt met the 0.5 LSB rows (0.35 LSB at worst). The
+compression grows in the cold, so the correction is smaller than needed at
+ss, -40 C and larger at ff, 85 C.
+
+1.7 Calibration ends on the code below the null
+-----------------------------------------------
+
+The search keeps the code or drops it by one in its last step, so it ends on
+the highest code whose decision is low. The calibrated threshold then lies
+between zero and one code step from the ideal, never below it.
+``signoff sim signoff/decflash.toml offset --corner tt --samples 0`` prints
+1.45 mV, against 0.3 mV for a bench without mismatch, although the network
+itself adds only 0.03 mV. With every preamp trimmed together one code moves
+the threshold about 3 mV, so the 3 mV row holds with little margin (2.55 mV
+at worst over five samples at tt) and the 1.5 mV stretch row cannot be met.
+A half-unit source that the trim DAC steers one way during calibration and
+the other way after it would make the search round to the nearest code. It
+is not built yet, and the case is listed in signoff/pending.

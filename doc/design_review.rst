@@ -61,7 +61,8 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        2.6 mV at ff, 85 C, residual budgeted as one step.
      - trim bench at tt, ss and ff (range at ss, step at ff), offset bench
        at ff.
-     - The trim bench has not been run at the three corners yet.
+     - Range 32.7, 27.3 and 36.7 mV at tt, ss and ff, step from code 15
+       to 16 of 2.16, 2.15 and 2.10 mV. Section 4.4.
    * - R3 Search schedule
      - Trial codes from 16 with steps 8, 4, 2, 2, 1, 1 reach -2 to 34. A
        null at code 30.4 tries 32, wraps to 0 and ends at code 2, 1.8 LSB
@@ -73,7 +74,9 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - RTL bench sweeping each channel's null from -1 to 32 with and without
        a flipped first decision, and one whole-converter case with a null
        above code 30.
-     - Neither the sweep nor the whole-converter case has been run yet.
+     - The RTL bench passes 592 cases with none listed as a miss, and
+       calibration ends at edge 26 after reset release. The
+       whole-converter case with a null above code 30 has not been run.
    * - R4 String ends
      - Preamps 0 and 8 have one string neighbour. THERM[0] moved 0.35 LSB
        and RANGE_LO 0.59 LSB, and INL reached 0.38 LSB without mismatch.
@@ -83,7 +86,8 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - agreement bench at tt without mismatch, printing the transitions of
        RANGE_LO, THERM[0..3], THERM[27..30] and RANGE_HI from the nominal
        ramp.
-     - The end transitions have not been run yet.
+     - Nominal ramp at tt: every end transition within 0.15 LSB of its
+       place. The agreement bench waits for the model. Section 4.5.
    * - R5 Linearity terms
      - The node latch's offset is carried into the neighbouring taps, about
        1.25 times the planned spread, and the ramp reads transitions in
@@ -93,7 +97,9 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - Both terms budgeted, latch offset 7 mV sigma, gain from R1.
      - ramp rows on both seeds at every corner, and a model sweep over many
        seeds as a make target.
-     - The ramp rows have not been run yet.
+     - No missing code at any corner on both samples. DNL at most 0.35,
+       0.35 and 0.44 LSB at tt, ss and ff, INL 0.35 LSB at tt. The model
+       sweep waits for the model. Section 4.5.
    * - R6 Tail headroom of preamp 0
      - With both gates of preamp 0's pair at T0 = 0.7 V at ss, 1.7 V, -40 C
        the tail sat at 0.04 to 0.12 V and lost 20 to 30% of its current.
@@ -114,7 +120,10 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - Calibrate every preamp of the bench at once and measure slice 4 in
        a network symmetric about it (R15).
      - offset bench once without mismatch, which must print under 0.3 mV.
-     - The offset bench has not been run without mismatch yet.
+     - 1.45 mV at tt without mismatch, against 0.3 mV, so the check
+       is missed. The network adds 0.03 mV (the midpoint of the
+       thresholds at codes 15 and 16), and the rest is the search,
+       which ends on the code below the null. Section 4.6.
    * - R8 Ramp CPU time
      - About 8,000 unknowns at 300 to 500 timepoints a cycle over 347
        cycles take 25 to 40 minutes a run. A planted fault on a
@@ -125,7 +134,8 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        no planted fault on a ramp row, and only the needed nodes saved.
      - .options acct figures of the ramp at tt and ss, and one timed whole
        CI run.
-     - The ramp's CPU time has not been measured yet.
+     - 701 and 727 s at tt, 771 and 786 s at ss, with six ramp runs
+       sharing eight cores. The bench's minutes are set to 21. Section 4.5.
    * - R9 Tap delays
      - The input moves 2.3 LSB/ns at full scale and 23 MHz. A middle tap
        lagging its node by 0.4 ns puts 0.9 LSB on every fourth threshold.
@@ -162,7 +172,9 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        standard loads and currents at both ends. Built in the first landing.
      - offset bench holding an end with its link, and the end thresholds
        printed by the ramp.
-     - Neither run has been made yet.
+     - The nominal ramp puts RANGE_LO at -0.10 LSB and RANGE_HI at
+       +0.00 LSB. The offset bench does not yet hold an end, so the
+       calibrated end thresholds are not measured.
    * - R13 Trim range at ss, -40 C
      - Unit 0.556 µA gave ±21.0 mV (step 1.71 mV) against 24 mV, because
        gm rises in the cold while the unit is fixed.
@@ -170,7 +182,8 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - A larger unit with the ff, 85 C step held within the residual
        budget, a unit that tracks gm, or a sixth bit.
      - trim bench at tt, ss and ff.
-     - The trim bench has not been run with the new unit yet.
+     - The unit was widened to 0.68 µA (2.5 µm fingers). Range 27.3 mV
+       at ss, -40 C, step 2.10 mV at ff, 85 C. Section 4.4.
    * - R14 Ladder mismatch
      - Each 1.41 µm by 3.13 µm segment has about 1.5% sigma, so
        T(i) - T(8-i) carries about 1 mV sigma that calibration cannot
@@ -179,14 +192,17 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - Segments near w = 5.7 µm, l = 16 µm (about 0.3% sigma).
      - offset bench measuring a slice with unequal references (slice 2 or
        6).
-     - The offset bench has not been run on such a slice yet.
+     - Not built yet. The ladder keeps its first-cut segments, and the
+       offset bench measures slice 4 only.
    * - R15 Truncated bench network
      - With preamps 3 to 6 alone, node 4's second neighbours do not cancel
        and its calibrated threshold sits 2.1 mV off without mismatch.
      - Medium
      - A bench network symmetric about each measured node.
      - offset bench without mismatch, under 0.3 mV.
-     - The offset bench has not been run without mismatch yet.
+     - Slices 2 to 6 are held, symmetric about node 4. Without mismatch
+       the thresholds at codes 15 and 16 lie at +1.45 and -1.52 mV, a
+       midpoint of -0.03 mV. Section 4.6.
    * - R16 Decision capture
      - The decisions were sampled on the rising edge that fires the
        latches, so a late latch near its null could change a vote inside
@@ -195,8 +211,11 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - The nine decisions are registered on the falling edge.
      - RTL bench and ramp with the new schedule, and the flow constrains
        the path.
-     - The RTL bench, the ramp and the flow have not been run on the new
-       schedule yet.
+     - Built. In the RTL bench's late case the decisions are unknown from
+       0.5 ns before each rising edge to 3 ns after it. It passes, and the
+       same case fails 126 times when the votes are read on the rising
+       edge. The ramp calibrates in 27 cycles at every corner. The flow is
+       not built yet.
    * - R17 Overdrive-recovery budget
      - A saturated output near 1.1 V decays with 0.7 to 0.8 ns, so 0.5 to
        1 LSB remains 2 ns after the input returns, against 0.1 LSB.
@@ -212,9 +231,14 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        linear solve of its network, against a 0.05 LSB budget.
      - Medium
      - Measure it on the whole converter without mismatch, then mend the
-       cause or carry the measured figure into the DNL budget.
+       cause. The string's outer segments are lengthened so that the
+       outer taps sit where the compressed preamps cross.
      - nominal ramp printing each threshold's deviation.
-     - The nominal ramp has not been run yet.
+     - Equal segments put each slice's first tap 0.16 LSB low and its
+       third 0.15 LSB high (nominal DNL 0.25, INL 0.39 LSB). Preamp
+       compression is the cause, and the string's outer segments are now
+       1.156 RL, which gives a nominal DNL of 0.06 and INL of 0.10 LSB.
+       Section 4.5.
    * - R19 Input switches
      - At ss, 1.7 V, -40 C the CMOS switch from VINP to the pair's gate is
        nearly off, so the input sees many kΩ and the -3 dB point falls to
@@ -225,8 +249,8 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        every corner and crossing.
      - slice_ac at ss, -40 C as a row of the project's configuration, with
        the gate-node pole printed.
-     - 32.5 MHz with the first-cut switch, as found. The repaired switch
-       has not been run yet. Section 4.1.
+     - 32.5 MHz with the first-cut switch, as found. The repair is not
+       built yet. Section 4.1.
 
 3 Stability and start-up
 ========================
@@ -241,8 +265,8 @@ stability or start-up row applies.
 =============
 
 Every run below is a schematic simulation with estimated wire loads, made by
-``signoff sim`` from the repository root. ``make review`` repeats all of
-them. The crossing corners are defined in ``benches/crossings.toml``, which
+``signoff sim`` from the repository root. ``make review`` repeats the runs of
+sections 4.1 to 4.3, and each later section names its own command. The crossing corners are defined in ``benches/crossings.toml``, which
 holds the specification's gain and bandwidth limits at those corners.
 
 4.1 Slice gain, bandwidth and bias
@@ -465,3 +489,166 @@ At 85 C the node settles with the loads' time constant and holds about
 input by tens of millivolts 2 ns after the edge, and the residual decays with
 a time constant near 5 ns, which matches the 32.5 MHz input-switch pole of
 R19. This case will change with that repair and must be run again.
+
+4.4 Trim range
+--------------
+
+The trim bench finds slice 4's threshold at codes 0, 15, 16 and 31 by false
+position on operating points of the three-slice network, 22 operating points
+in all. The figures in the following table are input-referred and
+differential.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (mV)
+     - Code 15 (mV)
+     - Code 16 (mV)
+     - Code 31 (mV)
+     - Range (mV)
+     - Step 15 to 16 (mV)
+     - CPU (s)
+   * - tt, 1.8 V, 27 C
+     - 35.14
+     - 3.42
+     - 1.26
+     - -30.38
+     - 32.72
+     - 2.16
+     - 8.7
+   * - ss, 1.7 V, -40 C
+     - 29.58
+     - 3.24
+     - 1.09
+     - -25.18
+     - 27.34
+     - 2.15
+     - 10.8
+   * - ff, 1.9 V, 85 C
+     - 39.25
+     - 3.52
+     - 1.42
+     - -34.24
+     - 36.70
+     - 2.10
+     - 8.8
+
+The runs were made by ``signoff sim signoff/decflash.toml trim --corner C``
+for C of tt, ss and ff. Before the unit was widened, the same bench gave
+21.0 mV at ss.
+
+4.5 Whole-converter ramp
+------------------------
+
+The ramp bench calibrates the whole converter through decflash_cal in
+d_cosim, then converts a 320-cycle ramp from -16.8 to +16.8 LSB. Each
+locked mismatch sample gave the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Missing codes
+     - DNL (LSB)
+     - INL (LSB)
+     - Calibration (cycles)
+     - Power (mW)
+     - Run time (s)
+   * - tt, 1.8 V, 27 C
+     - 0, 0
+     - 0.27, 0.35
+     - 0.35, 0.35
+     - 27, 27
+     - 2.19, 2.29
+     - 701, 727
+   * - ss, 1.7 V, -40 C
+     - 0, 0
+     - 0.27, 0.35
+     - 0.26, 0.35
+     - 27, 27
+     - 1.95, 2.04
+     - 786, 771
+   * - ff, 1.9 V, 85 C
+     - 0, 0
+     - 0.37, 0.44
+     - 0.32, 0.48
+     - 27, 27
+     - 2.41, 2.51
+     - 693, 670
+
+The runs were made by ``signoff sim signoff/decflash.toml ramp --corner C``.
+The run time is ngspice's transient analysis time, which this build of
+ngspice reports as elapsed time, with six ramp runs sharing eight cores. The
+bench's minutes are 21, 1.5 times the slower run with its netlist parse.
+
+Without mismatch (``signoff sim signoff/decflash.toml ramp --corner tt
+--samples 0``) the ramp gives a DNL of 0.06 LSB and an INL of 0.10 LSB. The
+end transitions, in LSB from their ideal places, are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RANGE_LO
+     - THERM[0]
+     - THERM[1]
+     - THERM[2]
+     - THERM[3]
+     - THERM[27]
+     - THERM[28]
+     - THERM[29]
+     - THERM[30]
+     - RANGE_HI
+   * - -0.10
+     - -0.05
+     - -0.00
+     - +0.05
+     - -0.01
+     - -0.09
+     - -0.15
+     - -0.10
+     - -0.05
+     - +0.00
+
+The same nominal run with equal string segments gave a DNL of 0.25 LSB and
+an INL of 0.39 LSB. Each slice's first tap sat 0.16 LSB low and its third
+0.15 LSB high, the pattern of preamp compression (R18).
+
+4.6 Residual offset
+-------------------
+
+The offset bench holds slices 2 to 6 on the ladder, symmetric about node 4.
+It calibrates all five preamps at once with the RTL's schedule and majority,
+with real latch strobes in one ngspice session, and bisects the input for
+node 4's threshold before and after calibration. The figures in the
+following table are the worst of five mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (mV)
+     - Residual (mV)
+     - Residual without mismatch (mV)
+   * - tt, 1.8 V, 27 C
+     - 9.70
+     - 2.55
+     - 1.45
+   * - ss, 1.7 V, -40 C
+     - 9.58
+     - 2.39
+     - 1.48
+   * - ff, 1.9 V, 85 C
+     - 9.95
+     - 2.39
+     - 1.45
+
+The runs were made by ``signoff sim signoff/decflash.toml offset --corner
+C``, with ``--samples 0`` for the last column. Without mismatch the null
+lies between codes 15 and 16, whose thresholds are +1.45 and -1.52 mV. The
+search ends on the code below the null, so every residual is positive and
+up to one code step (about 3 mV with every preamp trimmed together). A
+half-unit offset of the trim DAC during calibration would round instead of
+truncate. It is not built yet.
+

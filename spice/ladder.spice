@@ -5,8 +5,8 @@
 .subckt decflash_ladder VREFP VREFN T1 T2 T3 T4 T5 T6 T7 VSS
 
 * segments, 1 kOhm each
-* Wide poly keeps the tap-to-tap mismatch near 0.1 % and the heads small
-* against the body, so the ratio holds across the resistor corners.
+* The kit's mismatch model gives each segment about 1.5 % sigma at this
+* size, which calibration cannot remove.
 XR1       VREFN  T1     VSS  sky130_fd_pr__res_high_po w=1.41 l=3.13
 XR2       T1     T2     VSS  sky130_fd_pr__res_high_po w=1.41 l=3.13
 XR3       T2     T3     VSS  sky130_fd_pr__res_high_po w=1.41 l=3.13

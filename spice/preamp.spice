@@ -16,8 +16,8 @@ XM3       OUTP   GN     TAIL2  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 
 XM4       OUTN   REFN   TAIL2  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ matches XM1
 * tails and local bias
 XM5       IBIAS  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=18 L=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16  $ nine units, takes the 5 uA slice current
-XM6       TAIL1  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=180 L=1 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4  $ 90 units, 50 uA, wide so it holds at Vds 0.1 V
-XM7       TAIL2  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=180 L=1 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4  $ 90 units, 50 uA
+XM6       TAIL1  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=180 L=1 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4  $ 90 units, 48 uA, wide for a low Vdsat under the input quad
+XM7       TAIL2  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=180 L=1 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4  $ as XM6
 * trim DAC sources
 XM10      DAC0   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=2.5 L=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one unit, 0.68 uA, range 26 mV at ss -40 C
 XM11      DAC1   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ two units
@@ -50,13 +50,20 @@ XM39      TB4    TRIM4  VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 a
 XM40      CALB   CAL    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter for the switch phases
 XM41      CALB   CAL    VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
 XM42      VINP   CALB   GP     VSS  sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ low on-resistance, the gate of XM1 is the main input pole
-XM43      VINP   CAL    GP     VDD  sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74  $ low on-resistance at 1.7 V, where the NMOS alone is weak
+XM43      VINP   CAL    GP     VDD  sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74  $ with XM42, conducts across the 0.7 to 1.1 V input range at typical
 XM44      REFP   CAL    GP     VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference path, only needs to settle within a cycle
 XM45      REFP   CALB   GP     VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM44
 XM46      VINN   CALB   GN     VSS  sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ as XM42
 XM47      VINN   CAL    GN     VDD  sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74  $ as XM43
 XM48      REFN   CAL    GN     VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XM44
 XM49      REFN   CALB   GN     VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM45
+* calibration half step
+* The search ends on the code just below the null. This half unit sits on
+* OUTP during CAL and on OUTN after it, which moves the threshold by half a
+* code when CAL falls, so the trimmed threshold rounds instead of truncating.
+XM15      DACH   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=1.25 L=1 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ half unit
+XM50      OUTP   CAL    DACH   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
+XM51      OUTN   CALB   DACH   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
 
 * estimated wiring
 CW1       OUTP   VSS    8f

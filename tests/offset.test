@@ -313,6 +313,170 @@ test worst_node-1.4 {no node fails} -body {
 } -returnCodes error -result {worst of no nodes}
 
 # ---------------------------------------------------------------------------
+# Offset figures
+# ---------------------------------------------------------------------------
+
+proc network {codes before after} {
+    dict create codes $codes before $before after $after
+}
+
+# residual_mv and before_mv of two networks, each measuring one node
+proc worst_pair {first second} {
+    set figures [decflash::offset_figures [dict create {*}$first {*}$second]]
+    list [dict get $figures before_mv] [dict get $figures residual_mv]
+}
+
+test offset_figures-1.1 {codes, node figures and the worst, in millivolts} -body {
+    decflash::offset_figures [dict create \
+        end   [network {8 17 0 14} {0 -3.6e-3} {0 1.25e-3}] \
+        inner [network {3 15 4 16} {4 1.5e-3} {4 -0.5e-3}]]
+} -result {code_end_node8 17 code_end_node0 14 code_inner_node3 15 code_inner_node4 16\
+ threshold_before_mv_node0 -3.6000 before_mv_node0 3.6000 threshold_mv_node0 1.2500\
+ residual_mv_node0 1.2500 threshold_before_mv_node4 1.5000 before_mv_node4 1.5000\
+ threshold_mv_node4 -0.5000 residual_mv_node4 0.5000 before_mv 3.6000 residual_mv 1.2500}
+
+test offset_figures-1.2 {worst node from either network, in either order} -body {
+    set end_worse   [list end [network {0 16} {0 -2.2e-3} {0 -1.9e-3}]]
+    set end_better  [list end [network {0 16} {0 0.7e-3} {0 0.3e-3}]]
+    set inner_worse [list inner [network {4 16} {4 2.4e-3} {4 -1.7e-3}]]
+    set inner_better [list inner [network {4 16} {4 -1.1e-3} {4 0.6e-3}]]
+    list [worst_pair $end_worse $inner_better] [worst_pair $inner_better $end_worse] \
+        [worst_pair $end_better $inner_worse] [worst_pair $inner_worse $end_better]
+} -result {{2.2000 1.9000} {2.2000 1.9000} {2.4000 1.7000} {2.4000 1.7000}}
+
+test offset_figures-1.3 {one network} -body {
+    dict get [decflash::offset_figures [dict create inner [network {4 15} {4 -1.5e-3} {4 1.45e-3}]]] \
+        residual_mv
+} -result 1.4500
+
+test offset_figures-2.1 {no networks fails} -body {
+    decflash::offset_figures {}
+} -returnCodes error -result {no networks}
+
+test offset_figures-2.2 {a network without its after errors fails} -body {
+    decflash::offset_figures [dict create end {codes {0 16} before {0 1e-3}}]
+} -returnCodes error -result {network end has no after}
+
+test offset_figures-2.3 {a network that is not a dict fails} -body {
+    decflash::offset_figures [dict create end {codes {0 16} before}]
+} -returnCodes error -result {network end has no codes}
+
+test offset_figures-2.4 {a garbled error fails} -body {
+    decflash::offset_figures [dict create end [network {0 16} {0 1e-3} {0 1.2e-3x}]]
+} -returnCodes error -result {network end: error '1.2e-3x' of node 0 is not a number}
+
+test offset_figures-2.5 {a code outside 0 .. 31 fails} -body {
+    decflash::offset_figures [dict create end [network {0 32} {0 1e-3} {0 1e-3}]]
+} -returnCodes error -result {network end: code '32' of slice 0 outside 0 .. 31}
+
+test offset_figures-2.6 {a node measured in two networks fails} -body {
+    decflash::offset_figures [dict create end [network {2 16} {4 1e-3} {4 1e-3}] \
+        inner [network {2 16} {4 2e-3} {4 2e-3}]]
+} -returnCodes error -result {node 4 is measured in two networks}
+
+test offset_figures-2.7 {a node measured before calibration alone fails} -body {
+    decflash::offset_figures [dict create end [network {0 16} {0 1e-3 8 1e-3} {0 1e-3}]]
+} -returnCodes error -result {network end: nodes before and after calibration differ}
+
+test offset_figures-2.8 {no nodes fails} -body {
+    decflash::offset_figures [dict create end [network {0 16} {} {}]]
+} -returnCodes error -result {no nodes measured}
+
+# ---------------------------------------------------------------------------
+# Offset decks
+# ---------------------------------------------------------------------------
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Instances of a SPICE file by name, each a list of its nodes and cell, with
+# continuation lines joined.
+proc instances {path} {
+    set text [read_text $path]
+    regsub -all {\n\+} $text { } text
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([xX]\S*)\s+(.*?)\s*$} $line -> name nodes]} {
+            dict set found [string toupper $name] [string toupper $nodes]
+        }
+    }
+    return $found
+}
+
+# The deck's core pins, by name: TRIM44 .. TRIM0, THERM30 .. THERM0,
+# RANGE_LO and RANGE_HI after the nine leading ports.
+proc core_pins {path} {
+    set ports [dict get [instances $path] XCORE]
+    set names {}
+    for {set bit 44} {$bit >= 0} {incr bit -1} {
+        lappend names TRIM$bit
+    }
+    for {set k 30} {$k >= 0} {incr k -1} {
+        lappend names THERM$k
+    }
+    lappend names RANGE_LO RANGE_HI
+    if {[llength $ports] != 9 + [llength $names] + 1} {
+        error "XCORE has [llength $ports] nodes"
+    }
+    set pins [dict create]
+    foreach name $names node [lrange $ports 9 end-1] {
+        dict set pins $name $node
+    }
+    return $pins
+}
+
+# Differences from the bench's naming: slice i's trim bit b on TRIMib, its
+# node latch on Qi0, every other latch on Qij, and each latch output loaded
+# with an inv_1 and 10 fF.
+proc core_differences {path} {
+    set pins [core_pins $path]
+    set deck [instances $path]
+    set text [string toupper [read_text $path]]
+    set differences {}
+    for {set slice 0} {$slice < 9} {incr slice} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set node [dict get $pins TRIM[expr {5 * $slice + $bit}]]
+            if {$node ne "TRIM$slice$bit"} {
+                lappend differences "slice $slice bit $bit on $node"
+            }
+        }
+    }
+    set expected [dict create RANGE_LO Q00 RANGE_HI Q80]
+    for {set k 0} {$k < 31} {incr k} {
+        set place [expr {$k + 1}]
+        dict set expected THERM$k Q[expr {$place / 4}][expr {$place % 4}]
+    }
+    dict for {name node} $expected {
+        if {[dict get $pins $name] ne $node} {
+            lappend differences "$name on [dict get $pins $name]"
+        }
+        set loads [lsearch -all -inline -exact -index 0 [dict values $deck] $node]
+        if {[lsearch -exact -index end $loads SKY130_FD_SC_HD__INV_1] < 0
+                || ![regexp "\nCLD\\S*\\s+$node\\s+0\\s+10F\\s*\n" $text]} {
+            lappend differences "$node load"
+        }
+    }
+    return $differences
+}
+
+test offset_deck-1.1 {core wired to the bench's trim and latch names} -body {
+    core_differences [file join $root benches offset_core.inc]
+} -result {}
+
+test offset_deck-1.2 {two swapped trim bits and a swapped latch are found} -body {
+    set swapped [file join $scratch swapped.inc]
+    set channel [open $swapped w]
+    puts -nonewline $channel [string map {"TRIM84 TRIM83" "TRIM83 TRIM84" "Q03 Q02" "Q02 Q03"} \
+        [read_text [file join $root benches offset_core.inc]]]
+    close $channel
+    core_differences $swapped
+} -result {{slice 8 bit 3 on TRIM84} {slice 8 bit 4 on TRIM83} {THERM1 on Q03} {THERM2 on Q02}}
+
+# ---------------------------------------------------------------------------
 # ngspice print output
 # ---------------------------------------------------------------------------
 
@@ -430,6 +594,15 @@ test bench-1.3 {supply that is not a voltage fails} -body {
 # The deck loads, but its cells are missing, so ngspice stops at the first.
 test bench-1.4 {an ngspice error fails the bench} -body {
     run_bench $bench_settings
-} -match glob -result {1 {offset: ngspice: Error: unknown subckt: *}}
+} -match glob -result {1 {offset: core network: ngspice: Error: unknown subckt: *}}
+
+# Every cell is there as a stand-in but the string, and the header has no
+# kit models, so the core stops at its first missing subcircuit.
+test bench-1.5 {a missing cell fails the run, with no figure} -body {
+    lassign [run_bench [dict replace $bench_settings \
+        SIGNOFF_NETLIST [file join $cases offset_no_string.spice]]] status output
+    list $status [string match "offset: core network: ngspice: *unknown subckt: *" $output] \
+        [regexp -line {^\S+ = } $output]
+} -result {1 1 0}
 
 cleanupTests

@@ -4,7 +4,8 @@
 
 namespace eval ::decflash {
     namespace export cal_next_code cal_step_count majority logic_level \
-        find_threshold worst_node parse_print spice_open spice_send spice_close
+        find_threshold worst_node offset_figures parse_print spice_open spice_send \
+        spice_close
 
     # as next_code and move_size in rtl/decflash_cal.sv
     variable cal_start_code 16
@@ -185,6 +186,69 @@ proc ::decflash::worst_node {errors} {
     }
     lassign [worst_abs [dict values $errors]] value index
     list [lindex [dict keys $errors] $index] $value
+}
+
+# ---------------------------------------------------------------------------
+# Offset figures
+# ---------------------------------------------------------------------------
+
+# Takes a dict by network of codes (by slice), and signed threshold errors
+# before and after calibration (by node, in volts). Returns figure names and
+# values: each preamp's code, each node's thresholds, and the worst node over
+# every network. A node may be measured in one network only.
+proc ::decflash::offset_figures {networks} {
+    variable number
+    variable cal_top_code
+    if {[dict size $networks] == 0} {
+        return -code error "no networks"
+    }
+    set figures {}
+    set errors [dict create before {} after {}]
+    dict for {network result} $networks {
+        foreach key {codes before after} {
+            if {[catch {dict exists $result $key} present] || !$present} {
+                return -code error "network $network has no $key"
+            }
+        }
+        dict for {slice code} [dict get $result codes] {
+            if {![string is integer -strict $code] || $code < 0 || $code > $cal_top_code} {
+                return -code error "network $network: code '$code' of slice $slice outside 0 .. $cal_top_code"
+            }
+            lappend figures code_${network}_node$slice $code
+        }
+        if {[lsort [dict keys [dict get $result before]]] ne [lsort [dict keys [dict get $result after]]]} {
+            return -code error "network $network: nodes before and after calibration differ"
+        }
+        foreach key {before after} {
+            dict for {node error} [dict get $result $key] {
+                if {![regexp "^$number\$" $error]} {
+                    return -code error "network $network: error '$error' of node $node is not a number"
+                }
+                if {[dict exists $errors $key $node]} {
+                    return -code error "node $node is measured in two networks"
+                }
+                dict set errors $key $node $error
+            }
+        }
+    }
+    set before [dict get $errors before]
+    set after [dict get $errors after]
+    if {[dict size $after] == 0} {
+        return -code error "no nodes measured"
+    }
+    foreach node [lsort -integer [dict keys $after]] {
+        set error_before [expr {1e3 * [dict get $before $node]}]
+        set error_after [expr {1e3 * [dict get $after $node]}]
+        lappend figures threshold_before_mv_node$node [format %.4f $error_before] \
+            before_mv_node$node [format %.4f [expr {abs($error_before)}]] \
+            threshold_mv_node$node [format %.4f $error_after] \
+            residual_mv_node$node [format %.4f [expr {abs($error_after)}]]
+    }
+    lassign [worst_node $before] node error
+    lappend figures before_mv [format %.4f [expr {1e3 * abs($error)}]]
+    lassign [worst_node $after] node error
+    lappend figures residual_mv [format %.4f [expr {1e3 * abs($error)}]]
+    return $figures
 }
 
 # ---------------------------------------------------------------------------

@@ -14,6 +14,8 @@ module decflash_cal_tb;
     localparam int  SWEEP_POINTS = 133;   // -1 to 32 codes in quarter codes
     localparam int  FLIP_POINTS  = 25;    // 13 to 19 codes in quarter codes
     localparam real PERIOD       = 20.0;
+    localparam real LEAD         = 0.5;
+    localparam real RESOLVE      = 3.0;
 
     logic        clk      = 1'b0;
     logic        rst_n    = 1'b1;
@@ -41,6 +43,7 @@ module decflash_cal_tb;
     bit  flip_first;
     bit  vote_errors;
     bit  scramble;
+    bit  late_latch;
     int  edges;
     int  seed = 1234;
 
@@ -79,9 +82,21 @@ module decflash_cal_tb;
                 else if (vote_errors && slot == step % 3 + 1)
                     result = !result;
             end
-            decision[channel] <= result;
+            if (late_latch)
+                decision[channel] <= #(RESOLVE) result;
+            else
+                decision[channel] <= result;
         end
     end
+
+    // With late_latch set, the latch clock leads the logic clock by LEAD and
+    // a latch near its null takes RESOLVE to settle, so the decisions are
+    // unknown across every rising edge of the logic clock.
+    always @(negedge clk)
+        if (late_latch) begin
+            #(PERIOD / 2 - LEAD);
+            decision = 'x;
+        end
 
     // -----------------------------------------------------------------------
     // Case accounting
@@ -181,12 +196,14 @@ module decflash_cal_tb;
     // nulls and every channel sees nulls across the range. Slots past the
     // last point wrap to the first points.
     task automatic sweep(input string tag, input real lowest, input int points,
-                         input bit flip, input bit votes, input bit count_codes);
+                         input bit flip, input bit votes, input bit count_codes,
+                         input bit late = 1'b0);
         int  runs;
         int  point;
         runs        = (points + CHANNELS - 1) / CHANNELS;
         flip_first  = flip;
         vote_errors = votes;
+        late_latch  = late;
         for (int run = 0; run < runs; run++) begin
             for (int slot = 0; slot < CHANNELS; slot++) begin
                 point = (run + runs * slot) % points;
@@ -201,6 +218,7 @@ module decflash_cal_tb;
         end
         flip_first  = 1'b0;
         vote_errors = 1'b0;
+        late_latch  = 1'b0;
     endtask
 
     // -----------------------------------------------------------------------
@@ -213,6 +231,7 @@ module decflash_cal_tb;
         flip_first  = 1'b0;
         vote_errors = 1'b0;
         scramble    = 1'b0;
+        late_latch  = 1'b0;
         codes_seen  = '0;
         for (int channel = 0; channel < CHANNELS; channel++)
             null_code[channel] = 15.5;
@@ -232,6 +251,9 @@ module decflash_cal_tb;
 
         // One counted strobe per step inverted
         sweep("vote", -1.0, SWEEP_POINTS, 1'b0, 1'b1, 1'b0);
+
+        // Decisions unknown across the rising edge of the logic clock
+        sweep("late", -1.0, SWEEP_POINTS, 1'b0, 1'b0, 1'b0, 1'b1);
 
         // Reset in the middle of a search
         for (int channel = 0; channel < CHANNELS; channel++)
