@@ -44,6 +44,10 @@ set resolution   0.05e-3
 set settle_cycles 1
 set repeat_margin 0.2e-3
 
+# When CAL falls, node 0 moved by about 1.5 mV, input-referred, over the next
+# 300 ns (tt, schematic), so each threshold search starts 20 cycles later.
+set idle_cycles 20
+
 # A latch input this far from zero must give its sign as the decision.
 set polarity_margin 0.05
 
@@ -164,6 +168,12 @@ proc decide {node input} {
     set level [dict get [run_cycle] level $node]
     puts $::log [format "node %d at %+.5f mV: %d" $node [expr {1e3 * $input}] $level]
     return $level
+}
+
+proc idle {} {
+    for {set count 0} {$count < $::idle_cycles} {incr count} {
+        run_cycle
+    }
 }
 
 proc ideal_threshold {node} {
@@ -312,14 +322,14 @@ proc measure_network {network} {
 
         set_cal 0
         set_codes [every_slice $decflash::cal_start_code]
-        run_cycle
+        idle
         set before [threshold_errors]
         puts $log "before: $before, cycle $cycle"
 
         set codes [calibrate]
         set_cal 0
         set_codes $codes
-        run_cycle
+        idle
         set after [threshold_errors]
         puts $log "after: $after, cycle $cycle"
 

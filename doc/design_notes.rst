@@ -85,17 +85,39 @@ mismatch samples at tt met the 0.5 LSB rows (0.35 LSB at worst). The
 compression grows in the cold, so the correction is smaller than needed at
 ss, -40 C and larger at ff, 85 C.
 
-1.7 Calibration ends on the code below the null
------------------------------------------------
+1.7 Calibration ended on the code below the null
+-------------------------------------------------
 
 The search keeps the code or drops it by one in its last step, so it ends on
-the highest code whose decision is low. The calibrated threshold then lies
-between zero and one code step from the ideal, never below it.
-``signoff sim signoff/decflash.toml offset --corner tt --samples 0`` prints
-1.45 mV, against 0.3 mV for a bench without mismatch, although the network
-itself adds only 0.03 mV. With every preamp trimmed together one code moves
-the threshold about 3 mV, so the 3 mV row holds with little margin (2.55 mV
-at worst over five samples at tt) and the 1.5 mV stretch row cannot be met.
-A half-unit source that the trim DAC steers one way during calibration and
-the other way after it would make the search round to the nearest code. It
-is not built yet, and the case is listed in signoff/pending.
+the highest code whose decision is low. The calibrated threshold then lay
+between zero and one code step from the ideal, never below it, and the
+offset bench without mismatch printed 1.45 mV at node 4 against the 0.3 mV
+that the review asks of a bench with no mismatch. With every preamp trimmed
+together one code moves a threshold about 3 mV, so the 3 mV row held with
+little margin (2.55 mV at worst over five samples at tt). Each preamp now
+has a half-unit source that its CAL switches steer to OUTP during
+calibration and to OUTN after it. The threshold moves by half a code when
+CAL falls, so the result rounds to the nearest code. The same bench without
+mismatch then gave 0.77 mV at node 4.
+
+1.8 End thresholds pulled by the saturated far preamp
+-----------------------------------------------------
+
+The offset bench first held two truncated networks, slices 2 to 6 about
+node 4 and slices 7, 8, 0, 1 and 2 about node 0. The second put node 0
+about 2 mV further out than the whole converter does, because the missing
+nodes changed its second neighbours, so the bench now simulates the whole
+core. An operating-point search of the whole core with every code at 16
+(a scratch deck, schematic) was run with 0.5, 1 and 2 RL added to each side
+of the link (0.5, 1 and 1.5 RL at ss). Extrapolated to the plain 8 RL link,
+it put node 0's threshold against node 4's at -0.8 mV at tt, -2.2 mV at
+ff, 85 C and +0.8 mV at ss, -40 C, with node 8 mirrored. At an end
+threshold the preamp beyond the link is saturated while an inner neighbour
+sits four LSB from its null and is only partly compressed, so their balance
+moves with temperature. Calibration sees neither, because every preamp
+reads its own references then. Each side of the link gained 0.4 RL, which
+by the same runs moves the three corners to about +1.5, 0 and -1.5 mV.
+``signoff sim signoff/decflash.toml offset --corner tt --samples 0`` then
+put node 0 1.1 mV outward of node 4 before calibration and 0.61 mV outward
+of its ideal after it. The spread itself remains, and a link that tracks
+the preamps' compression would be needed to remove it.

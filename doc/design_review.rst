@@ -120,10 +120,11 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - Calibrate every preamp of the bench at once and measure slice 4 in
        a network symmetric about it (R15).
      - offset bench once without mismatch, which must print under 0.3 mV.
-     - 1.45 mV at tt without mismatch, against 0.3 mV, so the check
-       is missed. The network adds 0.03 mV (the midpoint of the
-       thresholds at codes 15 and 16), and the rest is the search,
-       which ends on the code below the null. Section 4.6.
+     - 0.77 mV at node 4 and 0.61 mV at node 0 at tt without mismatch,
+       against 0.3 mV, so the check is missed. The bench holds the whole
+       core, and the figure is the rounding of the trim to one code of
+       about 3 mV. The search first ended on the code below the null and
+       printed 1.45 mV; the half-unit source now rounds. Section 4.6.
    * - R8 Ramp CPU time
      - About 8,000 unknowns at 300 to 500 timepoints a cycle over 347
        cycles take 25 to 40 minutes a run. A planted fault on a
@@ -169,12 +170,14 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        0.24 LSB.
      - High
      - Preamp 8 closes onto preamp 0, crossed, through 8 RL a side, with
-       standard loads and currents at both ends. Built in the first landing.
+       standard loads and currents at both ends. Built in the first landing,
+       then lengthened to 8.4 RL a side against the end pull measured on
+       the whole core.
      - offset bench holding an end with its link, and the end thresholds
        printed by the ramp.
-     - The nominal ramp puts RANGE_LO at -0.10 LSB and RANGE_HI at
-       +0.00 LSB. The offset bench does not yet hold an end, so the
-       calibrated end thresholds are not measured.
+     - The offset bench holds the whole core and measures nodes 0 and 8
+       beside node 4. Without mismatch at tt node 0 sits 0.61 mV and node
+       8 0.73 mV from the ideal after calibration. Section 4.6.
    * - R13 Trim range at ss, -40 C
      - Unit 0.556 µA gave ±21.0 mV (step 1.71 mV) against 24 mV, because
        gm rises in the cold while the unit is fixed.
@@ -193,16 +196,20 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - offset bench measuring a slice with unequal references (slice 2 or
        6).
      - Not built yet. The ladder keeps its first-cut segments, and the
-       offset bench measures slice 4 only.
+       offset bench measures nodes 0, 4 and 8, whose references are one
+       tap or the ends.
    * - R15 Truncated bench network
      - With preamps 3 to 6 alone, node 4's second neighbours do not cancel
        and its calibrated threshold sits 2.1 mV off without mismatch.
      - Medium
-     - A bench network symmetric about each measured node.
+     - The offset bench holds the whole core, so no node has a truncated
+       network.
      - offset bench without mismatch, under 0.3 mV.
-     - Slices 2 to 6 are held, symmetric about node 4. Without mismatch
-       the thresholds at codes 15 and 16 lie at +1.45 and -1.52 mV, a
-       midpoint of -0.03 mV. Section 4.6.
+     - Slices 2 to 6 alone, symmetric about node 4, put the thresholds at
+       codes 15 and 16 at +1.45 and -1.52 mV, a midpoint of -0.03 mV. A
+       truncated end network (slices 7, 8, 0, 1, 2) put node 0 about 2 mV
+       further out than the whole core, so the bench now holds the whole
+       core. Section 4.6.
    * - R16 Decision capture
      - The decisions were sampled on the rising edge that fires the
        latches, so a late latch near its null could change a vote inside
