@@ -35,7 +35,7 @@ set time_step  1e-9
 # threshold search, differential volts
 set search_step  2e-3
 set search_limit 64e-3
-set resolution   0.05e-3
+set resolution   0.1e-3
 
 # The preamp's gate node settles in several nanoseconds at ss, -40 C, so each
 # new input gets one strobe that is not counted, as a code does in the
@@ -44,9 +44,11 @@ set resolution   0.05e-3
 set settle_cycles 1
 set repeat_margin 0.2e-3
 
-# When CAL falls, node 0 moved by about 1.5 mV, input-referred, over the next
-# 300 ns (tt, schematic), so each threshold search starts 20 cycles later.
-set idle_cycles 20
+# After CAL falls, or after the input moves by hundreds of millivolts to the
+# next node, the end nodes drift by about 1.5 mV, input-referred, over some
+# 300 ns (tt, schematic). Each node's search therefore starts after the
+# input has sat at that node's ideal threshold for this many cycles.
+set idle_cycles 12
 
 # A latch input this far from zero must give its sign as the decision.
 set polarity_margin 0.05
@@ -186,6 +188,8 @@ proc threshold_errors {} {
     set errors [dict create]
     foreach node $measured_nodes {
         set ideal [ideal_threshold $node]
+        set_input $ideal
+        idle
         if {[catch {decflash::find_threshold [list decide $node] $ideal $search_step \
                 $search_limit $resolution $repeat_margin} found]} {
             error "threshold of node $node: $found"
@@ -322,14 +326,12 @@ proc measure_network {network} {
 
         set_cal 0
         set_codes [every_slice $decflash::cal_start_code]
-        idle
         set before [threshold_errors]
         puts $log "before: $before, cycle $cycle"
 
         set codes [calibrate]
         set_cal 0
         set_codes $codes
-        idle
         set after [threshold_errors]
         puts $log "after: $after, cycle $cycle"
 

@@ -121,3 +121,16 @@ by the same runs moves the three corners to about +1.5, 0 and -1.5 mV.
 put node 0 1.1 mV outward of node 4 before calibration and 0.61 mV outward
 of its ideal after it. The spread itself remains, and a link that tracks
 the preamps' compression would be needed to remove it.
+
+1.9 Slow settling when CAL falls
+--------------------------------
+
+The first whole-core offset runs started the threshold search one cycle
+after CAL fell. In one sample at tt the decisions of node 0 then did not
+repeat: at the same input, node 0's output moved by about 6 mV (1.5 mV
+input-referred) over the next 300 ns, and the bench stopped. The bench now
+idles 20 cycles before each search. The cause is not isolated yet. The
+preamps' local bias nodes, which carry the tail and DAC gates (several pF)
+on a 5 µA diode, are the first suspect, because the CAL and trim switches
+couple into them. In the converter the ramp's first transition (RANGE_LO)
+falls about 220 ns after CAL, inside that tail.
