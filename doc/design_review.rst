@@ -97,8 +97,8 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - Both terms budgeted, latch offset 7 mV sigma, gain from R1.
      - ramp rows on both seeds at every corner, and a model sweep over many
        seeds as a make target.
-     - No missing code at any corner on both samples. DNL at most 0.35,
-       0.35 and 0.44 LSB at tt, ss and ff, INL 0.35 LSB at tt. The model
+     - No missing code at any corner on both samples. DNL at most 0.26,
+       0.27 and 0.37 LSB at tt, ss and ff, INL 0.21 LSB at tt. The model
        sweep waits for the model. Section 4.5.
    * - R6 Tail headroom of preamp 0
      - With both gates of preamp 0's pair at T0 = 0.7 V at ss, 1.7 V, -40 C
@@ -135,8 +135,8 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        no planted fault on a ramp row, and only the needed nodes saved.
      - .options acct figures of the ramp at tt and ss, and one timed whole
        CI run.
-     - 701 and 727 s at tt, 771 and 786 s at ss, with six ramp runs
-       sharing eight cores. The bench's minutes are set to 21. Section 4.5.
+     - 642 and 664 s at tt, 693 and 768 s at ss, with eight runs sharing
+       eight cores. The whole CI run took 40 minutes. The bench's minutes are set to 21. Section 4.5.
    * - R9 Tap delays
      - The input moves 2.3 LSB/ns at full scale and 23 MHz. A middle tap
        lagging its node by 0.4 ns puts 0.9 LSB on every fourth threshold.
@@ -550,7 +550,9 @@ for C of tt, ss and ff. Before the unit was widened, the same bench gave
 
 The ramp bench calibrates the whole converter through decflash_cal in
 d_cosim, then converts a 320-cycle ramp from -16.8 to +16.8 LSB. Each
-locked mismatch sample gave the figures in the following table.
+locked mismatch sample of the whole-configuration run
+(``signoff run signoff/decflash.toml``) gave the figures in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -564,35 +566,35 @@ locked mismatch sample gave the figures in the following table.
      - Run time (s)
    * - tt, 1.8 V, 27 C
      - 0, 0
-     - 0.27, 0.35
-     - 0.35, 0.35
+     - 0.26, 0.26
+     - 0.21, 0.21
      - 27, 27
-     - 2.19, 2.29
-     - 701, 727
+     - 2.30, 2.20
+     - 664, 642
    * - ss, 1.7 V, -40 C
      - 0, 0
-     - 0.27, 0.35
-     - 0.26, 0.35
+     - 0.26, 0.27
+     - 0.30, 0.38
      - 27, 27
-     - 1.95, 2.04
-     - 786, 771
+     - 2.05, 1.95
+     - 693, 768
    * - ff, 1.9 V, 85 C
      - 0, 0
-     - 0.37, 0.44
-     - 0.32, 0.48
+     - 0.27, 0.37
+     - 0.47, 0.49
      - 27, 27
-     - 2.41, 2.51
-     - 693, 670
+     - 2.53, 2.42
+     - 608, 594
 
-The runs were made by ``signoff sim signoff/decflash.toml ramp --corner C``.
 The run time is ngspice's transient analysis time, which this build of
-ngspice reports as elapsed time, with six ramp runs sharing eight cores. The
-bench's minutes are 21, 1.5 times the slower run with its netlist parse.
+ngspice reports as elapsed time, with eight runs sharing eight cores. The
+bench's minutes are 21, 1.5 times the slower run measured before this one
+with its netlist parse.
 
 Without mismatch (``signoff sim signoff/decflash.toml ramp --corner tt
---samples 0``) the ramp gives a DNL of 0.06 LSB and an INL of 0.10 LSB. The
-end transitions, in LSB from their ideal places, are given in the following
-table.
+--samples 0``, before the half-unit source and the longer end link) the
+ramp gave a DNL of 0.06 LSB and an INL of 0.10 LSB. The end transitions, in
+LSB from their ideal places, are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -625,37 +627,46 @@ an INL of 0.39 LSB. Each slice's first tap sat 0.16 LSB low and its third
 4.6 Residual offset
 -------------------
 
-The offset bench holds slices 2 to 6 on the ladder, symmetric about node 4.
-It calibrates all five preamps at once with the RTL's schedule and majority,
-with real latch strobes in one ngspice session, and bisects the input for
-node 4's threshold before and after calibration. The figures in the
-following table are the worst of five mismatch samples.
+The offset bench simulates the whole core. It calibrates all nine preamps at
+once with the RTL's schedule and majority, with real latch strobes in one
+ngspice session, and bisects the input for the thresholds of nodes 0, 4 and
+8 before and after calibration. Each search starts after the input has sat
+at the node's ideal threshold for 12 cycles. The worst of the five mismatch
+samples of the whole-configuration run is given in the following table, in
+input-referred millivolts.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Before (mV)
-     - Residual (mV)
-     - Residual without mismatch (mV)
+     - Before
+     - Residual, node 0
+     - Residual, node 4
+     - Residual, node 8
+     - CPU a run (s)
    * - tt, 1.8 V, 27 C
-     - 9.70
-     - 2.55
-     - 1.45
+     - 6.97
+     - 2.59
+     - 1.09
+     - 1.03
+     - 782 to 865
    * - ss, 1.7 V, -40 C
-     - 9.58
-     - 2.39
-     - 1.48
+     - 6.91
+     - 1.97
+     - 0.59
+     - 2.34
+     - 944 to 991
    * - ff, 1.9 V, 85 C
-     - 9.95
-     - 2.39
-     - 1.45
+     - 9.47
+     - 4.78
+     - 1.53
+     - 2.47
+     - 670 to 706
 
-The runs were made by ``signoff sim signoff/decflash.toml offset --corner
-C``, with ``--samples 0`` for the last column. Without mismatch the null
-lies between codes 15 and 16, whose thresholds are +1.45 and -1.52 mV. The
-search ends on the code below the null, so every residual is positive and
-up to one code step (about 3 mV with every preamp trimmed together). A
-half-unit offset of the trim DAC during calibration would round instead of
-truncate. It is not built yet.
-
+Without mismatch (``signoff sim signoff/decflash.toml offset --corner tt
+--samples 0``) the residuals are 0.61, 0.77 and 0.73 mV at nodes 0, 4 and 8,
+against the review's 0.3 mV for a bench with no mismatch. The trimmed
+threshold is rounded to one code, which moves it about 3 mV with every
+preamp trimmed together. The end nodes carry the pull of the saturated
+preamp beyond the link, which calibration cannot see (design notes, section
+1.8).

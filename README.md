@@ -24,18 +24,18 @@ The figures below come from the schematic with estimated wire loads, in the whol
 | Row | Corner | Figure | Limit |
 |---|---|---|---|
 | Missing codes, whole converter | tt, ss, ff | 0 | 0 |
-| DNL, whole converter | tt | RESULT_DNL_TT LSB | 0.5 |
-| INL, whole converter | tt | RESULT_INL_TT LSB | 0.5 |
-| DNL, whole converter | ss / ff | RESULT_DNL_SS / RESULT_DNL_FF LSB | 0.7 |
+| DNL, whole converter | tt | 0.26 LSB | 0.5 |
+| INL, whole converter | tt | 0.21 LSB | 0.5 |
+| DNL, whole converter | ss / ff | 0.27 / 0.37 LSB | 0.7 |
 | Calibration, cycles after reset release | tt, ss, ff | 27 | 64 |
-| Power at 50 MS/s | tt | RESULT_POWER mW | 3.5 |
-| Residual offset after calibration | tt / ss / ff | RESULT_RES_TT / RESULT_RES_SS / RESULT_RES_FF mV | 3 |
-| Offset before calibration | tt / ss / ff | RESULT_BEF_TT / RESULT_BEF_SS / RESULT_BEF_FF mV | printed |
+| Power at 50 MS/s | tt | 2.30 mW | 3.5 |
+| Residual offset after calibration | tt / ss / ff | 2.59 / 2.34 / 4.78 mV | 3 |
+| Offset before calibration | tt / ss / ff | 6.97 / 6.91 / 9.47 mV | printed |
 | Trim range, each direction | tt / ss / ff | 32.7 / 27.3 / 36.7 mV | 24 |
 | Preamp gain with latch and string loads | ss, 85 C | 4.11 V/V | 3.5 |
 | Preamp bandwidth | ss, 85 C | 187 MHz | 150 |
 
-The rows that stand on the drawn slice (residual offset, trim, gain and bandwidth) are met on the schematic only. The model, agreement, logic and flow rows are not built yet.
+The residual offset misses 3 mV at ff, at the end nodes, whose thresholds carry the pull of the saturated preamp beyond the end link. The trim, gain and bandwidth rows are met on the schematic, and the slice is not drawn yet. The model, agreement, logic and flow rows are not built yet. decflash has no feedback amplifier and no self-biased block (IBIAS from outside feeds the mirror tree), so no stability or start-up row applies.
 
 ## 2 Tools
 
