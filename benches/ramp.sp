@@ -1,4 +1,5 @@
 * ramp.sp    whole converter, calibration then a 320-cycle ramp
+* ---------------------------------------------------------------------------
 
 .include ../spice/core.spice
 
@@ -209,8 +210,9 @@ CL30      THERM30 0 10f
 * Run
 * ---------------------------------------------------------------------------
 * KLU halves the CPU time of this deck against the default solver. The
-* bridges would drop trtol to 1 and triple the timepoints; their events
-* set breakpoints of their own, so the analog default of 7 is kept.
+* bridges would drop trtol to 1, which took 134 s against 87 s of transient
+* time on a 1 us trial at tt; their events set breakpoints of their own, so
+* the analog default of 7 is kept.
 .options klu xtrtol=7
 
 .csparam stop     = {stop}
