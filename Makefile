@@ -6,6 +6,7 @@
 
 include rtl/rules.mk
 include benches/review.mk
+include benches/crossings.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -33,3 +34,26 @@ check-signoff: cosim
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: check-tcl check-rtl check-cosim check-signoff
+
+# ---------------------------------------------------------------------------
+# Slice layout
+# ---------------------------------------------------------------------------
+
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SLICE_SPICE  := spice/slice.spice spice/preamp.spice spice/string.spice spice/latch.spice
+
+.PHONY: layout layout-png
+
+# The schematic copies under build/layout/schematic/ lose their estimated
+# wiring capacitors (every C line), which LVS would refuse as ideal elements.
+layout:
+	mkdir -p build/layout/schematic
+	for file in $(SLICE_SPICE); do \
+	    sed -E '/^C[^[:space:]]*[[:space:]]/d' $$file > build/layout/schematic/$$(basename $$file) || exit 1; \
+	done
+	rm -f build/layout/decflash_slice.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl < /dev/null
+	test -s build/layout/decflash_slice.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render_png.py build/layout/decflash_slice.gds doc/slice_layout.png

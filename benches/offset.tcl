@@ -11,16 +11,11 @@ package require decflash
 # ---------------------------------------------------------------------------
 
 # Preamp i compares with (i - 4) x 100 mV. The whole core is simulated, so
-# the end nodes see the link and every node its real neighbours.
-set networks {
-    core {
-        include  offset_core.inc
-        title    "the whole converter core"
-        slices   {0 1 2 3 4 5 6 7 8}
-        nodes    {0 4 8}
-        prefix   xcore.
-    }
-}
+# node 0 sees the end link and every node its real neighbours. Node 2 reads
+# two different ladder taps, node 4 one tap twice.
+set slices         {0 1 2 3 4 5 6 7 8}
+set measured_nodes {0 2 4}
+set prefix         xcore.
 set reference_step 0.1
 
 # Rising clock edges at 10 ns + 20 ns k, as in offset.inc. Each cycle pauses
@@ -71,16 +66,10 @@ proc fail {message} {
 # ---------------------------------------------------------------------------
 
 # Alters wait in pending until the next cycle is run.
-proc reset_state {network} {
-    global networks slices measured_nodes pending cycle bits split_votes prefix
-    set slices         [dict get $networks $network slices]
-    set prefix         [dict get $networks $network prefix]
-    set measured_nodes [dict get $networks $network nodes]
-    set pending        {}
-    set cycle          -1
-    set bits           [dict create]
-    set split_votes    0
-}
+set pending     {}
+set cycle       -1
+set bits        [dict create]
+set split_votes 0
 
 proc queue {command} {
     lappend ::pending $command
@@ -280,34 +269,28 @@ proc calibrate {} {
 }
 
 # ---------------------------------------------------------------------------
-# Network run
+# Core run
 # ---------------------------------------------------------------------------
 
 # One ngspice session: check the latches and the trim, measure the thresholds
 # at the reset code, calibrate, and measure them again.
-proc measure_network {network} {
-    global env networks bench_folder folder slices spice log cycle split_votes prefix
-    reset_state $network
-    set include [file join $bench_folder [dict get $networks $network include]]
-    if {![file isfile $include]} {
-        error "$include: no such file"
-    }
-
-    set deck [file join $folder offset_$network.sp]
+proc measure {} {
+    global env bench_folder folder slices measured_nodes spice log cycle split_votes prefix
+    set deck [file join $folder offset_core.sp]
     set channel [open $deck w]
-    puts $channel "* offset bench, [dict get $networks $network title]"
+    puts $channel "* offset bench, the whole converter core"
     puts $channel ".include \"$env(SIGNOFF_HEADER)\""
     puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
     puts $channel ".include \"[file join $bench_folder offset.inc]\""
-    puts $channel ".include \"$include\""
+    puts $channel ".include \"[file join $bench_folder offset_core.inc]\""
     puts $channel ".include \"[file join $bench_folder .. spice core.spice]\""
     puts $channel ".end"
     close $channel
 
-    set log [open [file join $folder offset_$network.log] w]
+    set log [open [file join $folder offset_core.log] w]
     fconfigure $log -buffering line
     set result [catch {
-        set spice [decflash::spice_open $folder [file join $folder ngspice_$network.log]]
+        set spice [decflash::spice_open $folder [file join $folder ngspice_core.log]]
         decflash::spice_send $spice [list "source $deck"]
         set saved {}
         foreach slice $slices {
@@ -318,7 +301,7 @@ proc measure_network {network} {
         # The first strobes settle the SR latches, which start undecided.
         set_cal 0
         set_codes [every_slice $decflash::cal_start_code]
-        set_input [ideal_threshold [lindex [dict get $networks $network nodes] 0]]
+        set_input [ideal_threshold [lindex $measured_nodes 0]]
         run_cycle
         run_cycle
         check_latches
@@ -335,7 +318,6 @@ proc measure_network {network} {
         set after [threshold_errors]
         puts $log "after: $after, cycle $cycle"
 
-        decflash::spice_send $spice [list "rusage all"]
         set cpu [cpu_seconds [pid $spice]]
     } message options]
     if {[info exists spice]} {
@@ -377,14 +359,15 @@ if {![file isdirectory $folder]} {
 }
 
 # A failure fails the run before any figure is printed.
-set results [dict create]
-foreach network [dict keys $networks] {
-    if {[catch {measure_network $network} result]} {
-        fail "$network network: $result"
+foreach path [list offset_core.inc [file join .. spice core.spice]] {
+    if {![file isfile [file join $bench_folder $path]]} {
+        fail "[file join $bench_folder $path]: no such file"
     }
-    dict set results $network $result
 }
-if {[catch {decflash::offset_figures $results} figures]} {
+if {[catch {measure} result]} {
+    fail "core: $result"
+}
+if {[catch {decflash::offset_figures $result} figures]} {
     fail $figures
 }
 
@@ -395,11 +378,6 @@ if {[catch {decflash::offset_figures $results} figures]} {
 foreach {name value} $figures {
     puts "$name = $value"
 }
-set cpu 0.0
-dict for {network result} $results {
-    puts [format "offset, %s network: %d clock cycles, %d split votes, ngspice %.1f s of CPU" \
-        $network [dict get $result cycles] [dict get $result split_votes] [dict get $result cpu]]
-    set cpu [expr {$cpu + [dict get $result cpu]}]
-}
-puts [format "offset: ngspice %.1f s of CPU in all" $cpu]
+puts [format "offset: %d clock cycles, %d split votes, ngspice %.1f s of CPU" \
+    [dict get $result cycles] [dict get $result split_votes] [dict get $result cpu]]
 exit 0

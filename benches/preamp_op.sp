@@ -64,9 +64,11 @@ CLD4      RANGE_HI 0     10f
 
 .control
 set num_threads=1
+let tail_error_pct = 0
 
 * Nominal is the mirror ratio (90 tail units on a 9-unit diode) times the
-* diode current, so a tail also reads low by its channel-length modulation.
+* diode current, so a tail that sits below the diode's drain voltage reads
+* low and one above it reads high.
 * The pair currents check the tail probe's model card name.
 
 * in CAL, VINP 0.70 V
@@ -88,6 +90,9 @@ let cal_vinp700_tail2_dev_pct = 100*(tail2_ua/nominal_ua - 1)
 let cal_vinp700_pair_sum_dev_pct = 100*(pair1_ua/tail1_ua - 1)
 print cal_vinp700_nominal_ua cal_vinp700_tail1_vds_v cal_vinp700_tail1_ua cal_vinp700_tail1_dev_pct
 print cal_vinp700_tail2_vds_v cal_vinp700_tail2_ua cal_vinp700_tail2_dev_pct cal_vinp700_pair_sum_dev_pct
+if abs(cal_vinp700_tail1_dev_pct) > tail_error_pct
+  let tail_error_pct = abs(cal_vinp700_tail1_dev_pct)
+end
 
 * in CAL, VINP 0.65 V
 alterparam cal=1
@@ -128,6 +133,9 @@ let run_vinp700_tail2_dev_pct = 100*(tail2_ua/nominal_ua - 1)
 let run_vinp700_pair_sum_dev_pct = 100*(pair1_ua/tail1_ua - 1)
 print run_vinp700_nominal_ua run_vinp700_tail1_vds_v run_vinp700_tail1_ua run_vinp700_tail1_dev_pct
 print run_vinp700_tail2_vds_v run_vinp700_tail2_ua run_vinp700_tail2_dev_pct run_vinp700_pair_sum_dev_pct
+if abs(run_vinp700_tail1_dev_pct) > tail_error_pct
+  let tail_error_pct = abs(run_vinp700_tail1_dev_pct)
+end
 
 * converting, VINP 0.65 V
 alterparam cal=0
@@ -148,4 +156,7 @@ let run_vinp650_tail2_dev_pct = 100*(tail2_ua/nominal_ua - 1)
 let run_vinp650_pair_sum_dev_pct = 100*(pair1_ua/tail1_ua - 1)
 print run_vinp650_nominal_ua run_vinp650_tail1_vds_v run_vinp650_tail1_ua run_vinp650_tail1_dev_pct
 print run_vinp650_tail2_vds_v run_vinp650_tail2_ua run_vinp650_tail2_dev_pct run_vinp650_pair_sum_dev_pct
+
+* worst first-tail error at VINP 0.70 V, CAL and converting
+print tail_error_pct
 .endc

@@ -15,6 +15,9 @@ set therm_count 31
 set min_samples 100
 set min_span    30
 
+# therm15 is node 4, the converter's midpoint
+set slice4_first 15
+
 set therm_names {}
 for {set k 0} {$k < $therm_count} {incr k} {
     lappend therm_names therm$k
@@ -40,7 +43,7 @@ proc fail {message} {
 }
 
 proc measure {} {
-    global lsb code_count therm_names columns min_samples min_span end_bits
+    global lsb code_count therm_names columns min_samples min_span end_bits slice4_first
 
     # -----------------------------------------------------------------------
     # Inputs
@@ -142,6 +145,8 @@ proc measure {} {
     set linearity [decflash::dnl_inl $transitions]
     set dnl_worst [decflash::worst_abs [dict get $linearity dnl] 1]
     set inl_worst [decflash::worst_abs [dict get $linearity inl] 1]
+    set fit [decflash::fit_deviation $transitions]
+    set fit_worst [decflash::worst_abs [dict get $fit deviation] 1]
 
     set figures [list \
         samples         $count \
@@ -149,7 +154,17 @@ proc measure {} {
         missing_codes   [llength [decflash::missing_codes $codes $code_count]] \
         dnl_lsb         [fixed [expr {abs([lindex $dnl_worst 0])}] 4] \
         inl_lsb         [fixed [expr {abs([lindex $inl_worst 0])}] 4] \
-        lsb_measured_mv [fixed [expr {1000.0 * [dict get $linearity mean]}] 3]]
+        lsb_measured_mv [fixed [expr {1000.0 * [dict get $linearity mean]}] 3] \
+        fit_deviation_lsb [fixed [expr {abs([lindex $fit_worst 0])}] 4]]
+
+    # -----------------------------------------------------------------------
+    # Slice 4, node first, from node 4's ideal threshold
+    # -----------------------------------------------------------------------
+
+    foreach tap {0 1 2 3} {
+        lappend figures slice4_threshold$tap \
+            [fixed [expr {[lindex $transitions [expr {$slice4_first + $tap}]] / $lsb}] 4]
+    }
 
     # -----------------------------------------------------------------------
     # End thresholds

@@ -22,8 +22,7 @@ switches were widened (NMOS 6 µm, PMOS 12 µm) and the same run then gave
 At ss, 1.7 V, -40 C the same switches still close the signal path:
 ``signoff sim signoff/decflash.toml slice_ac --corner ss --at temp=-40``
 gives 32.5 MHz, because at a 0.9 V common mode both devices are nearly off
-with body effect at the low supply. The fix (low-threshold switches, wider)
-is not built yet, so the case is listed in signoff/pending.
+with body effect at the low supply. Note 1.10 gives the fix.
 
 1.2 Trim sweeps that never ended
 --------------------------------
@@ -63,11 +62,31 @@ code at 15 or 16.
 
 ``signoff sim signoff/decflash.toml preamp_op --corner ss`` (1.7 V, -40 C)
 puts preamp 0's first tail at Vds = 0.100 V with both gates at T0, where it
-carries 42.4 µA, 11.6% below the 48.0 µA that its mirror sets, against a 5%
-budget. The tail (W = 180 µm, L = 1 µm) is only moderately inverted, and its
-short channel loses current to channel-length modulation against the
-diode, which sits at its own VGS. A longer tail at the same inversion level
-is the planned fix and is not built yet.
+carried 42.4 µA, 11.6% below the 48.0 µA that its mirror sets, against a 5%
+budget. The diode sits at its own VGS, near 0.63 V, and at ss, -40 C the
+kit's nfet gives markedly less current at 0.1 V than there even when long.
+Operating points of the mirror alone (a scratch deck, schematic) gave these
+shortfalls at Vds = 0.1 V:
+
+=====================================  ===========
+Tail                                   Shortfall
+=====================================  ===========
+W = 180 µm, L = 1 µm (first cut)       11.6%
+W = 360 µm, L = 2 µm                   11.3%
+W = 720 µm, L = 4 µm                   7.7%
+W = 1440 µm, L = 8 µm                  6.5%
+W = 360 µm, L = 1 µm                   12.0%
+=====================================  ===========
+
+Neither a longer tail at the same inversion level nor a lower Vdsat meets
+the budget, so the diode's drain voltage was brought down to the tails'
+instead. An LVT device (XM52, W = 128 µm, L = 0.5 µm) now stands between
+IBIAS and the diode's drain and holds that drain near 0.15 V at ss, -40 C
+and near 0.18 V at ff, 85 C, inside the tails' range of 0.1 V to 0.45 V.
+The same run then gave 46.58 µA against 47.95 µA at Vds = 0.095 V, a
+shortfall of 2.9% (``tail_error_pct``), and 45.5 µA at VINP = 0.65 V. A
+tail above the diode's drain voltage now reads high, by 7.4% at 0.43 V at
+ss, -40 C, and preamp 4 of the slice bench carries 51.0 µA at tt.
 
 1.6 Interpolated thresholds pulled by preamp compression
 --------------------------------------------------------
@@ -134,3 +153,55 @@ preamps' local bias nodes, which carry the tail and DAC gates (several pF)
 on a 5 µA diode, are the first suspect, because the CAL and trim switches
 couple into them. In the converter the ramp's first transition (RANGE_LO)
 falls about 220 ns after CAL, inside that tail.
+
+1.10 Input switches off at slow and cold
+----------------------------------------
+
+``signoff sim signoff/decflash.toml slice_ac --corner ss --at temp=-40``
+gave a bandwidth of 32.4 MHz, and the gate-node pole of preamp 4
+(``gate_pole_mhz``, the -3 dB point from the VINP source to GP, the worst of
+VINP = 0.7 V to 1.1 V) was the same 32.4 MHz at VINP = 0.9 V. The
+regular-threshold NMOS and PMOS (6 µm and 12 µm) were both near cut-off
+there, about 31 kΩ together. The input switches are now LVT, NMOS 16 µm at
+L = 0.15 µm and PMOS 24 µm at L = 0.35 µm, the shortest L with a model.
+Wider switches bring their own channel capacitance to GP, so the pole fell
+again with more width (1122 MHz with 16 µm and 48 µm, 1133 MHz with 32 µm
+and 32 µm). The CAL inverter was widened to 1 µm and 2 µm for the larger load on
+CALB. The same run then gave a pole of 1157 MHz and a bandwidth of
+210 MHz. The pole at each corner is given in the table.
+
+================================================  ==========
+Corner                                            Pole (MHz)
+================================================  ==========
+tt, 27 C                                          1459
+ss, 1.7 V, -40 C                                  1157
+ff, 1.9 V, 85 C                                   1773
+ss, 1.7 V, low resistors, 85 C                    1279
+ff, 1.7 V, low resistors, 85 C                    1412
+================================================  ==========
+
+The reference switches had the same fault. With CAL stepped high and the
+input at either end of its range (a scratch transient of the slice deck,
+schematic), GP and GN were still 18 mV to 25 mV from their references
+58 ns later at ss, -40 C. They are now LVT too (NMOS 2 µm, PMOS 4 µm), and
+every gate settles within 0.1 mV of its reference 9 ns after the edge.
+
+1.11 Preamp gain low at the hot crossings
+-----------------------------------------
+
+``signoff sim benches/crossings.toml slice_ac --corner ss_rlow_hot`` gave a
+preamp gain of 3.17 against 3.5, and the gain was also 3.46 at ff, 85 C and
+3.41 at ff, 1.7 V, 85 C with low resistors. Heat raises V* and low
+resistors lower RL, so Itail RL / V* is lowest there. The tail change of
+note 1.5 raised the gains to 3.34, 3.63 and 3.58. The loads were then
+lengthened from 8.69 µm to 9.8 µm (10.7 kΩ at tt). The same runs then gave
+3.68, 4.00 and 3.93, and the locked rows at ss, 85 C gave a gain of 4.73
+and a bandwidth of 189 MHz. The output common mode at ss, 85 C fell from
+1.07 V to 0.95 V, inside the latches' 0.9 V to 1.55 V. There, with 3 mV at
+the input, a latch took 0.70 ns and 1.10 ns to resolve against 0.58 ns and
+0.80 ns before (a scratch transient, schematic). The trim bench then gave
+±32.3 mV at tt, ±27.0 mV at ss and ±36.1 mV at ff, with a mean step of
+2.33 mV at ff. With the changes of notes 1.5, 1.10 and 1.11,
+``signoff sim signoff/decflash.toml ramp --corner tt`` (two mismatch
+samples) gave no missing code, a DNL of 0.27 LSB, an INL of 0.26 LSB,
+27 calibration cycles and 2.41 mW at worst.

@@ -6,8 +6,8 @@
 + TRIM0 IBIAS OUTP OUTN
 
 * loads
-XRL1      VDD    OUTP   VSS  sky130_fd_pr__res_high_po w=0.35 l=8.69  $ 9 kOhm, Itail RL near 0.45 V with bandwidth at ss
-XRL2      VDD    OUTN   VSS  sky130_fd_pr__res_high_po w=0.35 l=8.69  $ matches XRL1
+XRL1      VDD    OUTP   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.8  $ 10.7 kOhm at tt, gain 3.5 at ss with low resistors, 85 C
+XRL2      VDD    OUTN   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.8  $ matches XRL1
 
 * input quad
 XM1       OUTN   GP     TAIL1  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ weak inversion, V* near 0.08 V at 22.5 uA, 16 um2 for offset
@@ -15,7 +15,11 @@ XM2       OUTP   REFP   TAIL1  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 
 XM3       OUTP   GN     TAIL2  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ matches XM1
 XM4       OUTN   REFN   TAIL2  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ matches XM1
 * tails and local bias
-XM5       IBIAS  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=18 L=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16  $ nine units, takes the 5 uA slice current
+* The diode's drain is held near a tail's drain voltage instead of at its
+* own VGS. At ss, -40 C the kit's nfet carries about 11 % less at 0.1 V than
+* at 0.6 V even at L = 2 um, and preamp 0's tail sits at 0.1 V.
+XM5       DIODE  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=18 L=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16  $ nine units, takes the 5 uA slice current
+XM52      IBIAS  IBIAS  DIODE  VSS  sky130_fd_pr__nfet_01v8_lvt W=128 L=0.5 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9  $ LVT, its low VGS holds DIODE near 0.15 V
 XM6       TAIL1  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=180 L=1 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4  $ 90 units, 48 uA, wide for a low Vdsat under the input quad
 XM7       TAIL2  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=180 L=1 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4  $ as XM6
 * trim DAC sources
@@ -47,16 +51,16 @@ XM37      TB3    TRIM3  VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 a
 XM38      TB4    TRIM4  VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XM30
 XM39      TB4    TRIM4  VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as XM31
 * calibration switches
-XM40      CALB   CAL    VSS    VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter for the switch phases
-XM41      CALB   CAL    VDD    VDD  sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
-XM42      VINP   CALB   GP     VSS  sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ low on-resistance, the gate of XM1 is the main input pole
-XM43      VINP   CAL    GP     VDD  sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74  $ with XM42, conducts across the 0.7 to 1.1 V input range at typical
-XM44      REFP   CAL    GP     VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference path, only needs to settle within a cycle
-XM45      REFP   CALB   GP     VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM44
-XM46      VINN   CALB   GN     VSS  sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ as XM42
-XM47      VINN   CAL    GN     VDD  sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74  $ as XM43
-XM48      REFN   CAL    GN     VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XM44
-XM49      REFN   CALB   GN     VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM45
+XM40      CALB   CAL    VSS    VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the 40 um of switch gate on CALB
+XM41      CALB   CAL    VDD    VDD  sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM40
+XM42      VINP   CALB   GP     VSS  sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ LVT, so it conducts at 0.9 V at ss, 1.7 V, -40 C
+XM43      VINP   CAL    GP     VDD  sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ LVT at its shortest L, carries 0.9 to 1.1 V with XM42
+XM44      REFP   CAL    GP     VSS  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ LVT, settles GP to REFP in half a cycle at ss, -40 C
+XM45      REFP   CALB   GP     VDD  sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XM44
+XM46      VINN   CALB   GN     VSS  sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ as XM42
+XM47      VINN   CAL    GN     VDD  sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ as XM43
+XM48      REFN   CAL    GN     VSS  sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM44
+XM49      REFN   CALB   GN     VDD  sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XM45
 * calibration half step
 * The search ends on the code just below the null. This half unit sits on
 * OUTP during CAL and on OUTN after it, which moves the threshold by half a

@@ -156,6 +156,28 @@ test dnl_inl-1.2 {end transitions that do not increase fail} -body {
     decflash::dnl_inl {4 3 2 1}
 } -returnCodes error -result {end transitions do not increase}
 
+test fit_deviation-1.1 {a straight line of step 2 leaves no deviation} -body {
+    set result [decflash::fit_deviation {1 3 5 7 9}]
+    list [rounded [dict get $result slope]] [rounded [dict get $result deviation]]
+} -result {2.0000 {0.0000 0.0000 0.0000 0.0000 0.0000}}
+
+test fit_deviation-1.2 {one raised transition, in fitted steps} -body {
+    set result [decflash::fit_deviation {0 2 5 6 8}]
+    list [rounded [dict get $result slope]] [rounded [dict get $result deviation]]
+} -result {2.0000 {-0.1000 -0.1000 0.4000 -0.1000 -0.1000}}
+
+test fit_deviation-1.3 {a lowered transition gives the opposite sign} -body {
+    rounded [dict get [decflash::fit_deviation {0 2 3 6 8}] deviation]
+} -result {0.1000 0.1000 -0.4000 0.1000 0.1000}
+
+test fit_deviation-1.4 {two transitions fail} -body {
+    decflash::fit_deviation {0 1}
+} -returnCodes error -result {need at least three transitions}
+
+test fit_deviation-1.5 {falling transitions fail} -body {
+    decflash::fit_deviation {3 2 1}
+} -returnCodes error -result {transitions do not increase along the fit}
+
 test missing_codes-1.1 {gaps and the top code are found} -body {
     decflash::missing_codes {0 1 3 3 1} 5
 } -result {2 4}

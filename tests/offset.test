@@ -316,70 +316,59 @@ test worst_node-1.4 {no node fails} -body {
 # Offset figures
 # ---------------------------------------------------------------------------
 
-proc network {codes before after} {
+proc measured {codes before after} {
     dict create codes $codes before $before after $after
 }
 
-# residual_mv and before_mv of two networks, each measuring one node
-proc worst_pair {first second} {
-    set figures [decflash::offset_figures [dict create {*}$first {*}$second]]
+proc worst_pair {before after} {
+    set figures [decflash::offset_figures [measured {0 16 4 16} $before $after]]
     list [dict get $figures before_mv] [dict get $figures residual_mv]
 }
 
 test offset_figures-1.1 {codes, node figures and the worst, in millivolts} -body {
-    decflash::offset_figures [dict create \
-        end   [network {8 17 0 14} {0 -3.6e-3} {0 1.25e-3}] \
-        inner [network {3 15 4 16} {4 1.5e-3} {4 -0.5e-3}]]
-} -result {code_end_node8 17 code_end_node0 14 code_inner_node3 15 code_inner_node4 16\
+    decflash::offset_figures [measured {8 17 0 14 4 16} {0 -3.6e-3 4 1.5e-3} {0 1.25e-3 4 -0.5e-3}]
+} -result {code_node8 17 code_node0 14 code_node4 16\
  threshold_before_mv_node0 -3.6000 before_mv_node0 3.6000 threshold_mv_node0 1.2500\
  residual_mv_node0 1.2500 threshold_before_mv_node4 1.5000 before_mv_node4 1.5000\
  threshold_mv_node4 -0.5000 residual_mv_node4 0.5000 before_mv 3.6000 residual_mv 1.2500}
 
-test offset_figures-1.2 {worst node from either network, in either order} -body {
-    set end_worse   [list end [network {0 16} {0 -2.2e-3} {0 -1.9e-3}]]
-    set end_better  [list end [network {0 16} {0 0.7e-3} {0 0.3e-3}]]
-    set inner_worse [list inner [network {4 16} {4 2.4e-3} {4 -1.7e-3}]]
-    set inner_better [list inner [network {4 16} {4 -1.1e-3} {4 0.6e-3}]]
-    list [worst_pair $end_worse $inner_better] [worst_pair $inner_better $end_worse] \
-        [worst_pair $end_better $inner_worse] [worst_pair $inner_worse $end_better]
+test offset_figures-1.2 {worst node in either order, either sign} -body {
+    list [worst_pair {0 -2.2e-3 4 1.1e-3} {0 -1.9e-3 4 0.6e-3}] \
+        [worst_pair {4 1.1e-3 0 -2.2e-3} {4 0.6e-3 0 -1.9e-3}] \
+        [worst_pair {0 0.7e-3 4 -2.4e-3} {0 0.3e-3 4 1.7e-3}] \
+        [worst_pair {4 -2.4e-3 0 0.7e-3} {4 1.7e-3 0 0.3e-3}]
 } -result {{2.2000 1.9000} {2.2000 1.9000} {2.4000 1.7000} {2.4000 1.7000}}
 
-test offset_figures-1.3 {one network} -body {
-    dict get [decflash::offset_figures [dict create inner [network {4 15} {4 -1.5e-3} {4 1.45e-3}]]] \
-        residual_mv
+test offset_figures-1.3 {one node} -body {
+    dict get [decflash::offset_figures [measured {4 15} {4 -1.5e-3} {4 1.45e-3}]] residual_mv
 } -result 1.4500
 
-test offset_figures-2.1 {no networks fails} -body {
+test offset_figures-2.1 {nothing measured fails} -body {
     decflash::offset_figures {}
-} -returnCodes error -result {no networks}
+} -returnCodes error -result {no codes}
 
-test offset_figures-2.2 {a network without its after errors fails} -body {
-    decflash::offset_figures [dict create end {codes {0 16} before {0 1e-3}}]
-} -returnCodes error -result {network end has no after}
+test offset_figures-2.2 {no after errors fails} -body {
+    decflash::offset_figures {codes {0 16} before {0 1e-3}}
+} -returnCodes error -result {no after}
 
-test offset_figures-2.3 {a network that is not a dict fails} -body {
-    decflash::offset_figures [dict create end {codes {0 16} before}]
-} -returnCodes error -result {network end has no codes}
+test offset_figures-2.3 {a result that is not a dict fails} -body {
+    decflash::offset_figures {codes {0 16} before}
+} -returnCodes error -result {no codes}
 
 test offset_figures-2.4 {a garbled error fails} -body {
-    decflash::offset_figures [dict create end [network {0 16} {0 1e-3} {0 1.2e-3x}]]
-} -returnCodes error -result {network end: error '1.2e-3x' of node 0 is not a number}
+    decflash::offset_figures [measured {0 16} {0 1e-3} {0 1.2e-3x}]
+} -returnCodes error -result {error '1.2e-3x' of node 0 is not a number}
 
 test offset_figures-2.5 {a code outside 0 .. 31 fails} -body {
-    decflash::offset_figures [dict create end [network {0 32} {0 1e-3} {0 1e-3}]]
-} -returnCodes error -result {network end: code '32' of slice 0 outside 0 .. 31}
+    decflash::offset_figures [measured {0 32} {0 1e-3} {0 1e-3}]
+} -returnCodes error -result {code '32' of slice 0 outside 0 .. 31}
 
-test offset_figures-2.6 {a node measured in two networks fails} -body {
-    decflash::offset_figures [dict create end [network {2 16} {4 1e-3} {4 1e-3}] \
-        inner [network {2 16} {4 2e-3} {4 2e-3}]]
-} -returnCodes error -result {node 4 is measured in two networks}
+test offset_figures-2.6 {a node measured before calibration alone fails} -body {
+    decflash::offset_figures [measured {0 16} {0 1e-3 8 1e-3} {0 1e-3}]
+} -returnCodes error -result {nodes before and after calibration differ}
 
-test offset_figures-2.7 {a node measured before calibration alone fails} -body {
-    decflash::offset_figures [dict create end [network {0 16} {0 1e-3 8 1e-3} {0 1e-3}]]
-} -returnCodes error -result {network end: nodes before and after calibration differ}
-
-test offset_figures-2.8 {no nodes fails} -body {
-    decflash::offset_figures [dict create end [network {0 16} {} {}]]
+test offset_figures-2.7 {no nodes fails} -body {
+    decflash::offset_figures [measured {0 16} {} {}]
 } -returnCodes error -result {no nodes measured}
 
 # ---------------------------------------------------------------------------
@@ -594,14 +583,14 @@ test bench-1.3 {supply that is not a voltage fails} -body {
 # The deck loads, but its cells are missing, so ngspice stops at the first.
 test bench-1.4 {an ngspice error fails the bench} -body {
     run_bench $bench_settings
-} -match glob -result {1 {offset: core network: ngspice: Error: unknown subckt: *}}
+} -match glob -result {1 {offset: core: ngspice: Error: unknown subckt: *}}
 
 # Every cell is there as a stand-in but the string, and the header has no
 # kit models, so the core stops at its first missing subcircuit.
 test bench-1.5 {a missing cell fails the run, with no figure} -body {
     lassign [run_bench [dict replace $bench_settings \
         SIGNOFF_NETLIST [file join $cases offset_no_string.spice]]] status output
-    list $status [string match "offset: core network: ngspice: *unknown subckt: *" $output] \
+    list $status [string match "offset: core: ngspice: *unknown subckt: *" $output] \
         [regexp -line {^\S+ = } $output]
 } -result {1 1 0}
 

@@ -149,6 +149,11 @@ test ramp_post-1.1 {known transitions give the exact figures} -body {
     {dnl_lsb = 0.3000}
     {inl_lsb = 0.5000}
     {lsb_measured_mv = 25.000}
+    {fit_deviation_lsb = 0.4597}
+    {slice4_threshold0 = 0.0000}
+    {slice4_threshold1 = 1.0000}
+    {slice4_threshold2 = 2.0000}
+    {slice4_threshold3 = 3.0000}
     {end_range_lo = -0.3000}
     {end_therm0 = 0.0000}
     {end_therm1 = 0.2000}
@@ -181,6 +186,18 @@ test ramp_post-1.4 {code 0 never seen is a missing code, not an error} -body {
     set result [run_post $edge_folder]
     list [lindex $result 0] [lsearch -inline [split [lindex $result 1] \n] missing_codes*]
 } -result {0 {missing_codes = 1}}
+
+# Unequal errors on slice 4, so a swapped or shifted tap shows.
+test ramp_post-1.5 {slice 4's thresholds in order, from node 4's ideal} -body {
+    set folder [case_folder slice4]
+    write_ramp [file join $folder ramp.dat] \
+        -errors {therm15 0.1 therm16 -0.1 therm17 0.1 therm18 0.2}
+    set lines [split [lindex [run_post $folder] 1] \n]
+    lmap name {slice4_threshold0 slice4_threshold1 slice4_threshold2 slice4_threshold3
+            fit_deviation_lsb} {
+        lsearch -inline $lines "$name =*"
+    }
+} -result {{slice4_threshold0 = 0.1000} {slice4_threshold1 = 0.9000} {slice4_threshold2 = 2.1000} {slice4_threshold3 = 3.2000} {fit_deviation_lsb = 0.1894}}
 
 # ---------------------------------------------------------------------------
 # Inputs that must fail

@@ -5,7 +5,7 @@
 namespace eval ::decflash {
     namespace export crossings median sample_at logic_levels thermometer_code \
         conversion_strobes histogram_transitions dnl_inl missing_codes \
-        worst_abs cal_cycles
+        worst_abs cal_cycles fit_deviation
 }
 
 # ---------------------------------------------------------------------------
@@ -198,6 +198,40 @@ proc ::decflash::dnl_inl {transitions} {
         incr k
     }
     dict create mean $mean widths $widths dnl $dnl inl $inl
+}
+
+# Least-squares line through the transitions against their index. Each
+# deviation is in units of the fitted step, so a gain error leaves none.
+proc ::decflash::fit_deviation {transitions} {
+    set count [llength $transitions]
+    if {$count < 3} {
+        return -code error "need at least three transitions"
+    }
+    set mean_index [expr {($count - 1) / 2.0}]
+    set sum 0.0
+    foreach transition $transitions {
+        set sum [expr {$sum + $transition}]
+    }
+    set mean_value [expr {$sum / $count}]
+    set covariance 0.0
+    set variance 0.0
+    set k 0
+    foreach transition $transitions {
+        set covariance [expr {$covariance + ($k - $mean_index) * ($transition - $mean_value)}]
+        set variance [expr {$variance + ($k - $mean_index) ** 2}]
+        incr k
+    }
+    set slope [expr {$covariance / $variance}]
+    if {$slope <= 0} {
+        return -code error "transitions do not increase along the fit"
+    }
+    set deviation {}
+    set k 0
+    foreach transition $transitions {
+        lappend deviation [expr {($transition - $mean_value - $slope * ($k - $mean_index)) / $slope}]
+        incr k
+    }
+    dict create slope $slope deviation $deviation
 }
 
 proc ::decflash::missing_codes {codes code_count} {

@@ -192,49 +192,38 @@ proc ::decflash::worst_node {errors} {
 # Offset figures
 # ---------------------------------------------------------------------------
 
-# Takes a dict by network of codes (by slice), and signed threshold errors
-# before and after calibration (by node, in volts). Returns figure names and
-# values: each preamp's code, each node's thresholds, and the worst node over
-# every network. A node may be measured in one network only.
-proc ::decflash::offset_figures {networks} {
+# Takes a dict of codes (by slice), and signed threshold errors before and
+# after calibration (by node, in volts). Returns figure names and values:
+# each preamp's code, each node's thresholds, and the worst node.
+proc ::decflash::offset_figures {result} {
     variable number
     variable cal_top_code
-    if {[dict size $networks] == 0} {
-        return -code error "no networks"
+    foreach key {codes before after} {
+        if {[catch {dict exists $result $key} present] || !$present} {
+            return -code error "no $key"
+        }
     }
     set figures {}
-    set errors [dict create before {} after {}]
-    dict for {network result} $networks {
-        foreach key {codes before after} {
-            if {[catch {dict exists $result $key} present] || !$present} {
-                return -code error "network $network has no $key"
-            }
+    dict for {slice code} [dict get $result codes] {
+        if {![string is integer -strict $code] || $code < 0 || $code > $cal_top_code} {
+            return -code error "code '$code' of slice $slice outside 0 .. $cal_top_code"
         }
-        dict for {slice code} [dict get $result codes] {
-            if {![string is integer -strict $code] || $code < 0 || $code > $cal_top_code} {
-                return -code error "network $network: code '$code' of slice $slice outside 0 .. $cal_top_code"
-            }
-            lappend figures code_${network}_node$slice $code
-        }
-        if {[lsort [dict keys [dict get $result before]]] ne [lsort [dict keys [dict get $result after]]]} {
-            return -code error "network $network: nodes before and after calibration differ"
-        }
-        foreach key {before after} {
-            dict for {node error} [dict get $result $key] {
-                if {![regexp "^$number\$" $error]} {
-                    return -code error "network $network: error '$error' of node $node is not a number"
-                }
-                if {[dict exists $errors $key $node]} {
-                    return -code error "node $node is measured in two networks"
-                }
-                dict set errors $key $node $error
-            }
-        }
+        lappend figures code_node$slice $code
     }
-    set before [dict get $errors before]
-    set after [dict get $errors after]
+    set before [dict get $result before]
+    set after [dict get $result after]
+    if {[lsort [dict keys $before]] ne [lsort [dict keys $after]]} {
+        return -code error "nodes before and after calibration differ"
+    }
     if {[dict size $after] == 0} {
         return -code error "no nodes measured"
+    }
+    foreach errors [list $before $after] {
+        dict for {node error} $errors {
+            if {![regexp "^$number\$" $error]} {
+                return -code error "error '$error' of node $node is not a number"
+            }
+        }
     }
     foreach node [lsort -integer [dict keys $after]] {
         set error_before [expr {1e3 * [dict get $before $node]}]
