@@ -30,7 +30,7 @@ check-tcl:
 	tclsh tests/all.tcl
 
 # Every configuration is run whole; the d_cosim library must exist first.
-check-signoff: cosim
+check-signoff: cosim layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: check-tcl check-rtl check-cosim check-signoff
@@ -40,17 +40,11 @@ check: check-tcl check-rtl check-cosim check-signoff
 # ---------------------------------------------------------------------------
 
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-SLICE_SPICE  := spice/slice.spice spice/preamp.spice spice/string.spice spice/latch.spice
 
 .PHONY: layout layout-png
 
-# The schematic copies under build/layout/schematic/ lose their estimated
-# wiring capacitors (every C line), which LVS would refuse as ideal elements.
 layout:
-	mkdir -p build/layout/schematic
-	for file in $(SLICE_SPICE); do \
-	    sed -E '/^C[^[:space:]]*[[:space:]]/d' $$file > build/layout/schematic/$$(basename $$file) || exit 1; \
-	done
+	mkdir -p build/layout
 	rm -f build/layout/decflash_slice.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl < /dev/null
 	test -s build/layout/decflash_slice.gds

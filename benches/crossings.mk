@@ -16,14 +16,15 @@ CROSSINGS_RUNS    := $(foreach corner,$(CROSSINGS_CORNERS),\
 # ---------------------------------------------------------------------------
 
 # One run for each corner and bench, without mismatch, each ngspice on one
-# thread; run as make -j6 crossings. A run whose figures miss a row is kept
-# and reported as missed. A run that fails to simulate fails the target.
+# thread, with the slice extracted; run as make -j6 crossings. A run whose
+# figures miss a row is kept and reported as missed. A run that fails to
+# simulate fails the target.
 crossings: $(addprefix $(CROSSINGS_BUILD)/,$(addsuffix .status,$(CROSSINGS_RUNS)))
 	cat $^ > $(CROSSINGS_BUILD)/status.txt
 	cat $(CROSSINGS_BUILD)/status.txt
 	! grep -q ' failed ' $(CROSSINGS_BUILD)/status.txt
 
-$(CROSSINGS_BUILD)/%.status: crossings-force | cosim
+$(CROSSINGS_BUILD)/%.status: crossings-force | cosim layout
 	@mkdir -p $(CROSSINGS_BUILD)
 	@corner=$(word 1,$(subst ., ,$*)); bench=$(word 2,$(subst ., ,$*)); \
 	/usr/bin/time -o $(CROSSINGS_BUILD)/$*.cpu -f '%U' \

@@ -32,6 +32,9 @@ set search_step  2e-3
 set search_limit 64e-3
 set resolution   0.1e-3
 
+# Offsets before calibration are printed only, so they stop coarser.
+set resolution_before 0.4e-3
+
 # The preamp's gate node settles in several nanoseconds at ss, -40 C, so each
 # new input gets one strobe that is not counted, as a code does in the
 # calibration. A decision near the threshold can still depend on the one
@@ -40,10 +43,11 @@ set settle_cycles 1
 set repeat_margin 0.2e-3
 
 # After CAL falls, or after the input moves by hundreds of millivolts to the
-# next node, the end nodes drift by about 1.5 mV, input-referred, over some
-# 300 ns (tt, schematic). Each node's search therefore starts after the
-# input has sat at that node's ideal threshold for this many cycles.
-set idle_cycles 12
+# next node, a saturated preamp's bias node recovers over about 150 ns
+# (ff, schematic) and the end nodes move with it. Each node's search
+# therefore starts after the input has sat at that node's ideal threshold
+# for this many cycles.
+set idle_cycles 9
 
 # A latch input this far from zero must give its sign as the decision.
 set polarity_margin 0.05
@@ -172,8 +176,8 @@ proc ideal_threshold {node} {
 }
 
 # Signed threshold errors of the measured nodes.
-proc threshold_errors {} {
-    global measured_nodes search_step search_limit resolution repeat_margin
+proc threshold_errors {resolution} {
+    global measured_nodes search_step search_limit repeat_margin
     set errors [dict create]
     foreach node $measured_nodes {
         set ideal [ideal_threshold $node]
@@ -275,7 +279,8 @@ proc calibrate {} {
 # One ngspice session: check the latches and the trim, measure the thresholds
 # at the reset code, calibrate, and measure them again.
 proc measure {} {
-    global env bench_folder folder slices measured_nodes spice log cycle split_votes prefix
+    global env bench_folder folder slices measured_nodes spice log cycle split_votes prefix \
+        resolution resolution_before
     set deck [file join $folder offset_core.sp]
     set channel [open $deck w]
     puts $channel "* offset bench, the whole converter core"
@@ -309,13 +314,13 @@ proc measure {} {
 
         set_cal 0
         set_codes [every_slice $decflash::cal_start_code]
-        set before [threshold_errors]
+        set before [threshold_errors $resolution_before]
         puts $log "before: $before, cycle $cycle"
 
         set codes [calibrate]
         set_cal 0
         set_codes $codes
-        set after [threshold_errors]
+        set after [threshold_errors $resolution]
         puts $log "after: $after, cycle $cycle"
 
         set cpu [cpu_seconds [pid $spice]]

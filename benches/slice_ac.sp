@@ -16,9 +16,9 @@ set num_threads=1
 let gate_pole_mhz = 1e30
 
 op
-let tail_ua = 1e6*@m.xs4.xpre.xm6.msky130_fd_pr__nfet_01v8[id]
+* tail current is printed by preamp_op; the extracted slice has no device names
 let tail_vds_v = v(xs4.xpre.tail1)
-print tail_ua tail_vds_v
+print tail_vds_v
 * bias current past the 100 MOhm shunt
 let ibias_ua = 1e6*(ibias_source - v(ibias)/100e6)
 print ibias_ua

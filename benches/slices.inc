@@ -2,8 +2,8 @@
 * slices.inc    slices 3 to 5 on the ladder, with sources
 * ---------------------------------------------------------------------------
 
-* Node 4 has string neighbours on both sides, as in the converter. Preamp 6
-* closes slice 5's string, and node 3 is the open end.
+* Node 4 has string neighbours on both sides, as in the converter. Slice 6
+* closes slice 5's string, and nodes 3 and 7 are open ends.
 
 * supplies and references
 VDD       VDD    0      {vdd}
@@ -54,15 +54,15 @@ VT60      T60    0      {vdd*(code6-2*floor(code6/2))}
 XLAD      VREFP VREFN T1 T2 T3 T4 T5 T6 T7 VSS decflash_ladder
 XBIAS     VDD VSS IBIAS I0 I1 I2 I3 I4 I5 I6 I7 I8 decflash_bias
 
-* slices and closing preamp
+* slices
 XS3       VDD VSS VINP VINN T3 T5 CAL T34 T33 T32 T31 T30 I3 CLK
 + OUTP4 OUTN4 OUTP3 OUTN3 Q33 Q32 Q31 Q30 decflash_slice
 XS4       VDD VSS VINP VINN T4 T4 CAL T44 T43 T42 T41 T40 I4 CLK
 + OUTP5 OUTN5 OUTP4 OUTN4 Q43 Q42 Q41 Q40 decflash_slice
 XS5       VDD VSS VINP VINN T5 T3 CAL T54 T53 T52 T51 T50 I5 CLK
 + OUTP6 OUTN6 OUTP5 OUTN5 Q53 Q52 Q51 Q50 decflash_slice
-XP6       VDD VSS VINP VINN T6 T2 CAL T64 T63 T62 T61 T60 I6 OUTP6 OUTN6
-+ decflash_preamp
+XS6       VDD VSS VINP VINN T6 T2 CAL T64 T63 T62 T61 T60 I6 CLK
++ OPENP7 OPENN7 OUTP6 OUTN6 Q63 Q62 Q61 Q60 decflash_slice
 
 * latch output loads
 XLD30     Q30    VSS    VSS    VDD    VDD    QB30   sky130_fd_sc_hd__inv_1

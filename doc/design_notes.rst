@@ -148,11 +148,16 @@ The first whole-core offset runs started the threshold search one cycle
 after CAL fell. In one sample at tt the decisions of node 0 then did not
 repeat: at the same input, node 0's output moved by about 6 mV (1.5 mV
 input-referred) over the next 300 ns, and the bench stopped. The bench now
-idles 20 cycles before each search. The cause is not isolated yet. The
-preamps' local bias nodes, which carry the tail and DAC gates (several pF)
-on a 5 µA diode, are the first suspect, because the CAL and trim switches
-couple into them. In the converter the ramp's first transition (RANGE_LO)
-falls about 220 ns after CAL, inside that tail.
+idles 12 cycles at each node's ideal threshold before its search. A
+transient of the whole core at ff with the latches parked, the input at
+node 0's threshold and CAL falling at 200 ns (a scratch deck, schematic)
+then showed the cause. Preamp 8, beyond the link, is saturated there, and
+when CAL falls one gate of its second pair steps by 0.4 V. Its tail's drain
+follows and kicks the slice's bias node (I8) up by 2.3 mV through the
+tail's gate-drain capacitance. The node recovers on the 5 µA diode over
+about 150 ns, and preamp 8's saturated output moves by 38 mV with it.
+Node 0's output settled to within 0.2 mV of its final value 100 ns after
+the edge, so the 12 idle cycles (240 ns) cover it.
 
 1.10 Input switches off at slow and cold
 ----------------------------------------
@@ -205,3 +210,49 @@ the input, a latch took 0.70 ns and 1.10 ns to resolve against 0.58 ns and
 ``signoff sim signoff/decflash.toml ramp --corner tt`` (two mismatch
 samples) gave no missing code, a DNL of 0.27 LSB, an INL of 0.26 LSB,
 27 calibration cycles and 2.41 mW at worst.
+
+1.12 Node 0 without kickback from its link
+------------------------------------------
+
+In the clean-clone CI run of the first landing (offset bench, five samples
+at ff), node 0's calibrated threshold sat at -3.3 mV on average and node 8's
+at +1.4 mV, where operating points of the whole core with the latches
+parked put both ends the same distance out. With the latches clocked and no
+mismatch at ff, node 0 sat 3.1 mV outward of node 4 before calibration
+against 1.9 mV in the operating-point search (scratch decks, schematic), and
+measuring node 8 first did not change it. Every node but node 0 has latches
+on the taps at both sides, and their kickback reaches it through the string.
+The link's own string had none. Three latches now load the link's taps as
+slice 8's dummies load its string, and the same clocked run then put node 0
+1.75 mV outward of node 4, in line with the operating points.
+
+1.13 Residual offset at the end nodes
+-------------------------------------
+
+The residual_offset row (3 mV, five samples at each corner) was missed at
+ff in the first landing's CI run (4.78 mV worst, node 0). Three attempts
+were made on the end nodes.
+
+1. The link was lengthened by 0.4 RL a side to split the end pull between
+   ss, -40 C and ff, 85 C (note 1.8).
+2. Dummy latches were placed on the link's taps (note 1.12), which removed
+   1.3 mV of extra pull from node 0.
+3. The link's added segment was lengthened from 2.9 µm to 5.0 µm
+   (5.9 kΩ), by operating-point searches of the whole core at tt, ss and
+   ff with 0.5 µm to 12 µm (scratch decks, schematic), which centre the
+   remaining spread between ff, 85 C and ss, -40 C. Without mismatch
+   (``signoff sim signoff/decflash.toml offset --corner ff --samples 0``,
+   and ss) node 0 then sat at -1.03 mV at ff and +2.72 mV at ss, with
+   nodes 2 and 4 within 1.3 mV.
+
+The spread itself is about 3 mV between -40 C and 85 C. At an end threshold
+the preamp beyond the link is saturated while the inner neighbour, one
+preamp spacing from its null, is only partly compressed, and that
+compression follows the input pair's thermal voltage. A link of fixed
+resistance can balance the two at one temperature only. With every preamp
+trimmed together one code moves a node by about 3 mV, so rounding alone
+leaves up to 1.5 mV, and a calibrated end threshold has no room left for
+mismatch at either end of the temperature range. Preamps placed beyond each
+end, so that an end node has two partly compressed neighbours as the inner
+nodes do, or a finer trim step, would be needed, and either changes the
+architecture. The row stays listed with its best figure.

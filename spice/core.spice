@@ -36,15 +36,21 @@ XS8       VDD VSS VINP VINN VREFP VREFN CAL TRIM44 TRIM43 TRIM42 TRIM41 TRIM40 I
 + LINKP LINKN OUTP8 OUTN8 DUMMY3 DUMMY2 DUMMY1 RANGE_HI decflash_slice
 
 * end link
-* Preamp 8 drives preamp 0 crossed through 8.4 RL a side (its own string,
-* this one and a 0.4 RL segment), so each end node sees a neighbour beyond
+* Preamp 8 drives preamp 0 crossed through its own string, a 5.9 kOhm
+* segment and a string of its own, so each end node sees a neighbour beyond
 * it as the inner nodes do. At zero input in calibration the link carries
 * no current. The far preamp is saturated at an end threshold while an
-* inner neighbour is not, so 8 RL pulled the end thresholds outward by up
-* to 2.2 mV at ff, 85 C and inward by 0.8 mV at ss, -40 C; the extra
-* 0.4 RL splits that spread.
-XRLP      LINKP  LINKXP VSS  sky130_fd_pr__res_high_po w=0.35 l=2.9   $ 0.4 RL, 3.85 kOhm
-XRLN      LINKN  LINKXN VSS  sky130_fd_pr__res_high_po w=0.35 l=2.9   $ as XRLP
+* inner neighbour is not, so the end thresholds move outward at ff, 85 C
+* and inward at ss, -40 C; the segment sets where that spread is centred.
+XRLP      LINKP  LINKXP VSS  sky130_fd_pr__res_high_po w=0.35 l=5.0   $ 5.9 kOhm, end pull at ff, 85 C near that at ss, -40 C
+XRLN      LINKN  LINKXN VSS  sky130_fd_pr__res_high_po w=0.35 l=5.0   $ as XRLP
 XLINK     LINKXP LINKXN OUTN0 OUTP0 LTP1 LTP2 LTP3 LTN1 LTN2 LTN3 VSS decflash_string
+
+* link dummies
+* Without latches on its taps, node 0 missed the kickback that every other
+* node gets from both sides, and sat 1.3 mV further out than node 8.
+XLD1      VDD VSS LTP1 LTN1 CLK LQ1 decflash_latch
+XLD2      VDD VSS LTP2 LTN2 CLK LQ2 decflash_latch
+XLD3      VDD VSS LTP3 LTN3 CLK LQ3 decflash_latch
 
 .ends decflash_core

@@ -57,16 +57,4 @@ XM21 qb   Q    VDD  VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 XM22 qb   Q    sqb  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM23 sqb  outp VSS  VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ----------------------------------------------------------------------------
-* Estimated wiring
-* ----------------------------------------------------------------------------
-Cclki  clki VSS 2f
-Cclkb  clkb VSS 0.5f
-Ctail  tail VSS 0.5f
-Cxp    xp   VSS 0.5f
-Cxn    xn   VSS 0.5f
-Coutn  outn VSS 1f
-Coutp  outp VSS 1f
-Cqb    qb   VSS 0.5f
-
 .ends decflash_latch

@@ -69,12 +69,4 @@ XM15      DACH   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=1.25 L=1 nf=1 ad=0
 XM50      OUTP   CAL    DACH   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
 XM51      OUTN   CALB   DACH   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
 
-* estimated wiring
-CW1       OUTP   VSS    8f
-CW2       OUTN   VSS    8f
-CW3       GP     VSS    4f
-CW4       GN     VSS    4f
-CW5       TAIL1  VSS    3f
-CW6       TAIL2  VSS    3f
-
 .ends decflash_preamp

@@ -15,9 +15,4 @@ XL1       VDD VSS TP1  TN1  CLK Q1 decflash_latch
 XL2       VDD VSS TP2  TN2  CLK Q2 decflash_latch
 XL3       VDD VSS TP3  TN3  CLK Q3 decflash_latch
 
-* estimated wiring
-CW1       CLK    VSS    15f
-CW2       OUTP   VSS    5f
-CW3       OUTN   VSS    5f
-
 .ends decflash_slice

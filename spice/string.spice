@@ -21,12 +21,4 @@ XRN2      TN1    TN2    VSS  sky130_fd_pr__res_high_po w=0.35 l=7.18   $ as XRP2
 XRN3      TN2    TN3    VSS  sky130_fd_pr__res_high_po w=0.35 l=7.18   $ as XRP2
 XRN4      TN3    BN     VSS  sky130_fd_pr__res_high_po w=0.35 l=10.2   $ as XRP1
 
-* estimated wiring
-CW1       TP1    VSS    3f
-CW2       TP2    VSS    3f
-CW3       TP3    VSS    3f
-CW4       TN1    VSS    3f
-CW5       TN2    VSS    3f
-CW6       TN3    VSS    3f
-
 .ends decflash_string
