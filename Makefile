@@ -41,13 +41,21 @@ check: check-tcl check-rtl check-cosim check-signoff
 
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout-png
+.PHONY: layout layout-gds layout-png
 
-layout:
+layout-gds:
 	mkdir -p build/layout
 	rm -f build/layout/decflash_slice.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl < /dev/null
 	test -s build/layout/decflash_slice.gds
+
+# Magic writes every finger and dummy as its own instance, which doubled the
+# ramp's run time, so the converter's benches read the extraction with its
+# parallel fingers merged and its dummies left out.
+layout: layout-gds
+	signoff extract signoff/slice.toml decflash_slice
+	tclsh layout/merge_extracted.tcl build/extracted/decflash_slice.spice \
+	    build/layout/decflash_slice_merged.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render_png.py build/layout/decflash_slice.gds doc/slice_layout.png

@@ -66,7 +66,7 @@ CLD4      RANGE_HI 0     10f
 set num_threads=1
 let tail_error_pct = 0
 
-* Nominal is the mirror ratio (90 tail units on a 9-unit diode) times the
+* Nominal is the mirror ratio (117 tail units on a 9-unit diode) times the
 * diode current, so a tail that sits below the diode's drain voltage reads
 * low and one above it reads high.
 * The pair currents check the tail probe's model card name.
@@ -76,7 +76,7 @@ alterparam cal=1
 alterparam vinp=0.7
 reset
 op
-let nominal_ua = 10e6*@m.xs0.xpre.xm5.msky130_fd_pr__nfet_01v8[id]
+let nominal_ua = 13e6*@m.xs0.xpre.xm5.msky130_fd_pr__nfet_01v8[id]
 let tail1_ua = 1e6*@m.xs0.xpre.xm6.msky130_fd_pr__nfet_01v8[id]
 let tail2_ua = 1e6*@m.xs0.xpre.xm7.msky130_fd_pr__nfet_01v8[id]
 let pair1_ua = 1e6*(@m.xs0.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs0.xpre.xm2.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -99,7 +99,7 @@ alterparam cal=1
 alterparam vinp=0.65
 reset
 op
-let nominal_ua = 10e6*@m.xs0.xpre.xm5.msky130_fd_pr__nfet_01v8[id]
+let nominal_ua = 13e6*@m.xs0.xpre.xm5.msky130_fd_pr__nfet_01v8[id]
 let tail1_ua = 1e6*@m.xs0.xpre.xm6.msky130_fd_pr__nfet_01v8[id]
 let tail2_ua = 1e6*@m.xs0.xpre.xm7.msky130_fd_pr__nfet_01v8[id]
 let pair1_ua = 1e6*(@m.xs0.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs0.xpre.xm2.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -119,7 +119,7 @@ alterparam cal=0
 alterparam vinp=0.7
 reset
 op
-let nominal_ua = 10e6*@m.xs0.xpre.xm5.msky130_fd_pr__nfet_01v8[id]
+let nominal_ua = 13e6*@m.xs0.xpre.xm5.msky130_fd_pr__nfet_01v8[id]
 let tail1_ua = 1e6*@m.xs0.xpre.xm6.msky130_fd_pr__nfet_01v8[id]
 let tail2_ua = 1e6*@m.xs0.xpre.xm7.msky130_fd_pr__nfet_01v8[id]
 let pair1_ua = 1e6*(@m.xs0.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs0.xpre.xm2.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -142,7 +142,7 @@ alterparam cal=0
 alterparam vinp=0.65
 reset
 op
-let nominal_ua = 10e6*@m.xs0.xpre.xm5.msky130_fd_pr__nfet_01v8[id]
+let nominal_ua = 13e6*@m.xs0.xpre.xm5.msky130_fd_pr__nfet_01v8[id]
 let tail1_ua = 1e6*@m.xs0.xpre.xm6.msky130_fd_pr__nfet_01v8[id]
 let tail2_ua = 1e6*@m.xs0.xpre.xm7.msky130_fd_pr__nfet_01v8[id]
 let pair1_ua = 1e6*(@m.xs0.xpre.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs0.xpre.xm2.msky130_fd_pr__nfet_01v8_lvt[id])

@@ -16,7 +16,8 @@ REVIEW_BUILD     := build/review
 # The runs go one after another, each ngspice on one thread. A run whose
 # figures miss a row is kept and reported as missed, because several of these
 # corners lie outside the rows' own. A run that fails to simulate fails the
-# target.
+# target. preamp_op reads the tail devices by name, which only the
+# schematic keeps, so it runs on the slice's schematic.
 review:
 	mkdir -p $(REVIEW_BUILD)
 	rm -f $(REVIEW_BUILD)/status.txt
@@ -41,7 +42,7 @@ review:
 	run slice_ac_ss_m40  $(REVIEW_CONFIG)    slice_ac  --corner ss --at temp=-40; \
 	run slice_ac_ss_rlow $(REVIEW_CROSSINGS) slice_ac  --corner ss_rlow_hot; \
 	run slice_ac_ff_low  $(REVIEW_CROSSINGS) slice_ac  --corner ff_low_hot; \
-	run preamp_op_ss     $(REVIEW_CONFIG)    preamp_op --corner ss; \
+	run preamp_op_ss     $(REVIEW_CONFIG)    preamp_op --corner ss --schematic; \
 	run overdrive_ss_85  $(REVIEW_CONFIG)    overdrive --corner ss --at temp=85; \
 	run overdrive_ss_m40 $(REVIEW_CONFIG)    overdrive --corner ss
 	cat $(REVIEW_BUILD)/status.txt

@@ -243,7 +243,8 @@ were made on the end nodes.
    remaining spread between ff, 85 C and ss, -40 C. Without mismatch
    (``signoff sim signoff/decflash.toml offset --corner ff --samples 0``,
    and ss) node 0 then sat at -1.03 mV at ff and +2.72 mV at ss, with
-   nodes 2 and 4 within 1.3 mV.
+   nodes 2 and 4 within 1.3 mV. The segment was later shortened to 3.0 µm
+   (4.0 kΩ) with the rest of the string (note 1.14).
 
 The spread itself is about 3 mV between -40 C and 85 C. At an end threshold
 the preamp beyond the link is saturated while the inner neighbour, one
@@ -256,3 +257,56 @@ mismatch at either end of the temperature range. Preamps placed beyond each
 end, so that an end node has two partly compressed neighbours as the inner
 nodes do, or a finer trim step, would be needed, and either changes the
 architecture. The row stays listed with its best figure.
+
+1.14 Preamp bandwidth lost to the drawn wiring
+----------------------------------------------
+
+With the slice drawn and extracted,
+``signoff sim signoff/decflash.toml slice_ac --corner ss --at temp=85``
+gave 103 MHz against the 150 MHz row, where the schematic with its wiring
+estimate had given 189 MHz. The extraction put 42 fF on each output
+against the 13 fF estimated, 42 fF on each gate node against 4 fF, and
+6 fF to 11 fF on each string tap against 3 fF. Runs of the same deck with
+groups of the extracted capacitors removed (scratch copies) gave 259 MHz
+with none, 150 MHz without the output wiring and 132 MHz without the tap
+wiring, so no single group held the loss. Three attempts were made.
+
+1. The first floor plan was reworked twice while it was drawn (latch row
+   flipped, the two sides of each pair kept apart, output tracks beside
+   their rows), which took the slice's own gain bench from 81 MHz to
+   122 MHz. slice_ac then gave 103 MHz.
+2. The rows were aligned at their lower edges, every signal track was given
+   empty neighbours, the trim switches were moved next to the quad and
+   every other steering pair was mirrored. The outputs fell to 34 fF and
+   the clock's coupling to them became symmetric (0.13 fF and 0.29 fF
+   against 0.17 fF and 1.46 fF), but slice_ac gave only 108 MHz.
+3. The loads were cut 1.5 times, to 7.1 kΩ (l = 6.2 µm), with the string
+   and link segments shortened in the same ratio so that the interpolation
+   keeps its weights. With the tails and trim units raised 1.5 times as
+   well, slice_ac gave 159.5 MHz and a gain of 4.52, but the ramp at tt
+   (``signoff sim signoff/decflash.toml ramp --corner tt``, two samples)
+   drew 3.61 mW and 3.76 mW against the 3.5 mW row. The tails were then
+   set 1.3 times their old size (234 µm, 62 µA) and the trim unit to 3 µm
+   (0.81 µA). The same slice_ac run then gave 168.1 MHz with a gain of
+   4.06. The trim bench gave ±30.8 mV at tt, ±26.5 mV at ss and ±34.0 mV
+   at ff, and preamp_op (schematic) put the first tail of preamp 0 3.7%
+   below its mirror at Vds = 0.086 V, inside the 5% budget.
+
+The gate-node pole of preamp 4 is still below the project's own 1 GHz row
+on the extracted slice (930 MHz at ss, 1.7 V, -40 C and 940 MHz at ss,
+85 C), because the gate wiring adds about 39 fF to the switches and the
+quad, and is listed.
+
+1.15 Extracted slice slow to simulate
+-------------------------------------
+
+Magic writes every finger and every dummy of the slice as its own instance,
+279 MOSFETs against the schematic's 148. A 1.2 µs run of the ramp deck
+(a scratch copy, tt) took 278 s of transient analysis with Magic's netlist
+against 111 s with the schematic, and a whole ramp no longer finished in
+the bench's 21 minutes. layout/merge_extracted.tcl now merges parallel
+fingers (same model, length, gate, bulk and diffusion pair) into one
+instance with summed widths, areas and perimeters, and leaves out devices
+whose terminals are all one net. Every capacitor is kept. The merged
+netlist has 148 instances, and the same run took 166 s. The ramp bench's
+minutes are now 30.

@@ -49,8 +49,10 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        gate a device) with Itail RL near 0.45 V.
      - slice_ac at ss, 85 C (the row), at tt and ff, and at the ss, res
        and cap low, 85 C crossing.
-     - 4.11 V/V and 187 MHz at ss, 85 C. 4.05 V/V at tt. The gain misses
-       3.5 at ff, 85 C (3.46 V/V) and at the crossing (3.17 V/V). Section
+     - 4.06 V/V and 168.1 MHz at ss, 85 C on the extracted slice, after
+       the loads were lengthened for the crossings and then cut 1.5 times
+       for the drawn wiring, with the tails raised 1.3 times (design notes
+       1.11 and 1.14). The crossings are in the crossings report. Section
        4.1.
    * - R2 Trim range and step
      - An always-steering DAC reaches ±15.5 steps, so a 1.5 mV step gives
@@ -169,15 +171,16 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        at preamps 0 and 8 still moved t = -16 by 0.4 LSB and t = -15 by
        0.24 LSB.
      - High
-     - Preamp 8 closes onto preamp 0, crossed, through 8 RL a side, with
-       standard loads and currents at both ends. Built in the first landing,
-       then lengthened to 8.4 RL a side against the end pull measured on
-       the whole core.
-     - offset bench holding an end with its link, and the end thresholds
-       printed by the ramp.
-     - The offset bench holds the whole core and measures nodes 0 and 8
-       beside node 4. Without mismatch at tt node 0 sits 0.61 mV and node
-       8 0.73 mV from the ideal after calibration. Section 4.6.
+     - Preamp 8 closes onto preamp 0, crossed, through its own string, a
+       link segment and a second string whose taps carry three dummy
+       latches, with standard loads and currents at both ends. The segment
+       centres the end pull between ss, -40 C and ff, 85 C.
+     - offset bench holding the whole core and measuring node 0 beside
+       nodes 2 and 4, and the end thresholds printed by the ramp.
+     - Without mismatch node 0 sits at -1.03 mV at ff and +2.72 mV at ss
+       after calibration (schematic). The end pull still spans about 3 mV
+       over temperature, so residual_offset stays listed (design notes
+       1.12 and 1.13). Section 4.6.
    * - R13 Trim range at ss, -40 C
      - Unit 0.556 µA gave ±21.0 mV (step 1.71 mV) against 24 mV, because
        gm rises in the cold while the unit is fixed.
@@ -185,19 +188,22 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - A larger unit with the ff, 85 C step held within the residual
        budget, a unit that tracks gm, or a sixth bit.
      - trim bench at tt, ss and ff.
-     - The unit was widened to 0.68 µA (2.5 µm fingers). Range 27.3 mV
-       at ss, -40 C, step 2.10 mV at ff, 85 C. Section 4.4.
+     - The unit was widened to 0.68 µA (2.5 µm fingers), and later to
+       0.81 µA (3 µm) with the tails when the loads were cut for the drawn
+       wiring. Range 30.8, 26.5 and 34.0 mV at tt, ss and ff on the
+       extracted slice, mean step 2.20 mV at ff, 85 C. Section 4.4.
    * - R14 Ladder mismatch
      - Each 1.41 µm by 3.13 µm segment has about 1.5% sigma, so
        T(i) - T(8-i) carries about 1 mV sigma that calibration cannot
        remove.
      - High
-     - Segments near w = 5.7 µm, l = 16 µm (about 0.3% sigma).
-     - offset bench measuring a slice with unequal references (slice 2 or
-       6).
-     - Not built yet. The ladder keeps its first-cut segments, and the
-       offset bench measures nodes 0, 4 and 8, whose references are one
-       tap or the ends.
+     - Segments of w = 5.73 µm, l = 16.75 µm (1 kΩ, about 0.35% sigma in
+       the kit's model, 0.2 mV sigma at the middle taps).
+     - offset bench measuring node 2, whose references are taps T2 and
+       T6, beside nodes 0 and 4.
+     - Built. Without mismatch node 2 sits at 1.28 mV at tt, within one
+       trim code as nodes 0 and 4 are. The mismatch samples are in the
+       CI run's offset figures.
    * - R15 Truncated bench network
      - With preamps 3 to 6 alone, node 4's second neighbours do not cancel
        and its calibrated threshold sits 2.1 mV off without mismatch.
@@ -205,7 +211,9 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - The offset bench holds the whole core, so no node has a truncated
        network.
      - offset bench without mismatch, under 0.3 mV.
-     - Slices 2 to 6 alone, symmetric about node 4, put the thresholds at
+     - Not met: 1.28 mV at node 2 at tt without mismatch, the rounding of
+       every preamp to one trim code, and listed. Slices 2 to 6 alone,
+       symmetric about node 4, put the thresholds at
        codes 15 and 16 at +1.45 and -1.52 mV, a midpoint of -0.03 mV. A
        truncated end network (slices 7, 8, 0, 1, 2) put node 0 about 2 mV
        further out than the whole core, so the bench now holds the whole
@@ -256,8 +264,11 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        every corner and crossing.
      - slice_ac at ss, -40 C as a row of the project's configuration, with
        the gate-node pole printed.
-     - 32.5 MHz with the first-cut switch, as found. The repair is not
-       built yet. Section 4.1.
+     - 32.5 MHz with the first-cut switch. With LVT switches the pole was
+       1157 MHz at ss, -40 C on the schematic, and the row
+       input_gate_pole holds it at tt, ss and ff. On the extracted slice
+       the gate wiring brings it to 930 MHz at ss, -40 C, so the row is
+       listed (design notes 1.10 and 1.14). Section 4.1.
 
 3 Stability and start-up
 ========================

@@ -19,22 +19,22 @@ if {![info exists slice_running]} {
 # model, total W, L and nf as in the schematic; a finger is W/nf wide
 
 set size {
-    XPRE/XRL1   {res_high_po_0p35   0.35  9.8   1}
-    XPRE/XRL2   {res_high_po_0p35   0.35  9.8   1}
+    XPRE/XRL1   {res_high_po_0p35   0.35  6.2   1}
+    XPRE/XRL2   {res_high_po_0p35   0.35  6.2   1}
     XPRE/XM1    {nfet_01v8_lvt      32    0.5   8}
     XPRE/XM2    {nfet_01v8_lvt      32    0.5   8}
     XPRE/XM3    {nfet_01v8_lvt      32    0.5   8}
     XPRE/XM4    {nfet_01v8_lvt      32    0.5   8}
     XPRE/XM5    {nfet_01v8          18    1     2}
-    XPRE/XM6    {nfet_01v8          180   1     20}
-    XPRE/XM7    {nfet_01v8          180   1     20}
+    XPRE/XM6    {nfet_01v8          234   1     24}
+    XPRE/XM7    {nfet_01v8          234   1     24}
     XPRE/XM52   {nfet_01v8_lvt      128   0.5   8}
-    XPRE/XM10   {nfet_01v8          2.5   1     1}
-    XPRE/XM11   {nfet_01v8          5     1     2}
-    XPRE/XM12   {nfet_01v8          10    1     4}
-    XPRE/XM13   {nfet_01v8          20    1     8}
-    XPRE/XM14   {nfet_01v8          40    1     16}
-    XPRE/XM15   {nfet_01v8          1.25  1     1}
+    XPRE/XM10   {nfet_01v8          3     1     1}
+    XPRE/XM11   {nfet_01v8          6     1     2}
+    XPRE/XM12   {nfet_01v8          12    1     4}
+    XPRE/XM13   {nfet_01v8          24    1     8}
+    XPRE/XM14   {nfet_01v8          48    1     16}
+    XPRE/XM15   {nfet_01v8          1.5   1     1}
     XPRE/XM20   {nfet_01v8          0.42  0.15  1}
     XPRE/XM21   {nfet_01v8          0.42  0.15  1}
     XPRE/XM22   {nfet_01v8          0.42  0.15  1}
@@ -67,14 +67,14 @@ set size {
     XPRE/XM49   {pfet_01v8_lvt      4     0.35  1}
     XPRE/XM50   {nfet_01v8          0.42  0.15  1}
     XPRE/XM51   {nfet_01v8          0.42  0.15  1}
-    XSTR/XRP1   {res_high_po_0p35   0.35  10.2  1}
-    XSTR/XRP2   {res_high_po_0p35   0.35  7.18  1}
-    XSTR/XRP3   {res_high_po_0p35   0.35  7.18  1}
-    XSTR/XRP4   {res_high_po_0p35   0.35  10.2  1}
-    XSTR/XRN1   {res_high_po_0p35   0.35  10.2  1}
-    XSTR/XRN2   {res_high_po_0p35   0.35  7.18  1}
-    XSTR/XRN3   {res_high_po_0p35   0.35  7.18  1}
-    XSTR/XRN4   {res_high_po_0p35   0.35  10.2  1}
+    XSTR/XRP1   {res_high_po_0p35   0.35  6.47  1}
+    XSTR/XRP2   {res_high_po_0p35   0.35  4.46  1}
+    XSTR/XRP3   {res_high_po_0p35   0.35  4.46  1}
+    XSTR/XRP4   {res_high_po_0p35   0.35  6.47  1}
+    XSTR/XRN1   {res_high_po_0p35   0.35  6.47  1}
+    XSTR/XRN2   {res_high_po_0p35   0.35  4.46  1}
+    XSTR/XRN3   {res_high_po_0p35   0.35  4.46  1}
+    XSTR/XRN4   {res_high_po_0p35   0.35  6.47  1}
     XL/XM1      {nfet_01v8          0.42  0.15  1}
     XL/XM2      {pfet_01v8          0.84  0.15  1}
     XL/XM3      {nfet_01v8          0.5   0.15  1}

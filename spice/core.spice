@@ -36,14 +36,14 @@ XS8       VDD VSS VINP VINN VREFP VREFN CAL TRIM44 TRIM43 TRIM42 TRIM41 TRIM40 I
 + LINKP LINKN OUTP8 OUTN8 DUMMY3 DUMMY2 DUMMY1 RANGE_HI decflash_slice
 
 * end link
-* Preamp 8 drives preamp 0 crossed through its own string, a 5.9 kOhm
+* Preamp 8 drives preamp 0 crossed through its own string, a 4.0 kOhm
 * segment and a string of its own, so each end node sees a neighbour beyond
 * it as the inner nodes do. At zero input in calibration the link carries
 * no current. The far preamp is saturated at an end threshold while an
 * inner neighbour is not, so the end thresholds move outward at ff, 85 C
 * and inward at ss, -40 C; the segment sets where that spread is centred.
-XRLP      LINKP  LINKXP VSS  sky130_fd_pr__res_high_po w=0.35 l=5.0   $ 5.9 kOhm, end pull at ff, 85 C near that at ss, -40 C
-XRLN      LINKN  LINKXN VSS  sky130_fd_pr__res_high_po w=0.35 l=5.0   $ as XRLP
+XRLP      LINKP  LINKXP VSS  sky130_fd_pr__res_high_po w=0.35 l=3.0   $ 4.0 kOhm, end pull at ff, 85 C near that at ss, -40 C
+XRLN      LINKN  LINKXN VSS  sky130_fd_pr__res_high_po w=0.35 l=3.0   $ as XRLP
 XLINK     LINKXP LINKXN OUTN0 OUTP0 LTP1 LTP2 LTP3 LTN1 LTN2 LTN3 VSS decflash_string
 
 * link dummies

@@ -6,8 +6,8 @@
 + TRIM0 IBIAS OUTP OUTN
 
 * loads
-XRL1      VDD    OUTP   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.8  $ 10.7 kOhm at tt, gain 3.5 at ss with low resistors, 85 C
-XRL2      VDD    OUTN   VSS  sky130_fd_pr__res_high_po w=0.35 l=9.8  $ matches XRL1
+XRL1      VDD    OUTP   VSS  sky130_fd_pr__res_high_po w=0.35 l=6.2  $ 7.1 kOhm at tt, low so the drawn output wiring keeps 150 MHz
+XRL2      VDD    OUTN   VSS  sky130_fd_pr__res_high_po w=0.35 l=6.2  $ matches XRL1
 
 * input quad
 XM1       OUTN   GP     TAIL1  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ weak inversion, V* near 0.08 V at 22.5 uA, 16 um2 for offset
@@ -20,14 +20,14 @@ XM4       OUTN   REFN   TAIL2  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 
 * at 0.6 V even at L = 2 um, and preamp 0's tail sits at 0.1 V.
 XM5       DIODE  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=18 L=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16  $ nine units, takes the 5 uA slice current
 XM52      IBIAS  IBIAS  DIODE  VSS  sky130_fd_pr__nfet_01v8_lvt W=128 L=0.5 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9  $ LVT, its low VGS holds DIODE near 0.15 V
-XM6       TAIL1  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=180 L=1 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4  $ 90 units, 48 uA, wide for a low Vdsat under the input quad
-XM7       TAIL2  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=180 L=1 nf=20 ad=26.1 as=28.71 pd=185.8 ps=204.4  $ as XM6
+XM6       TAIL1  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=234 L=1 nf=24 ad=33.93 as=36.76 pd=240.96 ps=261.04  $ 117 units, 62 uA, raised 1.3 times as the load fell 1.5 times, within power
+XM7       TAIL2  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=234 L=1 nf=24 ad=33.93 as=36.76 pd=240.96 ps=261.04  $ as XM6
 * trim DAC sources
-XM10      DAC0   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=2.5 L=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ one unit, 0.68 uA, range 26 mV at ss -40 C
-XM11      DAC1   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=5 L=1 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ two units
-XM12      DAC2   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=10 L=1 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74  $ four units
-XM13      DAC3   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=20 L=1 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9  $ eight units
-XM14      DAC4   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=40 L=1 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22  $ sixteen units
+XM10      DAC0   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ one unit, 0.81 uA, range 26 mV at ss -40 C
+XM11      DAC1   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=6 L=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ two units
+XM12      DAC2   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=12 L=1 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74  $ four units
+XM13      DAC3   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=24 L=1 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9  $ eight units
+XM14      DAC4   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=48 L=1 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22  $ sixteen units
 * trim DAC steering
 XM20      OUTN   TRIM0  DAC0   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch, a set bit pulls OUTN down
 XM21      OUTP   TB0    DAC0   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
@@ -65,7 +65,7 @@ XM49      REFN   CALB   GN     VDD  sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 
 * The search ends on the code just below the null. This half unit sits on
 * OUTP during CAL and on OUTN after it, which moves the threshold by half a
 * code when CAL falls, so the trimmed threshold rounds instead of truncating.
-XM15      DACH   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=1.25 L=1 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  $ half unit
+XM15      DACH   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8 W=1.5 L=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ half unit
 XM50      OUTP   CAL    DACH   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
 XM51      OUTN   CALB   DACH   VSS  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum switch
 

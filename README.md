@@ -1,6 +1,6 @@
 # decflash
 
-decflash is a 5-bit, 50 MS/s interpolating flash ADC hard macro for SKY130. It converts a 0.8 V peak-to-peak differential input at a 0.9 V common mode (LSB 25 mV) into a 31-bit thermometer code. Nine resistor-loaded LVT double-pair preamps with 5-bit trim DACs drive an interpolate-by-four res_high_po string, whose taps feed StrongARM latches. Preamp 8 closes onto preamp 0, crossed, through 8 RL a side, so both end nodes see a neighbour beyond them. After reset, the calibration logic (rtl/decflash_cal.sv) trims every preamp against its own references, all nine at once, and then releases the converter.
+decflash is a 5-bit, 50 MS/s interpolating flash ADC hard macro for SKY130. It converts a 0.8 V peak-to-peak differential input at a 0.9 V common mode (LSB 25 mV) into a 31-bit thermometer code. Nine resistor-loaded LVT double-pair preamps with 5-bit trim DACs drive an interpolate-by-four res_high_po string, whose taps feed StrongARM latches. Preamp 8 closes onto preamp 0, crossed, through a link of two strings and a segment, so both end nodes see a neighbour beyond them. One slice (a preamp with its trim, its string and four latches) is drawn in Magic from the kit's device generators, and every bench that holds a slice simulates its extraction. After reset, the calibration logic (rtl/decflash_cal.sv) trims every preamp against its own references, all nine at once, and then releases the converter.
 
 The design is not signed off. signoff/pending lists every row, cell and fault that is not met or not built, and CI prints it.
 
@@ -10,7 +10,7 @@ The design is not signed off. signoff/pending lists every row, cell and fault th
  VINP/VINN ──► P0  P1  ...  P8  (double pair, CAL switches, 5-bit trim DAC)
                │   │        │
                └── string, 4 segments between nodes ──► 36 StrongARM latches
-               P8 ── 8 RL, crossed ── P0                 │
+               P8 ── link, crossed ── P0                 │
                                                          ├─► THERM[30:0]
  IBIAS ──► mirror tree ──► 9 slice currents              └─► RANGE_LO, RANGE_HI
  RST_N, CLK ──► decflash_cal ◄── 9 node decisions
@@ -39,16 +39,19 @@ The residual offset misses 3 mV at ff, at the end nodes, whose thresholds carry 
 
 ## 2 Tools
 
-The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. It also uses ngspice with d_cosim, Verilator, Icarus Verilog, Tcl with tcltest, and the SKY130 kit under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. It also uses ngspice with d_cosim, Verilator, Icarus Verilog, Magic, netgen, KLayout (with its Python module for the layout picture), Tcl with tcltest, and the SKY130 kit under `$PDK_ROOT`.
 
 The make targets are listed in the following table.
 
 | Target | Action |
 |---|---|
 | `make` | the typical ramp on both mismatch samples, then its result table |
-| `make check` | Tcl tests, the calibration RTL bench, the d_cosim smoke test, and `signoff run` on each configuration in signoff/ |
+| `make check` | Tcl tests, the calibration RTL bench, the d_cosim smoke test, the slice layout, and `signoff run` on each configuration in signoff/ |
+| `make layout` | the slice's GDS from layout/slice.tcl, its extraction, and the extraction with parallel fingers merged, all under build/layout/ |
+| `make layout-png` | doc/slice_layout.png from the GDS |
 | `make review` | the design-review runs of doc/design_review.rst |
+| `make -j6 crossings` | the slice, trim, offset and ramp benches at six corner crossings, without mismatch (doc/crossings.rst) |
 
 ## 3 Documents
 
-doc/design_review.rst holds the review findings with the run that covers each, and doc/design_notes.rst the design failures met so far with their causes and fixes.
+doc/design_review.rst holds the review findings with the run that covers each, doc/design_notes.rst the design failures met so far with their causes and fixes, and doc/crossings.rst the runs at the corner crossings. doc/slice_layout.png shows the drawn slice.
