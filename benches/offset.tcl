@@ -38,9 +38,10 @@ set resolution_before 0.4e-3
 # The preamp's gate node settles in several nanoseconds at ss, -40 C, so each
 # new input gets one strobe that is not counted, as a code does in the
 # calibration. A decision near the threshold can still depend on the one
-# before by a few tens of microvolts, so the bracket is checked this far out.
+# before: on the extracted slice node 0 alternated over 0.65 mV at ss,
+# -40 C with low resistors, so the bracket is checked this far out.
 set settle_cycles 1
-set repeat_margin 0.2e-3
+set repeat_margin 0.5e-3
 
 # After CAL falls, or after the input moves by hundreds of millivolts to the
 # next node, a saturated preamp's bias node recovers over about 150 ns
