@@ -310,3 +310,16 @@ instance with summed widths, areas and perimeters, and leaves out devices
 whose terminals are all one net. Every capacitor is kept. The merged
 netlist has 148 instances, and the same run took 166 s. The ramp bench's
 minutes are now 30.
+
+1.16 Offset searches stopped by decisions that did not repeat
+-------------------------------------------------------------
+
+On the extracted slice, ``make -j6 crossings`` stopped the offset bench at
+ss, -40 C and at ss, 85 C, both with low resistors, because node 0's
+decisions 0.2 mV either side of its bracket did not repeat. Near its null
+the node latch alternated between cycles over about 0.65 mV, where the
+schematic had stayed within a few tens of microvolts. The bench now checks
+the bracket 0.5 mV out. In the clean-clone CI run two of the five samples
+at ff still stopped, at node 4 (decisions 0.56 mV below and 0.5 mV above
+its bracket) and at node 0, so the ff figure covers three samples. The
+cause is not isolated.
