@@ -87,8 +87,8 @@ listed in signoff/pending.
   924, 928 and 993 MHz against 1000 MHz, set by the gate wiring of the
   drawn slice (design note 1.14). Listed as crossing_gate_pole.
 - Residual offset at ff, 1.9 V, -40 C with high passives: node 0 at
-  +3.53 mV without mismatch, the end pull of design note 1.13 at its cold
-  extreme with the larger step of the fast corner. Listed as
+  +3.53 mV without mismatch, the end pull of design note 1.13 at -40 C
+  added to the rounding of its trim code. Listed as
   crossing_residual_offset.
 
 No converter row was missed on the ramp at any crossing. Power, which the
