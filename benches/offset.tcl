@@ -355,7 +355,8 @@ foreach name {SIGNOFF_VDD SIGNOFF_VCM} {
 set vdd $env(SIGNOFF_VDD)
 set vcm $env(SIGNOFF_VCM)
 set folder $env(SIGNOFF_DIR)
-foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $bench_folder offset.inc]] {
+foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $bench_folder offset.inc] \
+        [file join $bench_folder offset_core.inc] [file join $bench_folder .. spice core.spice]] {
     if {![file isfile $path]} {
         fail "$path: no such file"
     }
@@ -365,11 +366,6 @@ if {![file isdirectory $folder]} {
 }
 
 # A failure fails the run before any figure is printed.
-foreach path [list offset_core.inc [file join .. spice core.spice]] {
-    if {![file isfile [file join $bench_folder $path]]} {
-        fail "[file join $bench_folder $path]: no such file"
-    }
-}
 if {[catch {measure} result]} {
     fail "core: $result"
 }

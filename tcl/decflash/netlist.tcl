@@ -28,15 +28,11 @@ proc ::decflash::merge_parallel {text} {
 
     set output {}
     set merged [dict create]
-    set order {}
     set dropped 0
     foreach line $lines {
         set trimmed [string trim $line]
-        if {$trimmed eq "" || [string match {\**} $trimmed] || [string match -nocase {.subckt *} $trimmed]} {
-            lappend output [list text $line]
-            continue
-        }
-        if {[string match -nocase {.ends*} $trimmed] || [string match -nocase {c*} $trimmed]} {
+        if {$trimmed eq "" || [string match {\**} $trimmed] || [string match -nocase {.subckt *} $trimmed]
+                || [string match -nocase {.ends*} $trimmed] || [string match -nocase {c*} $trimmed]} {
             lappend output [list text $line]
             continue
         }
