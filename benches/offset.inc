@@ -3,10 +3,12 @@
 * ---------------------------------------------------------------------------
 
 * A node latch must resolve about 0.2 mV at its input against nodes near
-* 1.2 V. At ngspice's default reltol of 1e-3 the node latches' decisions near
-* a null changed from strobe to strobe with nothing else changed; at 1e-4
-* the thresholds agree with those at 1e-5.
-.options reltol=1e-4
+* 1.2 V. Scratch runs of the whole core (ff, one mismatch sample, extracted
+* slice) stepped the input by 0.1 mV every two strobes: the node latch
+* switched at the same steps at reltol 2e-4, 1e-4, 3e-5 and 1e-5, one step
+* earlier at 3e-4 and four steps earlier at 1e-3. 2e-4 takes about a fifth
+* fewer time points than 1e-4 (design notes, 1.17).
+.options reltol=2e-4
 
 * KLU halves the CPU time of the whole core.
 .options klu

@@ -32,23 +32,28 @@ set search_step  2e-3
 set search_limit 64e-3
 set resolution   0.1e-3
 
-# Offsets before calibration are printed only, so they stop coarser.
-set resolution_before 0.4e-3
+# Offsets before calibration are printed only, so they start wider and stop
+# coarser.
+set search_step_before 4e-3
+set resolution_before  1e-3
 
-# The preamp's gate node settles in several nanoseconds at ss, -40 C, so each
-# new input gets one strobe that is not counted, as a code does in the
-# calibration. A decision near the threshold can still depend on the one
-# before: on the extracted slice node 0 alternated over 0.65 mV at ss,
-# -40 C with low resistors, so the bracket is checked this far out.
-set settle_cycles 1
+# A new input is applied 1 ns into the precharge phase and decided at the
+# next strobe, 9 ns later. The gate node's pole is near 1 GHz at ss, -40 C
+# and the preamp output's time constant under 1 ns, so a step of the search
+# has settled to far below its resolution by then. A decision near the
+# threshold can still depend on the one before (design notes, 1.16 and
+# 1.17), so the bracket is checked this far out.
 set repeat_margin 0.5e-3
 
 # After CAL falls, or after the input moves by hundreds of millivolts to the
 # next node, a saturated preamp's bias node recovers over about 150 ns
-# (ff, schematic) and the end nodes move with it. Each node's search
-# therefore starts after the input has sat at that node's ideal threshold
-# for this many cycles.
-set idle_cycles 9
+# (ff, schematic) and the end nodes move with it; on the extracted slice the
+# measured node's output was within 0.1 mV of its final value 120 ns after
+# either (CI run, ss, sample 2). Each node's search therefore starts after
+# the input has sat at that node's ideal threshold for this many cycles;
+# before calibration, with its coarser resolution, for fewer.
+set idle_cycles        6
+set idle_cycles_before 4
 
 # A latch input this far from zero must give its sign as the decision.
 set polarity_margin 0.05
@@ -158,16 +163,13 @@ proc run_cycle {} {
 
 proc decide {node input} {
     set_input $input
-    for {set count 0} {$count < $::settle_cycles} {incr count} {
-        run_cycle
-    }
     set level [dict get [run_cycle] level $node]
     puts $::log [format "node %d at %+.5f mV: %d" $node [expr {1e3 * $input}] $level]
     return $level
 }
 
-proc idle {} {
-    for {set count 0} {$count < $::idle_cycles} {incr count} {
+proc idle {cycles} {
+    for {set count 0} {$count < $cycles} {incr count} {
         run_cycle
     }
 }
@@ -177,14 +179,14 @@ proc ideal_threshold {node} {
 }
 
 # Signed threshold errors of the measured nodes.
-proc threshold_errors {resolution} {
-    global measured_nodes search_step search_limit repeat_margin
+proc threshold_errors {idle_cycles step resolution} {
+    global measured_nodes search_limit repeat_margin
     set errors [dict create]
     foreach node $measured_nodes {
         set ideal [ideal_threshold $node]
         set_input $ideal
-        idle
-        if {[catch {decflash::find_threshold [list decide $node] $ideal $search_step \
+        idle $idle_cycles
+        if {[catch {decflash::find_threshold [list decide $node] $ideal $step \
                 $search_limit $resolution $repeat_margin} found]} {
             error "threshold of node $node: $found"
         }
@@ -281,7 +283,7 @@ proc calibrate {} {
 # at the reset code, calibrate, and measure them again.
 proc measure {} {
     global env bench_folder folder slices measured_nodes spice log cycle split_votes prefix \
-        resolution resolution_before
+        idle_cycles search_step resolution idle_cycles_before search_step_before resolution_before
     set deck [file join $folder offset_core.sp]
     set channel [open $deck w]
     puts $channel "* offset bench, the whole converter core"
@@ -315,13 +317,13 @@ proc measure {} {
 
         set_cal 0
         set_codes [every_slice $decflash::cal_start_code]
-        set before [threshold_errors $resolution_before]
+        set before [threshold_errors $idle_cycles_before $search_step_before $resolution_before]
         puts $log "before: $before, cycle $cycle"
 
         set codes [calibrate]
         set_cal 0
         set_codes $codes
-        set after [threshold_errors $resolution]
+        set after [threshold_errors $idle_cycles $search_step $resolution]
         puts $log "after: $after, cycle $cycle"
 
         set cpu [cpu_seconds [pid $spice]]

@@ -15,6 +15,9 @@ merged. Every figure in this report comes from those runs, on the design of
 the commit that adds this report, and is from the extracted slice with the
 ladder, bias and link on their schematics. A run that was stopped by a
 check of its own is written as stopped, with its reason in section 4.
+Later commits moved the latches' wiring and changed the string's segments
+(design notes, 1.17 and 1.18); the crossings have not been run on that
+design.
 
 The crossings are listed in the following table.
 

@@ -322,4 +322,75 @@ schematic had stayed within a few tens of microvolts. The bench now checks
 the bracket 0.5 mV out. In the clean-clone CI run two of the five samples
 at ff still stopped, at node 4 (decisions 0.56 mV below and 0.5 mV above
 its bracket) and at node 0, so the ff figure covers three samples. The
-cause is not isolated.
+cause was found later (1.17): the latch's outputs were drawn beside its own
+clock and SR-latch wiring.
+
+1.17 Node latch decisions that depended on the one before
+---------------------------------------------------------
+
+Scratch transients of the whole core (ff, sample 3 of the CI run above,
+the codes that calibration had found there, extracted slice) held the
+input steady and then stepped it by 0.1 mV every two strobes. Node 4
+decided 1 at the first strobe after each step from +0.1 mV to +0.5 mV and
+0 at the second, so after a 1 its threshold sat 0.5 mV higher than after a
+0. The pattern was the same at reltol 2e-4, 1e-4, 3e-5 and 1e-5, so it is
+the circuit and not the solver (at 3e-4 and 1e-3 both thresholds moved by
+0.1 mV and 0.4 mV). A 200 ns run of the same core took 1814 time points at
+2e-4 against 2362 at 1e-4, and the offset bench now runs at 2e-4. All the core's node voltages 0.2 ns before two
+strobes with the same input and different earlier decisions differed by
+less than 20 µV, except the SR latch's Q and QB and the latch's floating
+tail. The extraction showed why the SR latch matters: QB coupled 3.46 fF to
+the latch's OUTN and 0.91 fF to its OUTP, the inner clock 2.40 fF to OUTP
+and 0.39 fF to OUTN. Their metal4 columns stood beside the output columns
+(CLK, OUTN and QB side by side; OUTP beside the inner clock). As the two
+outputs fall together at the start of regeneration, the NAND that drives
+QB (or Q) begins to switch if its other input is high, that is, according
+to the decision held, and its coupling to the opposite output favours the
+other decision.
+
+The column rule of the layout script now treats each latch's two outputs
+as a quiet signal pair: no other net takes a column beside them, and their
+tracks keep empty neighbours. The block is 7 µm taller and two columns
+stand past the widest row.
+QB now couples 1.49 fF and 0.59 fF to the two outputs and the inner clock
+1.14 fF and 0.31 fF. The same stepped transient, moved to the new null,
+put the two thresholds between 0.15 mV and 0.3 mV apart (decided 1 then 0
+at +2.10 mV, 1 and 1 at +2.25 mV). The remaining coupling follows the
+latch's mirror symmetry, so it still favours the other decision after
+either one; buffering the latch's outputs before the SR latch would remove
+the rest.
+
+With the quiet columns, ``signoff sim signoff/decflash.toml offset --corner
+ff --samples 5`` finished all five samples (residual 0.72 mV to 1.72 mV,
+before calibration 4.75 mV to 14.5 mV), and the same at ss gave 0.53 mV to
+3.16 mV (before 1.75 mV to 8.25 mV), where the CI run before had 4.22 mV and
+11.1 mV at ss. The ramp at tt (two samples) gave a DNL of 0.51 LSB and an
+INL of 0.60 LSB in its first sample, against the typical rows' 0.5 LSB:
+Magic now lists the devices in another order, so each sample draws its
+mismatch afresh, and the rows had been met by 0.02 LSB. Section 1.18 takes
+the margin back.
+
+1.18 String segments for the drawn slice's gain
+-----------------------------------------------
+
+The string's outer segments were made 1.37 times the inner ones for the
+compression of the first schematic preamp (R18). The drawn slice's preamp
+has a lower gain (loads cut 1.5 times, tails raised 1.3 times, 1.14) and
+compresses less there. Over the four tt ramp runs on the extracted slice
+(the CI run's two samples and the two of 1.17), the thresholds of each
+slice's first tap sat 0.19 LSB to 0.27 LSB above their ideal places on
+average, the second 0.10 LSB to 0.21 LSB and the third -0.12 LSB to
++0.04 LSB. The part that the segment ratio moves, half the first tap's
+error less the third's, was +0.13 LSB, about what the ratio itself adds
+(+0.16 LSB for a linear preamp). The outer segments are now 1.05 times the
+inner ones (l = 5.63 µm and 5.30 µm, 6.57 kΩ and 6.24 kΩ), with the total
+of 25.6 kΩ kept, in the schematic and the layout script alike.
+``signoff sim signoff/decflash.toml ramp --corner tt --samples 2`` then gave
+a DNL of 0.38 LSB and 0.26 LSB and an INL of 0.36 LSB and 0.40 LSB, with the
+three taps at +0.17, +0.11 and +0.10 LSB and +0.11, +0.08 and +0.06 LSB on
+average. Without mismatch (``--samples 0``) the ramp gave a DNL of
+0.17 LSB, an INL of 0.22 LSB and a worst deviation of 0.14 LSB from a
+straight-line fit (0.17 LSB before), with slice 4's thresholds at -0.05,
+1.11, 2.05 and 3.10 LSB. The common offset of the taps remains; its cause
+is not isolated.
+

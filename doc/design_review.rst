@@ -261,7 +261,12 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        (``signoff sim signoff/decflash.toml ramp --corner tt --samples
        0``), so the 0.05 LSB budget is not held. The budget that holds is
        0.25 LSB, with which the ramp's DNL is 0.26 LSB without mismatch and
-       0.48 LSB at worst over the two samples at tt. Section 4.5.
+       0.48 LSB at worst over the two samples at tt. The drawn slice's
+       lower gain compresses less, so the outer segments are now 1.05
+       times the inner ones; the two tt samples then gave a DNL of 0.38
+       and 0.26 LSB and an INL of 0.36 and 0.40 LSB, and the nominal ramp
+       a fit deviation of 0.14 LSB with slice 4 at -0.05, 1.11, 2.05 and
+       3.10 LSB (design notes, 1.18). Section 4.5.
    * - R19 Input switches
      - At ss, 1.7 V, -40 C the CMOS switch from VINP to the pair's gate is
        nearly off, so the input sees many kΩ and the -3 dB point falls to

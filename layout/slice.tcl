@@ -67,14 +67,14 @@ set size {
     XPRE/XM49   {pfet_01v8_lvt      4     0.35  1}
     XPRE/XM50   {nfet_01v8          0.42  0.15  1}
     XPRE/XM51   {nfet_01v8          0.42  0.15  1}
-    XSTR/XRP1   {res_high_po_0p35   0.35  6.47  1}
-    XSTR/XRP2   {res_high_po_0p35   0.35  4.46  1}
-    XSTR/XRP3   {res_high_po_0p35   0.35  4.46  1}
-    XSTR/XRP4   {res_high_po_0p35   0.35  6.47  1}
-    XSTR/XRN1   {res_high_po_0p35   0.35  6.47  1}
-    XSTR/XRN2   {res_high_po_0p35   0.35  4.46  1}
-    XSTR/XRN3   {res_high_po_0p35   0.35  4.46  1}
-    XSTR/XRN4   {res_high_po_0p35   0.35  6.47  1}
+    XSTR/XRP1   {res_high_po_0p35   0.35  5.63  1}
+    XSTR/XRP2   {res_high_po_0p35   0.35  5.30  1}
+    XSTR/XRP3   {res_high_po_0p35   0.35  5.30  1}
+    XSTR/XRP4   {res_high_po_0p35   0.35  5.63  1}
+    XSTR/XRN1   {res_high_po_0p35   0.35  5.63  1}
+    XSTR/XRN2   {res_high_po_0p35   0.35  5.30  1}
+    XSTR/XRN3   {res_high_po_0p35   0.35  5.30  1}
+    XSTR/XRN4   {res_high_po_0p35   0.35  5.63  1}
     XL/XM1      {nfet_01v8          0.42  0.15  1}
     XL/XM2      {pfet_01v8          0.84  0.15  1}
     XL/XM3      {nfet_01v8          0.5   0.15  1}
@@ -639,8 +639,16 @@ foreach name $floor {
 # One metal4 column for each net in more than one channel, where its tracks
 # need the least extension. The supplies choose first, then the signal
 # pairs, which keep two columns apart from each other and three from their
-# own partner.
+# own partner. Each latch's outputs are a quiet signal pair: two columns
+# apart, with no other net in a column beside either. A clock, Q or QB
+# column beside one output alone gave the latch an offset and a decision
+# that depended on the one before (design notes, 1.17).
 set signal {OUTP OUTN GP GN TP1 TN1 TP2 TN2 TP3 TN3}
+set quiet {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend signal L$k.outp L$k.outn
+    lappend quiet L$k.outp L$k.outn
+}
 foreach {a b} $signal {
     set partner($a) $b
     set partner($b) $a
@@ -659,16 +667,23 @@ foreach net [lsort [array names seen]] {
     set rank [expr {$net in {VDD VSS} ? 0 : $net in $signal ? 1 : 2}]
     lappend order [list $net $rank [expr {[lindex $xs end] - [lindex $xs 0]}] $spans]
 }
-set columns [expr {int(floor($width / $rule(column)))}]
+# The quiet columns' neighbours leave too few within the widest row, so the
+# last two columns stand just past it.
+set columns [expr {int(floor($width / $rule(column))) + 2}]
 foreach item [lsort -integer -index 1 [lsort -real -index 2 $order]] {
     lassign $item net rank extent spans
     set best -1
     for {set k 0} {$k < $columns} {incr k} {
-        if {[info exists taken($k)]} continue
+        if {[info exists taken($k)] || [info exists beside_quiet($k)]} continue
         set near 0
+        if {$net in $quiet} {
+            foreach side [list [expr {$k - 1}] [expr {$k + 1}]] {
+                if {[info exists taken($side)] && $taken($side) ni {VDD VSS}} {set near 1}
+            }
+        }
         foreach other $signal {
             if {$net ni $signal || $other eq $net || ![info exists slot($other)]} continue
-            set limit [expr {[info exists partner($net)] && $partner($net) eq $other ? 3 : 2}]
+            set limit [expr {[info exists partner($net)] && $partner($net) eq $other && $net ni $quiet ? 3 : 2}]
             if {abs($k - $slot($other)) < $limit} {set near 1}
         }
         if {$near} continue
@@ -686,6 +701,10 @@ foreach item [lsort -integer -index 1 [lsort -real -index 2 $order]] {
     }
     if {$best < 0} {error "no metal4 column left for $net"}
     set taken($best) $net
+    if {$net in $quiet} {
+        set beside_quiet([expr {$best - 1}]) 1
+        set beside_quiet([expr {$best + 1}]) 1
+    }
     set slot($net) $best
     set column($net) [on_grid $best_x]
 }
