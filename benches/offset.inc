@@ -6,9 +6,12 @@
 * 1.2 V. Scratch runs of the whole core (ff, one mismatch sample, extracted
 * slice) stepped the input by 0.1 mV every two strobes: the node latch
 * switched at the same steps at reltol 2e-4, 1e-4, 3e-5 and 1e-5, one step
-* earlier at 3e-4 and four steps earlier at 1e-3. 2e-4 takes about a fifth
-* fewer time points than 1e-4 (design notes, 1.17).
-.options reltol=2e-4
+* (0.1 mV) earlier at 3e-4 and four steps earlier at 1e-3. A 200 ns run took
+* 2362 time points at 1e-4, 1814 at 2e-4 and 1499 at 3e-4. The bench runs
+* at 3e-4, so its thresholds carry an error of about 0.1 mV, the size of its
+* resolution, which keeps CI's fifteen offset runs within their time
+* (design notes, 1.17).
+.options reltol=3e-4
 
 * KLU halves the CPU time of the whole core.
 .options klu

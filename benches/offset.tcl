@@ -35,7 +35,7 @@ set resolution   0.1e-3
 # Offsets before calibration are printed only, so they start wider and stop
 # coarser.
 set search_step_before 4e-3
-set resolution_before  1e-3
+set resolution_before  2e-3
 
 # A new input is applied 1 ns into the precharge phase and decided at the
 # next strobe, 9 ns later. The gate node's pole is near 1 GHz at ss, -40 C
@@ -53,7 +53,7 @@ set repeat_margin 0.5e-3
 # the input has sat at that node's ideal threshold for this many cycles;
 # before calibration, with its coarser resolution, for fewer.
 set idle_cycles        6
-set idle_cycles_before 4
+set idle_cycles_before 3
 
 # A latch input this far from zero must give its sign as the decision.
 set polarity_margin 0.05

@@ -335,11 +335,13 @@ decided 1 at the first strobe after each step from +0.1 mV to +0.5 mV and
 0 at the second, so after a 1 its threshold sat 0.5 mV higher than after a
 0. The pattern was the same at reltol 2e-4, 1e-4, 3e-5 and 1e-5, so it is
 the circuit and not the solver (at 3e-4 and 1e-3 both thresholds moved by
-0.1 mV and 0.4 mV). A 200 ns run of the same core took 1814 time points at
-2e-4 against 2362 at 1e-4, and the offset bench now runs at 2e-4. All the core's node voltages 0.2 ns before two
-strobes with the same input and different earlier decisions differed by
-less than 20 µV, except the SR latch's Q and QB and the latch's floating
-tail. The extraction showed why the SR latch matters: QB coupled 3.46 fF to
+0.1 mV and 0.4 mV). A 200 ns run of the same core took 2362 time points at
+1e-4, 1814 at 2e-4 and 1499 at 3e-4. The offset bench now runs at 3e-4, so
+that CI's fifteen offset runs fit its time, and its thresholds carry an
+error of about 0.1 mV, the size of its resolution. All the core's node
+voltages 0.2 ns before two strobes with the same input and different
+earlier decisions differed by less than 20 µV, except the SR latch's Q and
+QB and the latch's floating tail. The extraction showed why the SR latch matters: QB coupled 3.46 fF to
 the latch's OUTN and 0.91 fF to its OUTP, the inner clock 2.40 fF to OUTP
 and 0.39 fF to OUTN. Their metal4 columns stood beside the output columns
 (CLK, OUTN and QB side by side; OUTP beside the inner clock). As the two

@@ -296,7 +296,10 @@ stability or start-up row applies.
 =============
 
 Every run below is a schematic simulation with estimated wire loads, made by
-``signoff sim`` from the repository root. ``make review`` repeats the runs of
+``signoff sim`` from the repository root, before the slice was drawn. The
+benches have changed since (the offset bench now measures nodes 0, 2 and 4
+and idles 6 cycles before each search); the figures of the drawn slice are
+in the README's results and the design notes. ``make review`` repeats the runs of
 sections 4.1 to 4.3, and each later section names its own command. The crossing corners are defined in ``benches/crossings.toml``, which
 holds the specification's gain and bandwidth limits at those corners.
 
