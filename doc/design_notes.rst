@@ -258,6 +258,13 @@ end, so that an end node has two partly compressed neighbours as the inner
 nodes do, or a finer trim step, would be needed, and either changes the
 architecture. The row stays listed with its best figure.
 
+The latch wiring of 1.17 and the string segments of 1.18 later took the
+offsets before calibration from 15.1 mV, 11.1 mV and 20.9 mV to 11.0 mV,
+9.0 mV and 14.5 mV at tt, ss and ff, and the residual to 3.16 mV at tt
+(node 4, sample 2), 3.09 mV at ss (node 0, sample 2) and 2.59 mV at ff,
+with every run finished (clean-clone CI run). The row is still missed, by
+less than a tenth of a trim step.
+
 1.14 Preamp bandwidth lost to the drawn wiring
 ----------------------------------------------
 
