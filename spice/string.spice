@@ -10,7 +10,7 @@
 * first tap of each slice 0.23 LSB high and the third 0.03 LSB low on
 * average, so the compression left at today's gain needs only a small
 * correction (design notes, 1.18). The outer segments are 1.05 times the
-* inner ones, which puts the outer taps 0.257 of the way along. The string
+* inner ones, which puts the outer taps 0.256 of the way along. The string
 * still totals 25.6 kOhm, 3.6 RL.
 
 * positive side
