@@ -403,3 +403,13 @@ straight-line fit (0.17 LSB before), with slice 4's thresholds at -0.05,
 1.11, 2.05 and 3.10 LSB. The common offset of the taps remains; its cause
 is not isolated.
 
+
+1.19 Ramp time-out at ss
+------------------------
+
+The clean-clone CI run of the commit that recorded the results above
+stopped the ramp at ss, sample 2, after the bench's 30 minutes: its
+transient had taken 1737 s (29 minutes) in the CI run before, with eight
+runs sharing eight cores, and the other five ramps took 1461 s to 1636 s
+in the failing run. The bench's minutes are now 45. This change has not
+been through a CI run.
