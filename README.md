@@ -38,7 +38,7 @@ The figures below come from the clean-clone CI run of `signoff run signoff/decfl
 
 The drawn slice (signoff/slice.toml) is DRC clean in the kit's KLayout deck and in Magic, matches its schematic in netgen and covers 12,744 µm². Its planted layout fault (the quad's cross wired straight) and the converter's planted trim fault are both caught.
 
-All fifteen offset runs finished. The residual offset misses 3 mV at tt (3.16 mV, node 4) and at ss (3.09 mV, node 0), where the rounding to one trim code and the end pull add up, and the input gate-node pole misses 1 GHz on the extracted slice. Both are listed in signoff/pending, with the model, agreement, logic and flow rows that are not built yet. The offset bench runs ngspice at a reltol of 3e-4, which puts an error of about 0.1 mV on its thresholds (design notes, 1.17). The CI run took 46 minutes on 8 cores. decflash has no feedback amplifier and no self-biased block (IBIAS from outside feeds the mirror tree), so no stability or start-up row applies.
+All fifteen offset runs finished. The residual offset misses 3 mV at tt (3.16 mV, node 4) and at ss (3.09 mV, node 0), where the rounding to one trim code and the end pull add up, and the input gate-node pole misses 1 GHz on the extracted slice. Both are listed in signoff/pending, with the model, agreement, logic and flow rows that are not built yet. The offset bench runs ngspice at a reltol of 3e-4, which puts an error of about 0.1 mV on its thresholds (design notes, 1.17). The CI run took 46 minutes on 8 cores. A later CI run of the same circuits stopped the ramp at ss, sample 2, at the bench's 30-minute time-out (design notes, 1.19); the ramp now has 45 minutes, and no CI run has been made since. decflash has no feedback amplifier and no self-biased block (IBIAS from outside feeds the mirror tree), so no stability or start-up row applies.
 
 ## 2 Tools
 
