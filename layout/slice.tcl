@@ -674,12 +674,11 @@ foreach item [lsort -integer -index 1 [lsort -real -index 2 $order]] {
     lassign $item net rank extent spans
     set best -1
     for {set k 0} {$k < $columns} {incr k} {
-        if {[info exists taken($k)] || [info exists beside_quiet($k)]} continue
+        if {[info exists taken($k)]} continue
         set near 0
-        if {$net in $quiet} {
-            foreach side [list [expr {$k - 1}] [expr {$k + 1}]] {
-                if {[info exists taken($side)] && $taken($side) ni {VDD VSS}} {set near 1}
-            }
+        foreach side [list [expr {$k - 1}] [expr {$k + 1}]] {
+            if {![info exists taken($side)] || $taken($side) in {VDD VSS}} continue
+            if {$net in $quiet || $taken($side) in $quiet} {set near 1}
         }
         foreach other $signal {
             if {$net ni $signal || $other eq $net || ![info exists slot($other)]} continue
@@ -701,10 +700,6 @@ foreach item [lsort -integer -index 1 [lsort -real -index 2 $order]] {
     }
     if {$best < 0} {error "no metal4 column left for $net"}
     set taken($best) $net
-    if {$net in $quiet} {
-        set beside_quiet([expr {$best - 1}]) 1
-        set beside_quiet([expr {$best + 1}]) 1
-    }
     set slot($net) $best
     set column($net) [on_grid $best_x]
 }
