@@ -59,3 +59,31 @@ layout: layout-gds
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render_png.py build/layout/decflash_slice.gds doc/slice_layout.png
+
+# ---------------------------------------------------------------------------
+# Datasheet plots and tables
+# ---------------------------------------------------------------------------
+
+# The ramp and spectrum plots read the run folders of a whole
+# `signoff run signoff/decflash.toml`; the trim curve runs its own searches.
+SIGNOFF_RUN  := build/signoff/decflash/spec
+DATASHEET_RUN ?= the sign-off run
+
+.PHONY: plots ci-time datasheet-rows
+
+plots:
+	tclsh doc/plots/ramp_plot.tcl $(SIGNOFF_RUN)/ramp/tt_sample_1 1.8 \
+	    "Transistor ramp at tt, sample 1" doc/ramp.png
+	tclsh doc/plots/spectrum_plot.tcl \
+	    "$(SIGNOFF_RUN)/model/ss_temp_-40.0_sample_1/model_record.txt" \
+	    "Model at ss, -40 C, sample 1" doc/spectrum.png
+	tclsh doc/plots/trim_curve.tcl doc/trim_curve.png
+
+# CI_SECONDS is the wall time of the whole .ci/run.
+ci-time:
+	test -n "$(CI_SECONDS)"
+	tclsh doc/ci_time.tcl build/signoff/decflash $(CI_SECONDS) "$(DATASHEET_RUN)" doc/ci_time.rst
+
+datasheet-rows:
+	tclsh doc/datasheet_rows.tcl build/signoff/decflash/spec/table.md "$(DATASHEET_RUN)" \
+	    doc/datasheet.rst

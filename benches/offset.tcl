@@ -15,6 +15,10 @@ package require decflash
 # two different ladder taps, node 4 one tap twice.
 set slices         {0 1 2 3 4 5 6 7 8}
 set measured_nodes {0 2 4}
+
+# The offsets before calibration are printed only, so one node stands for
+# them, to keep CI's offset runs within their time.
+set before_nodes {4}
 set prefix         xcore.
 set reference_step 0.1
 
@@ -57,14 +61,6 @@ set idle_cycles_before 3
 
 # A latch input this far from zero must give its sign as the decision.
 set polarity_margin 0.05
-
-# user and system time of a running process, from Linux's /proc
-proc cpu_seconds {process} {
-    set channel [open /proc/$process/stat]
-    set fields [split [string trim [read $channel]]]
-    close $channel
-    expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}
-}
 
 proc fail {message} {
     puts stderr "offset: $message"
@@ -178,11 +174,11 @@ proc ideal_threshold {node} {
     expr {($node - 4) * $::reference_step}
 }
 
-# Signed threshold errors of the measured nodes.
-proc threshold_errors {idle_cycles step resolution} {
-    global measured_nodes search_limit repeat_margin
+# Signed threshold errors of nodes.
+proc threshold_errors {nodes idle_cycles step resolution} {
+    global search_limit repeat_margin
     set errors [dict create]
-    foreach node $measured_nodes {
+    foreach node $nodes {
         set ideal [ideal_threshold $node]
         set_input $ideal
         idle $idle_cycles
@@ -246,8 +242,11 @@ proc check_trim {} {
 # Calibration
 # ---------------------------------------------------------------------------
 
-# All preamps at once, as rtl/decflash_cal.sv: set the trial codes, let one
-# cycle settle, take three decisions and keep the majority.
+# As rtl/decflash_cal.sv: set the trial codes, let one cycle settle, take
+# three decisions and keep the majority. Every preamp takes the common moves,
+# then each group finishes in turn while the others hold. The logic counts
+# no settling cycle in step 0, but its first strobe after reset release is
+# not counted either, so the bench keeps one cycle there after cal rises.
 proc calibrate {} {
     global slices
     set codes [every_slice $decflash::cal_start_code]
@@ -263,12 +262,15 @@ proc calibrate {} {
             }
         }
         foreach slice $slices {
+            if {![decflash::cal_active $slice $step]} {
+                continue
+            }
             set slice_votes [dict get $votes $slice]
             if {[llength [lsort -unique $slice_votes]] > 1} {
                 incr ::split_votes
             }
             dict set codes $slice [decflash::cal_next_code [dict get $codes $slice] \
-                [decflash::majority $slice_votes] $step]
+                [decflash::majority $slice_votes] $step $slice]
         }
         puts $::log "step $step: [dict values $codes]"
     }
@@ -282,7 +284,8 @@ proc calibrate {} {
 # One ngspice session: check the latches and the trim, measure the thresholds
 # at the reset code, calibrate, and measure them again.
 proc measure {} {
-    global env bench_folder folder slices measured_nodes spice log cycle split_votes prefix \
+    global env bench_folder folder slices measured_nodes before_nodes spice log cycle \
+        split_votes prefix \
         idle_cycles search_step resolution idle_cycles_before search_step_before resolution_before
     set deck [file join $folder offset_core.sp]
     set channel [open $deck w]
@@ -317,16 +320,16 @@ proc measure {} {
 
         set_cal 0
         set_codes [every_slice $decflash::cal_start_code]
-        set before [threshold_errors $idle_cycles_before $search_step_before $resolution_before]
+        set before [threshold_errors $before_nodes $idle_cycles_before $search_step_before $resolution_before]
         puts $log "before: $before, cycle $cycle"
 
         set codes [calibrate]
         set_cal 0
         set_codes $codes
-        set after [threshold_errors $idle_cycles $search_step $resolution]
+        set after [threshold_errors $measured_nodes $idle_cycles $search_step $resolution]
         puts $log "after: $after, cycle $cycle"
 
-        set cpu [cpu_seconds [pid $spice]]
+        set cpu [decflash::cpu_seconds [pid $spice] self]
     } message options]
     if {[info exists spice]} {
         decflash::spice_close $spice

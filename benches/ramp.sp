@@ -7,11 +7,12 @@
 * Timing
 * ---------------------------------------------------------------------------
 * Rising clock edges at 10 ns + 20 ns k. Reset is released at 45 ns, so
-* calibration ends near 550 ns; the ramp starts at 610 ns and spans 320
-* cycles from -16.8 to +16.8 LSB, about 0.105 LSB a sample.
+* CAL falls at 930 ns and DONE rises at 1170 ns; the ramp starts three
+* cycles later, at 1230 ns, and spans 320 cycles from -16.8 to +16.8 LSB,
+* about 0.105 LSB a sample.
 .param period   = 20n
 .param release  = 45n
-.param ramp_on  = 610n
+.param ramp_on  = 1230n
 .param ramp_off = {ramp_on + 320*period}
 .param stop     = {ramp_off + 10n}
 .param vlow     = -0.42

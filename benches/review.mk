@@ -47,3 +47,61 @@ review:
 	run overdrive_ss_m40 $(REVIEW_CONFIG)    overdrive --corner ss
 	cat $(REVIEW_BUILD)/status.txt
 	! grep -q ' failed ' $(REVIEW_BUILD)/status.txt
+
+# ---------------------------------------------------------------------------
+# Thresholds on a 23 MHz sine
+# ---------------------------------------------------------------------------
+
+# The slice network's transient and the model at ss, at both ends of the
+# temperature range, without mismatch. Each run takes about 10 minutes of
+# CPU on one thread; make -j2 dynamic runs the two side by side. A run that
+# fails to simulate fails the target.
+DYNAMIC_RUNS := dynamic_ss_m40 dynamic_ss_85
+
+.PHONY: dynamic review-force
+
+dynamic: $(addprefix $(REVIEW_BUILD)/,$(addsuffix .status,$(DYNAMIC_RUNS)))
+	cat $^ > $(REVIEW_BUILD)/dynamic_status.txt
+	cat $(REVIEW_BUILD)/dynamic_status.txt
+	! grep -q ' failed ' $(REVIEW_BUILD)/dynamic_status.txt
+
+$(REVIEW_BUILD)/dynamic_ss_m40.status: DYNAMIC_TEMP := -40
+$(REVIEW_BUILD)/dynamic_ss_85.status:  DYNAMIC_TEMP := 85
+
+$(REVIEW_BUILD)/dynamic_%.status: review-force
+	@mkdir -p $(REVIEW_BUILD)
+	@/usr/bin/time -o $(REVIEW_BUILD)/dynamic_$*.cpu -f '%U' \
+	    signoff sim $(REVIEW_CONFIG) dynamic --corner ss --at temp=$(DYNAMIC_TEMP) \
+	    --out $(REVIEW_BUILD)/dynamic_$* > $(REVIEW_BUILD)/dynamic_$*.log 2>&1; \
+	if [ $$? -eq 0 ]; then verdict=ran; else verdict=failed; fi; \
+	echo "dynamic_$* $$verdict cpu_s=$$(tail -n 1 $(REVIEW_BUILD)/dynamic_$*.cpu)" > $@; \
+	head -n 1 $(REVIEW_BUILD)/dynamic_$*.log
+
+review-force:
+
+# ---------------------------------------------------------------------------
+# Node 0 after DONE
+# ---------------------------------------------------------------------------
+
+# The whole core calibrated through the RTL, at ss and at ff without
+# mismatch: a staircase finds node 0's threshold, then two runs park the
+# input 1 mV either side of it and read RANGE_LO from DONE on. Each corner
+# takes about 20 to 25 minutes of CPU; make -j2 release runs the two side
+# by side.
+RELEASE_RUNS := release_ss release_ff
+
+.PHONY: release
+
+release: $(addprefix $(REVIEW_BUILD)/,$(addsuffix .status,$(RELEASE_RUNS)))
+	cat $^ > $(REVIEW_BUILD)/release_status.txt
+	cat $(REVIEW_BUILD)/release_status.txt
+	! grep -q ' failed ' $(REVIEW_BUILD)/release_status.txt
+
+$(REVIEW_BUILD)/release_%.status: review-force
+	@mkdir -p $(REVIEW_BUILD)
+	@/usr/bin/time -o $(REVIEW_BUILD)/release_$*.cpu -f '%U' \
+	    signoff sim $(REVIEW_CONFIG) release --corner $* \
+	    --out $(REVIEW_BUILD)/release_$* > $(REVIEW_BUILD)/release_$*.log 2>&1; \
+	if [ $$? -eq 0 ]; then verdict=ran; else verdict=failed; fi; \
+	echo "release_$* $$verdict cpu_s=$$(tail -n 1 $(REVIEW_BUILD)/release_$*.cpu)" > $@; \
+	head -n 1 $(REVIEW_BUILD)/release_$*.log

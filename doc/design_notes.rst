@@ -413,3 +413,29 @@ transient had taken 1737 s (29 minutes) in the CI run before, with eight
 runs sharing eight cores, and the other five ramps took 1461 s to 1636 s
 in the failing run. The bench's minutes are now 45. This change has not
 been through a CI run.
+
+1.20 Calibration decided on stale neighbours
+--------------------------------------------
+
+All nine channels moved together through 6, 4, 4, 2 and 1 codes and a final
+keep-or-drop. Each node hears its own preamp with a weight near 0.69 and
+each string neighbour with 0.13 (the link makes nodes 8 and 0 neighbours,
+with the sign crossed), so a decision goes stale while the neighbours still
+move, and the keep-or-drop can only lower a code. The RTL testbench's
+coupled case models that network in codes over 100 fixed-seed draws of
+2.76 codes sigma and checks each channel against the null that its
+neighbours' final codes set.
+
+A first repair kept the common moves 6, 4, 4 and 2 and finished in three
+groups ({0,3,6}, {1,4,7}, {2,5,8}), each taking a move of 1 and the
+keep-or-drop while the others held. The coupled case still ended 132 of 900
+channels more than one code from their nulls. The move of 2 was itself
+decided on stale neighbours, and a finish of one move up or at most two down
+could not recover it. A common move of 1 was then added before the group
+finish, and step 0 lost its settle slot (its codes and CAL already hold
+still through reset and the synchroniser), so CAL still falls at edge 45
+after reset release and DONE at edge 57. The coupled case then missed 60 of
+900 channels, each ending just over one code below its null: 58 were 0.5 to
+1 code low when their group finished and a later neighbour's last move
+raised the null, and two were left more than two codes low by the common
+moves. These 60 stay in the testbench as listed misses.

@@ -146,7 +146,11 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - String at 4 RL, tap delay spread at most 100 ps at ss, 85 C, tap
        delays carried in the model.
      - tap-delay characterisation deck feeding the model's SNDR at ss.
-     - Waits for the real-number model, which is not built yet.
+     - The model bench's slice deck (extracted slices 3 to 6) takes each
+       tap's lag behind its share of nodes 4 and 5 from the phase at
+       23 MHz: 139 to 188 ps at ss, against the 100 ps budget, so the budget
+       is not met as measured. The model carries these delays, and its
+       SNDR at ss is @SNDR@ (section 4 of the datasheet).
    * - R10 Overdrive headroom
      - A preamp overdriven to full scale at ss, -40 C, 1.7 V has one output
        near 0.6 V, so its input device is in triode and cannot stay
@@ -231,8 +235,8 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - Built. In the RTL bench's late case the decisions are unknown from
        0.5 ns before each rising edge to 3 ns after it. It passes, and the
        same case fails 126 times when the votes are read on the rising
-       edge. The ramp calibrates in 27 cycles at every corner. The flow is
-       not built yet.
+       edge. The flow constrains the decisions as inputs that arrive 0.5 ns
+       to 6 ns after the rising edge, captured on the falling edge: @R16@
    * - R17 Overdrive-recovery budget
      - A saturated output near 1.1 V decays with 0.7 to 0.8 ns, so 0.5 to
        1 LSB remains 2 ns after the input returns, against 0.1 LSB.
@@ -282,6 +286,64 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        input_gate_pole holds it at tt, ss and ff. On the extracted slice
        the gate wiring brings it to 930 MHz at ss, -40 C, so the row is
        listed (design notes 1.10 and 1.14). Section 4.1.
+   * - R20 Stale neighbours in the search
+     - All nine channels moved together, and each node hears its string
+       neighbours (weights near 0.69 and 0.13), so decisions went stale while
+       the neighbours still moved, and the final keep-or-drop could only
+       lower a code. A ring model of the nine channels left the worst node
+       of a converter 1.2 codes from its null at the 90th percentile, and CI
+       put node 4 at 3.16 mV at tt.
+     - High
+     - Common moves 6, 4, 4, 2 and 1, then a finish in three groups
+       ({0,3,6}, {1,4,7}, {2,5,8}, no two neighbours together, nodes 8 and 0
+       being neighbours through the link), each taking a move of 1 and the
+       keep-or-drop while the others hold. Step 0 takes its decisions from
+       its first slot, so CAL still falls at edge 45 (design notes, 1.20).
+       The offset bench's Tcl copy of the schedule is held to the RTL's
+       code trace by a test.
+     - RTL bench's coupled case; the logic bench around the model, printing
+       each channel's distance from its final null for both schedules; the
+       offset bench at tt, ss and ff.
+     - @R20@
+   * - R21 DONE before the end preamps settle
+     - CAL's fall kicks preamp 8's bias node by 2.3 mV, and node 0 moves
+       about 1.5 mV input-referred over 300 ns. DONE rose with CAL, so the
+       first conversions carried that error.
+     - Low
+     - DONE rises a fixed 12 cycles after CAL falls (edge 57 after reset
+       release, within 64).
+     - release bench: the whole core with calibration through the RTL, the
+       input parked 1 mV above and 1 mV below node 0's calibrated threshold
+       from the start, RANGE_LO read at every cycle from DONE, at ss and ff
+       without mismatch.
+     - RANGE_LO gave the expected level at all 40 cycles from DONE on both
+       sides, at ss (threshold +1.76 mV from ideal) and at ff (-1.03 mV),
+       on the extracted slice (``signoff sim signoff/decflash.toml release
+       --corner ss``, and ``--corner ff``; 1,459 s and 1,146 s of CPU).
+   * - R22 Power of the logic
+     - The ramp's power covers VDD and the references only, while the logic
+       runs in d_cosim. After DONE about 80 flip-flops still clocked at
+       50 MHz, near 0.1 to 0.16 mW, which put the macro at or over 3.5 mW.
+     - Medium
+     - Once DONE is high the logic's clock stops behind the kit's
+       sky130_fd_sc_hd__dlclkp_1, with the reset synchroniser behind the
+       gate too (on the free clock the tree builder added buffers that
+       drew 0.114 mW). Reset reopens the gate.
+     - flow bench: logic_power_mw from OpenROAD's power report at the
+       typical Liberty and 50 MHz with the gate closed.
+     - @R22@
+   * - R23 CI time with the new benches
+     - Six ramps and fifteen offset runs took about 370 core-minutes, 46
+       minutes on 8 cores. The agreement ramp, the model, logic and flow
+       benches would take CI past 55 minutes, and a late ramp past 60.
+     - Medium
+     - The offset bench searches one node before calibration (the figure is
+       printed only), the agreement ramp runs nominal at tt alone, the model
+       bench takes about 2 minutes of CPU a run, and a table of each bench's
+       time is kept from the clean-clone CI run (doc/ci_time.rst, generated
+       by doc/ci_time.tcl).
+     - One timed clean-clone CI run.
+     - @R23@
 
 3 Stability and start-up
 ========================

@@ -2,6 +2,8 @@
 // decflash_cal_cosim.sv    decflash_cal with vector ports for d_cosim
 // ---------------------------------------------------------------------------
 
+`timescale 1ns/1ps
+
 // The d_cosim shim maps nodes to ports in the order of the Verilated header,
 // which sorts ports by C type width and only then by declaration. It also
 // builds its bit masks from a 32-bit int, so a port wider than 31 bits

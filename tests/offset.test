@@ -16,13 +16,13 @@ package require decflash
 # Helpers
 # ---------------------------------------------------------------------------
 
-# Trial codes of one channel, from the start code, for a list of decisions.
-proc trial_codes {decisions} {
+# Trial codes of one slice, from the start code, for a list of decisions.
+proc trial_codes {decisions {slice 0}} {
     set code $decflash::cal_start_code
     set codes [list $code]
     set step 0
     foreach decision $decisions {
-        set code [decflash::cal_next_code $code $decision $step]
+        set code [decflash::cal_next_code $code $decision $step $slice]
         lappend codes $code
         incr step
     }
@@ -30,14 +30,80 @@ proc trial_codes {decisions} {
 }
 
 # Trial codes against a preamp whose output crosses zero at code null.
-proc search_null {null} {
+proc search_null {null {slice 0}} {
     set code $decflash::cal_start_code
     set codes [list $code]
     for {set step 0} {$step < [decflash::cal_step_count]} {incr step} {
-        set code [decflash::cal_next_code $code [expr {$code > $null}] $step]
+        set code [decflash::cal_next_code $code [expr {$code > $null}] $step $slice]
         lappend codes $code
     }
     return $codes
+}
+
+# Runs the Tcl schedule on the nulls of an RTL code trace and returns the
+# lines where the two differ. A trace that cannot be read fails.
+proc compare_trace {text} {
+    set mismatches {}
+    set runs 0
+    set expected {}
+    foreach line [split [string trim $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -regexp -- $line {
+            {^run \d+ nulls( \S+){9}$} {
+                if {[llength $expected]} {
+                    error "run $runs ended without done"
+                }
+                set nulls [lrange $words 3 end]
+                foreach null $nulls {
+                    if {![string is double -strict $null]} {
+                        error "null '$null' is not a number"
+                    }
+                }
+                set codes {}
+                foreach null $nulls {
+                    lappend codes $decflash::cal_start_code
+                }
+                set expected [list start $codes]
+                for {set step 0} {$step < [decflash::cal_step_count]} {incr step} {
+                    set slice 0
+                    set codes [lmap code $codes null $nulls {
+                        set next [decflash::cal_next_code $code [expr {$code > $null}] \
+                            $step $slice]
+                        incr slice
+                        set next
+                    }]
+                    lappend expected "step $step" $codes
+                }
+                lappend expected done $codes
+                incr runs
+            }
+            {^(start|step \d+|done)( \d+){9}$} {
+                if {[llength $expected] == 0} {
+                    error "codes before a run: $line"
+                }
+                set label [join [lrange $words 0 end-9]]
+                set codes [lrange $words end-8 end]
+                lassign $expected want_label want_codes
+                set expected [lrange $expected 2 end]
+                if {$label ne $want_label} {
+                    error "trace line '$line' where '$want_label' was due"
+                }
+                if {$codes ne $want_codes} {
+                    lappend mismatches "run [expr {$runs - 1}] $label: RTL $codes, Tcl $want_codes"
+                }
+            }
+            {^end \d+ runs$} {
+                if {[lindex $words 1] != $runs || [llength $expected]} {
+                    error "trace ends after [lindex $words 1] runs, $runs read"
+                }
+                return $mismatches
+            }
+            default {
+                error "unreadable trace line '$line'"
+            }
+        }
+    }
+    error "trace has no end line"
 }
 
 proc read_case {name} {
@@ -72,84 +138,193 @@ proc search {threshold args} {
 # ---------------------------------------------------------------------------
 
 test cal_next_code-1.1 {first moves are 6 codes from 16} -body {
-    list [decflash::cal_next_code 16 1 0] [decflash::cal_next_code 16 0 0]
+    list [decflash::cal_next_code 16 1 0 4] [decflash::cal_next_code 16 0 0 4]
 } -result {10 22}
 
-test cal_next_code-1.2 {moves of 4, 4, 2 and 1 codes} -body {
-    list [decflash::cal_next_code 10 1 1] [decflash::cal_next_code 10 0 1] \
-        [decflash::cal_next_code 14 1 2] [decflash::cal_next_code 14 0 2] \
-        [decflash::cal_next_code 18 1 3] [decflash::cal_next_code 18 0 3] \
-        [decflash::cal_next_code 16 1 4] [decflash::cal_next_code 16 0 4]
-} -result {6 14 10 18 16 20 15 17}
+test cal_next_code-1.2 {moves of 4, 4, 2 and 1 codes, then 1 for the first group} -body {
+    list [decflash::cal_next_code 10 1 1 0] [decflash::cal_next_code 10 0 1 0] \
+        [decflash::cal_next_code 14 1 2 0] [decflash::cal_next_code 14 0 2 0] \
+        [decflash::cal_next_code 18 1 3 0] [decflash::cal_next_code 18 0 3 0] \
+        [decflash::cal_next_code 16 1 4 5] [decflash::cal_next_code 16 0 4 5] \
+        [decflash::cal_next_code 16 1 5 0] [decflash::cal_next_code 16 0 5 0]
+} -result {6 14 10 18 16 20 15 17 15 17}
 
-test cal_next_code-1.3 {last step drops the code by one or keeps it} -body {
-    list [decflash::cal_next_code 15 1 5] [decflash::cal_next_code 15 0 5]
-} -result {14 15}
+test cal_next_code-1.3 {keep-or-drop drops the code by one or keeps it} -body {
+    list [decflash::cal_next_code 15 1 6 3] [decflash::cal_next_code 15 0 6 3] \
+        [decflash::cal_next_code 15 1 8 4] [decflash::cal_next_code 15 0 10 8]
+} -result {14 15 14 15}
 
 test cal_next_code-1.4 {saturation at 0} -body {
-    list [decflash::cal_next_code 3 1 0] [decflash::cal_next_code 6 1 0] \
-        [decflash::cal_next_code 1 1 3] [decflash::cal_next_code 0 1 4] \
-        [decflash::cal_next_code 0 1 5]
-} -result {0 0 0 0 0}
+    list [decflash::cal_next_code 3 1 0 0] [decflash::cal_next_code 6 1 0 0] \
+        [decflash::cal_next_code 1 1 3 0] [decflash::cal_next_code 0 1 4 7] \
+        [decflash::cal_next_code 0 1 7 1] [decflash::cal_next_code 0 1 10 2]
+} -result {0 0 0 0 0 0}
 
 test cal_next_code-1.5 {saturation at 31} -body {
-    list [decflash::cal_next_code 28 0 0] [decflash::cal_next_code 27 0 1] \
-        [decflash::cal_next_code 30 0 3] [decflash::cal_next_code 31 0 4] \
-        [decflash::cal_next_code 31 0 5]
-} -result {31 31 31 31 31}
+    list [decflash::cal_next_code 28 0 0 0] [decflash::cal_next_code 27 0 1 0] \
+        [decflash::cal_next_code 30 0 3 0] [decflash::cal_next_code 31 0 4 2] \
+        [decflash::cal_next_code 31 0 9 5] [decflash::cal_next_code 31 0 10 5]
+} -result {31 31 31 31 31 31}
 
-test cal_next_code-1.6 {six steps} -body {
+test cal_next_code-1.6 {eleven steps} -body {
     decflash::cal_step_count
-} -result 6
+} -result 11
 
-test cal_next_code-2.1 {null at 23.4 codes} -body {
-    search_null 23.4
-} -result {16 22 26 22 24 23 23}
+test cal_next_code-1.7 {slices outside the finishing group hold} -body {
+    list [decflash::cal_next_code 16 1 5 1] [decflash::cal_next_code 16 0 6 2] \
+        [decflash::cal_next_code 16 1 7 0] [decflash::cal_next_code 16 1 7 7] \
+        [decflash::cal_next_code 16 0 9 6] [decflash::cal_next_code 16 0 9 8]
+} -result {16 16 16 15 16 17}
 
-test cal_next_code-2.2 {null at 9.6 codes} -body {
-    search_null 9.6
-} -result {16 10 6 10 8 9 9}
+test cal_active-1.1 {all slices on the common moves, then three groups} -body {
+    lmap step {0 1 2 3 4 5 6 7 8 9 10} {
+        lmap slice {0 1 2 3 4 5 6 7 8} {
+            if {![decflash::cal_active $slice $step]} continue
+            set slice
+        }
+    }
+} -result {{0 1 2 3 4 5 6 7 8} {0 1 2 3 4 5 6 7 8} {0 1 2 3 4 5 6 7 8} {0 1 2 3 4 5 6 7 8} {0 1 2 3 4 5 6 7 8} {0 3 6} {0 3 6} {1 4 7} {1 4 7} {2 5 8} {2 5 8}}
 
-test cal_next_code-2.3 {null at 15.5, no offset, ends at 15} -body {
-    search_null 15.5
-} -result {16 10 14 18 16 15 15}
+test cal_active-1.2 {no group holds two ring neighbours, 8 and 0 included} -body {
+    set pairs {}
+    foreach group $decflash::cal_groups {
+        foreach slice $group {
+            if {[expr {($slice + 1) % 9}] in $group} {
+                lappend pairs $slice
+            }
+        }
+    }
+    list [lsort -integer [concat {*}$decflash::cal_groups]] $pairs
+} -result {{0 1 2 3 4 5 6 7 8} {}}
+
+test cal_next_code-2.1 {null at 23.4 codes, first group} -body {
+    search_null 23.4 0
+} -result {16 22 26 22 24 23 24 23 23 23 23 23}
+
+test cal_next_code-2.2 {null at 9.6 codes, second group} -body {
+    search_null 9.6 4
+} -result {16 10 6 10 8 9 9 9 10 9 9 9}
+
+test cal_next_code-2.3 {null at 15.5, no offset, ends at 15 in the last group} -body {
+    search_null 15.5 8
+} -result {16 10 14 18 16 15 15 15 15 15 16 15}
 
 test cal_next_code-2.4 {null above the range saturates at 31} -body {
-    search_null 33
-} -result {16 22 26 30 31 31 31}
+    search_null 33 3
+} -result {16 22 26 30 31 31 31 31 31 31 31 31}
 
 test cal_next_code-2.5 {null below the range saturates at 0} -body {
-    search_null -1
-} -result {16 10 6 2 0 0 0}
+    search_null -1 5
+} -result {16 10 6 2 0 0 0 0 0 0 0 0}
 
 test cal_next_code-2.6 {a flipped first decision is recovered, null 17.5} -body {
-    trial_codes {1 0 0 1 0 0}
-} -result {16 10 14 18 16 17 17}
+    trial_codes {1 0 0 1 0 0 1 0 0 0 0} 6
+} -result {16 10 14 18 16 17 18 17 17 17 17 17}
 
-test cal_next_code-2.7 {every null from -1 to 32 ends within one code} -body {
+test cal_next_code-2.7 {every null from -1 to 32 ends within one code, every slice} -body {
     set misses {}
-    for {set tenth -10} {$tenth < 320} {incr tenth} {
-        set null [expr {$tenth / 10.0 + 0.05}]
-        set code [lindex [search_null $null] end]
-        if {abs($code - $null) > 1.0} {
-            lappend misses $null $code
+    foreach slice {0 1 2 3 4 5 6 7 8} {
+        for {set tenth -10} {$tenth < 320} {incr tenth} {
+            set null [expr {$tenth / 10.0 + 0.05}]
+            set code [lindex [search_null $null $slice] end]
+            if {abs($code - $null) > 1.0} {
+                lappend misses $slice $null $code
+            }
         }
     }
     set misses
 } -result {}
 
+test cal_next_code-2.8 {every code 0 to 31 is a result} -body {
+    set results {}
+    for {set tenth -10} {$tenth < 320} {incr tenth} {
+        lappend results [lindex [search_null [expr {$tenth / 10.0 + 0.05}] 2] end]
+    }
+    set missing {}
+    for {set code 0} {$code < 32} {incr code} {
+        if {$code ni $results} {
+            lappend missing $code
+        }
+    }
+    set missing
+} -result {}
+
 test cal_next_code-3.1 {code outside 0 .. 31 fails} -body {
-    list [catch {decflash::cal_next_code 32 0 0} one] $one \
-        [catch {decflash::cal_next_code -1 0 0} two] $two
+    list [catch {decflash::cal_next_code 32 0 0 0} one] $one \
+        [catch {decflash::cal_next_code -1 0 0 0} two] $two
 } -result {1 {code '32' outside 0 .. 31} 1 {code '-1' outside 0 .. 31}}
 
 test cal_next_code-3.2 {decision other than 0 or 1 fails} -body {
-    decflash::cal_next_code 16 2 0
+    decflash::cal_next_code 16 2 0 0
 } -returnCodes error -result {decision '2' is not 0 or 1}
 
 test cal_next_code-3.3 {step past the last fails} -body {
-    decflash::cal_next_code 16 0 6
-} -returnCodes error -result {step '6' outside 0 .. 5}
+    decflash::cal_next_code 16 0 11 0
+} -returnCodes error -result {step '11' outside 0 .. 10}
+
+test cal_next_code-3.4 {slice outside 0 .. 8 fails} -body {
+    decflash::cal_next_code 16 0 4 9
+} -returnCodes error -result {slice '9' outside 0 .. 8}
+
+# ---------------------------------------------------------------------------
+# Schedule against the RTL
+# ---------------------------------------------------------------------------
+
+# make check-tcl writes the trace first (rtl/rules.mk). A missing trace
+# fails, as it means the schedule was not compared.
+set trace_path [file join $root build rtl cal_trace.txt]
+
+test cal_trace-1.1 {Tcl schedule matches the RTL code trace} -body {
+    set channel [open $trace_path]
+    set text [read $channel]
+    close $channel
+    list [regexp -all -line {^run } $text] [compare_trace $text]
+} -result {5 {}}
+
+test cal_trace-1.2 {groups in another order differ from the RTL trace} -body {
+    set channel [open $trace_path]
+    set text [read $channel]
+    close $channel
+    set saved $decflash::cal_groups
+    set decflash::cal_groups {{1 4 7} {0 3 6} {2 5 8}}
+    set result [catch {compare_trace $text} mismatches]
+    set decflash::cal_groups $saved
+    list $result [expr {[llength $mismatches] > 0}]
+} -result {0 1}
+
+test cal_trace-1.3 {a move of 3 in place of 4 differs from the RTL trace} -body {
+    set channel [open $trace_path]
+    set text [read $channel]
+    close $channel
+    set saved $decflash::cal_moves
+    set decflash::cal_moves {6 3 4 2 1}
+    set result [catch {compare_trace $text} mismatches]
+    set decflash::cal_moves $saved
+    list $result [expr {[llength $mismatches] > 0}]
+} -result {0 1}
+
+test cal_trace-1.4 {the schedule without the common move of 1 fails on the RTL trace} -body {
+    set channel [open $trace_path]
+    set text [read $channel]
+    close $channel
+    set saved $decflash::cal_moves
+    set decflash::cal_moves {6 4 4 2}
+    set result [catch {compare_trace $text} message]
+    set decflash::cal_moves $saved
+    list $result $message
+} -match glob -result {1 {trace line 'step 10 *' where 'done' was due}}
+
+test cal_trace-2.1 {garbled trace fails} -body {
+    compare_trace [read_case cal_trace_garbled.txt]
+} -returnCodes error -result {unreadable trace line 'step 1 14 26 6 26 6 18 14 26'}
+
+test cal_trace-2.2 {trace cut short fails} -body {
+    compare_trace [read_case cal_trace_short.txt]
+} -returnCodes error -result {trace has no end line}
+
+test cal_trace-2.3 {one changed code is reported} -body {
+    compare_trace [read_case cal_trace_changed.txt]
+} -result {{run 0 step 5: RTL 16 23 9 31 0 17 15 27 5, Tcl 16 23 9 31 0 17 14 27 5}}
 
 # ---------------------------------------------------------------------------
 # Majority
@@ -363,9 +538,19 @@ test offset_figures-2.5 {a code outside 0 .. 31 fails} -body {
     decflash::offset_figures [measured {0 32} {0 1e-3} {0 1e-3}]
 } -returnCodes error -result {code '32' of slice 0 outside 0 .. 31}
 
+test offset_figures-1.4 {fewer nodes before calibration than after} -body {
+    decflash::offset_figures [measured {0 16 4 15} {4 -2.5e-3} {0 1.25e-3 4 -0.5e-3}]
+} -result {code_node0 16 code_node4 15 threshold_mv_node0 1.2500 residual_mv_node0 1.2500\
+ threshold_before_mv_node4 -2.5000 before_mv_node4 2.5000 threshold_mv_node4 -0.5000\
+ residual_mv_node4 0.5000 before_mv 2.5000 residual_mv 1.2500}
+
 test offset_figures-2.6 {a node measured before calibration alone fails} -body {
     decflash::offset_figures [measured {0 16} {0 1e-3 8 1e-3} {0 1e-3}]
-} -returnCodes error -result {nodes before and after calibration differ}
+} -returnCodes error -result {node 8 measured before calibration alone}
+
+test offset_figures-2.8 {no nodes before calibration fails} -body {
+    decflash::offset_figures [measured {0 16} {} {0 1e-3}]
+} -returnCodes error -result {no nodes measured}
 
 test offset_figures-2.7 {no nodes fails} -body {
     decflash::offset_figures [measured {0 16} {} {}]

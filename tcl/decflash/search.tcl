@@ -3,13 +3,15 @@
 # ---------------------------------------------------------------------------
 
 namespace eval ::decflash {
-    namespace export cal_next_code cal_step_count majority logic_level \
+    namespace export cal_next_code cal_step_count cal_active majority logic_level \
         find_threshold worst_node offset_figures parse_print spice_open spice_send \
         spice_close
 
-    # as next_code and move_size in rtl/decflash_cal.sv
+    # as next_code, move_size and active in rtl/decflash_cal.sv, held to its
+    # code trace by tests/offset.test
     variable cal_start_code 16
     variable cal_moves      {6 4 4 2 1}
+    variable cal_groups     {{0 3 6} {1 4 7} {2 5 8}}
     variable cal_top_code   31
 
     variable spice_errors [join {
@@ -39,30 +41,49 @@ namespace eval ::decflash {
 # Calibration schedule
 # ---------------------------------------------------------------------------
 
+# The common moves, then a move of 1 and a keep-or-drop for each group in turn
 proc ::decflash::cal_step_count {} {
     variable cal_moves
-    expr {[llength $cal_moves] + 1}
+    variable cal_groups
+    expr {[llength $cal_moves] + 2 * [llength $cal_groups]}
 }
 
-# Decision 1 means the latch input is positive, so the code is too high. The
-# last step keeps the code or drops it by one.
-proc ::decflash::cal_next_code {code high step} {
+proc ::decflash::cal_active {slice step} {
+    variable cal_moves
+    variable cal_groups
+    set last [expr {[cal_step_count] - 1}]
+    if {![string is integer -strict $step] || $step < 0 || $step > $last} {
+        return -code error "step '$step' outside 0 .. $last"
+    }
+    if {![string is integer -strict $slice] || $slice < 0 || $slice > 8} {
+        return -code error "slice '$slice' outside 0 .. 8"
+    }
+    set common [llength $cal_moves]
+    if {$step < $common} {
+        return 1
+    }
+    expr {$slice in [lindex $cal_groups [expr {($step - $common) / 2}]]}
+}
+
+# Decision 1 means the latch input is positive, so the code is too high. A
+# slice outside the finishing group holds its code.
+proc ::decflash::cal_next_code {code high step slice} {
     variable cal_moves
     variable cal_top_code
-    set last [llength $cal_moves]
     if {![string is integer -strict $code] || $code < 0 || $code > $cal_top_code} {
         return -code error "code '$code' outside 0 .. $cal_top_code"
     }
     if {$high ni {0 1}} {
         return -code error "decision '$high' is not 0 or 1"
     }
-    if {![string is integer -strict $step] || $step < 0 || $step > $last} {
-        return -code error "step '$step' outside 0 .. $last"
+    if {![cal_active $slice $step]} {
+        return $code
     }
-    if {$step == $last} {
+    set common [llength $cal_moves]
+    if {$step >= $common && ($step - $common) % 2 == 1} {
         return [expr {$high ? max($code - 1, 0) : $code}]
     }
-    set size [lindex $cal_moves $step]
+    set size [expr {$step < $common ? [lindex $cal_moves $step] : 1}]
     if {$high} {
         return [expr {max($code - $size, 0)}]
     }
@@ -193,8 +214,9 @@ proc ::decflash::worst_node {errors} {
 # ---------------------------------------------------------------------------
 
 # Takes a dict of codes (by slice), and signed threshold errors before and
-# after calibration (by node, in volts). Returns figure names and values:
-# each preamp's code, each node's thresholds, and the worst node.
+# after calibration (by node, in volts); the nodes before calibration may be
+# a few of those after. Returns figure names and values: each preamp's code,
+# each node's thresholds, and the worst node.
 proc ::decflash::offset_figures {result} {
     variable number
     variable cal_top_code
@@ -212,11 +234,13 @@ proc ::decflash::offset_figures {result} {
     }
     set before [dict get $result before]
     set after [dict get $result after]
-    if {[lsort [dict keys $before]] ne [lsort [dict keys $after]]} {
-        return -code error "nodes before and after calibration differ"
-    }
-    if {[dict size $after] == 0} {
+    if {[dict size $after] == 0 || [dict size $before] == 0} {
         return -code error "no nodes measured"
+    }
+    foreach node [dict keys $before] {
+        if {![dict exists $after $node]} {
+            return -code error "node $node measured before calibration alone"
+        }
     }
     foreach errors [list $before $after] {
         dict for {node error} $errors {
@@ -226,11 +250,13 @@ proc ::decflash::offset_figures {result} {
         }
     }
     foreach node [lsort -integer [dict keys $after]] {
-        set error_before [expr {1e3 * [dict get $before $node]}]
+        if {[dict exists $before $node]} {
+            set error_before [expr {1e3 * [dict get $before $node]}]
+            lappend figures threshold_before_mv_node$node [format %.4f $error_before] \
+                before_mv_node$node [format %.4f [expr {abs($error_before)}]]
+        }
         set error_after [expr {1e3 * [dict get $after $node]}]
-        lappend figures threshold_before_mv_node$node [format %.4f $error_before] \
-            before_mv_node$node [format %.4f [expr {abs($error_before)}]] \
-            threshold_mv_node$node [format %.4f $error_after] \
+        lappend figures threshold_mv_node$node [format %.4f $error_after] \
             residual_mv_node$node [format %.4f [expr {abs($error_after)}]]
     }
     lassign [worst_node $before] node error

@@ -19,10 +19,10 @@ vrst   rst_a   0  pwl(0 1.8 5n 1.8 5.1n 0 44.9n 0 45n 1.8)
 vhigh  high_a  0  1.8
 vlow   low_a   0  0
 
-* Channel 0 reads high on steps 0, 2 and 4 only (captured on the falling
-* edges at 100, 120 and 140 ns plus 160 ns per step pair), which walks 16,
-* 10, 14, 10, 12, 11, 11.
-vd0    d0_a    0  pulse(0 1.8 90n 100p 100p 59.8n 160n)
+* Channel 0 reads high on even steps (captured on the falling edges at 80,
+* 100 and 120 ns plus 160 ns per step pair), which walks 16, 10, 14, 10, 12,
+* 11, 12, 11 and then holds while the other groups finish.
+vd0    d0_a    0  pulse(0 1.8 70n 100p 100p 59.8n 160n)
 
 ain [rst_a clk_a low_a high_a low_a high_a low_a high_a low_a high_a d0_a]
 +   [rst_n clk d8 d7 d6 d5 d4 d3 d2 d1 d0] to_digital
@@ -50,17 +50,25 @@ aout [done cal t44 t43 t42 t41 t40 t39 t38 t37 t36 t35 t34 t33 t32 t31 t30
 
 .control
 set num_threads=1
-tran 100p 700n
+tran 100p 1300n
 
 meas tran done_at when v(a_done)=0.9 rise=1
 let done_ns = done_at*1e9
 echo "cosim done_ns $&done_ns"
 
+meas tran cal_fall_at when v(a_cal)=0.9 fall=1
+let cal_fall_ns = cal_fall_at*1e9
+echo "cosim cal_fall_ns $&cal_fall_ns"
+
 meas tran cal_search find v(a_cal) at=300n
-meas tran cal_after  find v(a_cal) at=650n
+meas tran cal_after  find v(a_cal) at=1050n
 let cal_high_search = cal_search gt 0.9
 let cal_high_after  = cal_after gt 0.9
 echo "cosim cal_search_after $&cal_high_search $&cal_high_after"
+
+meas tran done_between find v(a_done) at=1050n
+let done_high_between = done_between gt 0.9
+echo "cosim done_settling $&done_high_between"
 
 let last = length(time) - 1
 let channel = 8

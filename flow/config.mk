@@ -1,0 +1,36 @@
+# ---------------------------------------------------------------------------
+# config.mk    OpenROAD flow settings for decflash_cal on sky130hd
+# ---------------------------------------------------------------------------
+
+# DECFLASH_ROOT is the repository root, set by benches/flow.tcl.
+export DESIGN_NAME        = decflash_cal
+export DESIGN_NICKNAME    = decflash_cal
+export PLATFORM           = sky130hd
+
+export VERILOG_FILES      = $(DECFLASH_ROOT)/rtl/decflash_cal.sv
+export SDC_FILE           = $(DECFLASH_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_ARGS         = -noabc
+
+# ---------------------------------------------------------------------------
+# Corners
+# ---------------------------------------------------------------------------
+
+# The lowest kit supply at or under the specification's 1.7 V for the slow
+# corner, the highest for the fast one.
+KIT_LIB                   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES     = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+
+# not a flow variable: the Liberty of the power report
+export TYPICAL_LIB_FILES  = $(KIT_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# ---------------------------------------------------------------------------
+# Floorplan and placement
+# ---------------------------------------------------------------------------
+
+export CORE_UTILIZATION   = 35
+export PLACE_DENSITY      = 0.6
+export OR_SEED            = 1

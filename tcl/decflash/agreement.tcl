@@ -1,0 +1,226 @@
+# ---------------------------------------------------------------------------
+# agreement.tcl    latch transitions, model against transistors
+# ---------------------------------------------------------------------------
+
+namespace eval ::decflash {
+    namespace export latch_names latch_transition ramp_latch_samples \
+        read_model_record ramp_transitions compare_transitions
+}
+
+# range_lo, therm0 .. therm30, range_hi: ideal transition k at (k - 16) LSB
+proc ::decflash::latch_names {} {
+    set names range_lo
+    for {set k 0} {$k < 31} {incr k} {
+        lappend names therm$k
+    }
+    lappend names range_hi
+}
+
+# ---------------------------------------------------------------------------
+# One latch on a ramp
+# ---------------------------------------------------------------------------
+
+# The transition is where the count of low outputs puts it, as the code
+# density does for a code. A latch that is high further than window below
+# its transition, or low further than window above it, is an error: a
+# swapped output or a broken latch would otherwise still give a number.
+proc ::decflash::latch_transition {inputs bits window} {
+    if {[llength $inputs] != [llength $bits]} {
+        return -code error "inputs and outputs differ in length"
+    }
+    set lows 0
+    set highs 0
+    foreach bit $bits {
+        if {$bit eq "0"} {
+            incr lows
+        } elseif {$bit eq "1"} {
+            incr highs
+        } else {
+            return -code error "output '$bit' is not 0 or 1"
+        }
+    }
+    if {$lows == 0 || $highs == 0} {
+        return -code error "output never [expr {$lows ? {goes high} : {goes low}}] on the ramp"
+    }
+    set transition [lindex [histogram_transitions $bits $inputs 2] 0]
+    foreach input $inputs bit $bits {
+        if {($bit && $input < $transition - $window) || (!$bit && $input > $transition + $window)} {
+            return -code error [format "output %d at %.6g V, more than %.6g V from the transition\
+                at %.6g V" $bit $input $window $transition]
+        }
+    }
+    return $transition
+}
+
+# Transitions of every latch in latch_names order. samples is a dict with
+# inputs and, under bits, one 0/1 list per latch.
+proc ::decflash::ramp_transitions {samples window} {
+    set inputs [dict get $samples inputs]
+    set result {}
+    foreach name [latch_names] {
+        if {![dict exists $samples bits $name]} {
+            return -code error "no outputs of $name"
+        }
+        if {[catch {latch_transition $inputs [dict get $samples bits $name] $window} transition]} {
+            return -code error "$name: $transition"
+        }
+        lappend result $transition
+    }
+    return $result
+}
+
+# ---------------------------------------------------------------------------
+# Transistor ramp
+# ---------------------------------------------------------------------------
+
+# table: columns of ramp.dat (time clk rst_n done vin and every latch), as
+# read_table gives them. Conversions are taken as in the ramp's own post
+# script: strobes from two periods after done, the input at the strobe, the
+# latch half a period later.
+proc ::decflash::ramp_latch_samples {table vdd} {
+    set level [expr {$vdd / 2.0}]
+    foreach name [list time clk rst_n done vin {*}[latch_names]] {
+        if {![dict exists $table $name]} {
+            return -code error "no column $name"
+        }
+    }
+    set times [dict get $table time]
+    set previous {}
+    foreach time $times {
+        if {$previous ne "" && $time <= $previous} {
+            return -code error "time does not increase at $time"
+        }
+        set previous $time
+    }
+
+    set edges [crossings $times [dict get $table clk] $level rising]
+    if {[llength $edges] < 2} {
+        return -code error "clk has [llength $edges] rising edges"
+    }
+    set spacings {}
+    foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
+        lappend spacings [expr {$later - $earlier}]
+    }
+    set period [median $spacings]
+
+    set resets [crossings $times [dict get $table rst_n] $level rising]
+    if {[llength $resets] == 0} {
+        return -code error "rst_n never rises"
+    }
+    set done_time {}
+    foreach rise [crossings $times [dict get $table done] $level rising] {
+        if {$rise > [lindex $resets 0]} {
+            set done_time $rise
+            break
+        }
+    }
+    if {$done_time eq ""} {
+        return -code error "done never rises after rst_n"
+    }
+
+    set strobes [conversion_strobes $edges $done_time $period [lindex $times end]]
+    if {[llength $strobes] == 0} {
+        return -code error "no conversion after done"
+    }
+    set reads [lmap strobe $strobes {expr {$strobe + 0.5 * $period}}]
+    set samples [dict create inputs [sample_at $times [dict get $table vin] $strobes]]
+    foreach name [latch_names] {
+        dict set samples bits $name \
+            [logic_levels [sample_at $times [dict get $table $name] $reads] $level]
+    }
+    return $samples
+}
+
+# ---------------------------------------------------------------------------
+# Model record
+# ---------------------------------------------------------------------------
+
+# One line a conversion: sample index, vin in volts, the 33 latch outputs in
+# latch_names order, cal, done. Lines that start with # are comments. Only
+# conversions with done high and cal low count.
+proc ::decflash::read_model_record {path} {
+    if {![file isfile $path]} {
+        return -code error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set names [latch_names]
+    set width [expr {[llength $names] + 4}]
+    set inputs {}
+    foreach name $names {
+        set bits($name) {}
+    }
+    set previous {}
+    set rows 0
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            return -code error "$path:$line_number: [llength $fields] fields, not $width"
+        }
+        set index [lindex $fields 0]
+        set vin [lindex $fields 1]
+        if {![string is entier -strict $index] || ($previous ne "" && $index <= $previous)} {
+            return -code error "$path:$line_number: sample index '$index' does not increase"
+        }
+        if {![regexp $::decflash::number_pattern $vin] || abs($vin) > 10} {
+            return -code error "$path:$line_number: vin '$vin' is not a voltage"
+        }
+        foreach field [lrange $fields 2 end] {
+            if {$field ni {0 1}} {
+                return -code error "$path:$line_number: '$field' is not 0 or 1"
+            }
+        }
+        set previous $index
+        incr rows
+        lassign [lrange $fields end-1 end] cal done
+        if {!$done || $cal} {
+            continue
+        }
+        lappend inputs $vin
+        foreach name $names bit [lrange $fields 2 end-2] {
+            lappend bits($name) $bit
+        }
+    }
+    if {$rows == 0} {
+        return -code error "$path: no conversions"
+    }
+    if {[llength $inputs] == 0} {
+        return -code error "$path: no conversion with done high and cal low"
+    }
+    set samples [dict create inputs $inputs]
+    foreach name $names {
+        dict set samples bits $name $bits($name)
+    }
+    return $samples
+}
+
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+
+# Differences model - transistors in LSB, in latch order, and the one of
+# largest magnitude with its latch name.
+proc ::decflash::compare_transitions {model transistors lsb} {
+    set count [llength [latch_names]]
+    foreach {label values} [list model $model transistors $transistors] {
+        if {[llength $values] != $count} {
+            return -code error "$label: [llength $values] transitions, not $count"
+        }
+        foreach value $values {
+            if {![regexp $::decflash::number_pattern $value]} {
+                return -code error "$label: transition '$value' is not a number"
+            }
+        }
+    }
+    set differences [lmap a $model b $transistors {expr {($a - $b) / $lsb}}]
+    lassign [worst_abs $differences] worst index
+    dict create differences $differences worst $worst worst_name [lindex [latch_names] $index]
+}

@@ -1,0 +1,966 @@
+# ---------------------------------------------------------------------------
+# model.tcl    model characterisation, model runs and SNDR
+# ---------------------------------------------------------------------------
+
+namespace eval ::decflash::model {
+    namespace export characterise compile simulate read_record read_trim record_codes \
+        sine_sndr sine_histogram_transitions write_parameters regeneration_fit
+
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # converter
+    variable period      20e-9
+    variable first_edge  10e-9
+    variable lsb         0.025
+    variable preamps     9
+    variable latches     36
+
+    # preamp ramp, differential volts either side of zero
+    variable sweep_span  0.65
+    variable ramp_time   13e-6
+
+    # latch bisection, volts at the latch input
+    variable latch_source  5e3
+    variable latch_bracket 32e-3
+    variable latch_halvings 9
+    variable overdrives    {1e-3 4e-3 20e-3}
+    variable read_delay    11e-9
+
+    # frequency of the tap delays, the SNDR row's input
+    variable delay_frequency 23e6
+}
+
+# ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+
+# One line per conversion: index, vin, range_lo, therm0..therm30, range_hi,
+# cal, done. Returns a list of dicts. Any other line fails.
+proc ::decflash::model::read_record {path} {
+    if {![file isfile $path]} {
+        return -code error "$path: no such record"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set number 0
+    set previous {}
+    foreach line [split [string trim $text] \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 37} {
+            return -code error "$path line $number: [llength $fields] fields, not 37"
+        }
+        set bits [lrange $fields 2 end]
+        lassign $fields index vin
+        if {![string is integer -strict $index] || ![string is double -strict $vin]} {
+            return -code error "$path line $number: '$index $vin' is not an index and a voltage"
+        }
+        if {$previous ne "" && $index != $previous + 1} {
+            return -code error "$path line $number: index $index after $previous"
+        }
+        foreach bit $bits {
+            if {$bit ne "0" && $bit ne "1"} {
+                return -code error "$path line $number: '$bit' is not 0 or 1"
+            }
+        }
+        set previous $index
+        lappend rows [dict create index $index vin $vin latches [lrange $bits 0 32] \
+            cal [lindex $bits 33] done [lindex $bits 34]]
+    }
+    if {[llength $rows] == 0} {
+        return -code error "$path: empty record"
+    }
+    return $rows
+}
+
+# Codes 0..31 of the conversions with index 0 and on, from the thermometer
+# alone (the count of ones, which tolerates bubbles).
+proc ::decflash::model::record_codes {rows} {
+    set codes {}
+    set inputs {}
+    foreach row $rows {
+        if {[dict get $row index] < 0} {
+            continue
+        }
+        if {![dict get $row done]} {
+            return -code error "conversion [dict get $row index] before DONE"
+        }
+        set therm [lrange [dict get $row latches] 1 31]
+        lappend codes [tcl::mathop::+ {*}$therm]
+        lappend inputs [dict get $row vin]
+    }
+    if {[llength $codes] == 0} {
+        return -code error "no conversion after the stimulus started"
+    }
+    dict create codes $codes inputs $inputs
+}
+
+# ---------------------------------------------------------------------------
+# Dynamic and static figures
+# ---------------------------------------------------------------------------
+
+# Three-parameter sine fit at the known frequency, given as cycles per
+# sample. Everything the fit leaves is noise and distortion.
+proc ::decflash::model::sine_sndr {codes ratio} {
+    set count [llength $codes]
+    if {$count < 16} {
+        return -code error "$count samples are too few for a sine fit"
+    }
+    if {!($ratio > 0 && $ratio < 0.5)} {
+        return -code error "frequency ratio $ratio outside 0 .. 0.5"
+    }
+    set pi [expr {acos(-1)}]
+
+    # normal equations of code = a cos + b sin + c
+    foreach name {cc cs c1 ss s1 yc ys y1} {
+        set $name 0.0
+    }
+    set n 0
+    foreach code $codes {
+        if {![string is double -strict $code]} {
+            return -code error "sample '$code' is not a number"
+        }
+        set phase [expr {2.0 * $pi * $ratio * $n}]
+        set c [expr {cos($phase)}]
+        set s [expr {sin($phase)}]
+        set cc [expr {$cc + $c * $c}]
+        set cs [expr {$cs + $c * $s}]
+        set c1 [expr {$c1 + $c}]
+        set ss [expr {$ss + $s * $s}]
+        set s1 [expr {$s1 + $s}]
+        set yc [expr {$yc + $code * $c}]
+        set ys [expr {$ys + $code * $s}]
+        set y1 [expr {$y1 + $code}]
+        incr n
+    }
+    lassign [Solve3 [list [list $cc $cs $c1] [list $cs $ss $s1] [list $c1 $s1 $n]] \
+        [list $yc $ys $y1]] a b offset
+
+    set residual 0.0
+    set n 0
+    foreach code $codes {
+        set phase [expr {2.0 * $pi * $ratio * $n}]
+        set error [expr {$code - $a * cos($phase) - $b * sin($phase) - $offset}]
+        set residual [expr {$residual + $error * $error}]
+        incr n
+    }
+    set signal [expr {($a * $a + $b * $b) / 2.0}]
+    if {$residual <= 0} {
+        return -code error "the fit leaves no error, so SNDR is unbounded"
+    }
+    set sndr [expr {10.0 * log10($signal / ($residual / $count))}]
+    dict create sndr_db $sndr amplitude [expr {sqrt($a * $a + $b * $b)}] offset $offset
+}
+
+proc ::decflash::model::Solve3 {matrix vector} {
+    lassign $matrix r0 r1 r2
+    set determinant [Determinant $r0 $r1 $r2]
+    if {abs($determinant) < 1e-12} {
+        return -code error "singular sine fit"
+    }
+    set result {}
+    for {set column 0} {$column < 3} {incr column} {
+        set rows {}
+        foreach row $matrix value $vector {
+            lappend rows [lreplace $row $column $column $value]
+        }
+        lappend result [expr {[Determinant {*}$rows] / $determinant}]
+    }
+    return $result
+}
+
+proc ::decflash::model::Determinant {r0 r1 r2} {
+    lassign $r0 a b c
+    lassign $r1 d e f
+    lassign $r2 g h i
+    expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}
+}
+
+# Sine histogram (IEEE Std 1241): with S samples and C(k) of them below code
+# k, transition k sits at -cos(pi C(k) / S) of the amplitude. The sine must
+# overdrive both ends, so codes 0 and code_count-1 must both be hit. The
+# transitions come out in units of the amplitude, for dnl_inl.
+proc ::decflash::model::sine_histogram_transitions {codes code_count} {
+    set count [llength $codes]
+    if {$count == 0} {
+        return -code error "no samples"
+    }
+    set histogram [lrepeat $code_count 0]
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code >= $code_count} {
+            return -code error "code '$code' outside 0 .. [expr {$code_count - 1}]"
+        }
+        lset histogram $code [expr {[lindex $histogram $code] + 1}]
+    }
+    if {[lindex $histogram 0] == 0 || [lindex $histogram end] == 0} {
+        return -code error "the sine does not reach both end codes"
+    }
+    set pi [expr {acos(-1)}]
+    set below 0
+    set transitions {}
+    for {set k 1} {$k < $code_count} {incr k} {
+        incr below [lindex $histogram $k-1]
+        lappend transitions [expr {-cos($pi * $below / double($count))}]
+    }
+    return $transitions
+}
+
+# Latch delay against overdrive, t = delay + regeneration ln(1 V / v), by
+# least squares in ln v.
+proc ::decflash::model::regeneration_fit {overdrives delays} {
+    if {[llength $overdrives] != [llength $delays] || [llength $delays] < 2} {
+        return -code error "need two or more overdrives, each with a delay"
+    }
+    set xs [lmap v $overdrives {
+        if {!($v > 0)} {
+            return -code error "overdrive '$v' is not positive"
+        }
+        expr {-log($v)}
+    }]
+    set n [llength $xs]
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set mean_y [expr {[tcl::mathop::+ {*}$delays] / double($n)}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $delays {
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+    }
+    if {$sxx == 0} {
+        return -code error "the overdrives are all equal"
+    }
+    set slope [expr {$sxy / $sxx}]
+    if {$slope <= 0} {
+        return -code error "delay does not grow as the overdrive falls"
+    }
+    dict create delay [expr {$mean_y - $slope * $mean_x}] regeneration $slope
+}
+
+# ---------------------------------------------------------------------------
+# Parameter file
+# ---------------------------------------------------------------------------
+
+# parameters: dict of name and list of values, indexed from 0
+proc ::decflash::model::write_parameters {path parameters} {
+    set channel [open $path w]
+    dict for {name values} $parameters {
+        set index 0
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                close $channel
+                return -code error "parameter $name $index is '$value'"
+            }
+            puts $channel [format "%-20s %3d %.9g" $name $index $value]
+            incr index
+        }
+    }
+    close $channel
+    return $path
+}
+
+# ---------------------------------------------------------------------------
+# ngspice runs
+# ---------------------------------------------------------------------------
+
+proc ::decflash::model::Environment {} {
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VCM} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            return -code error "$name is not set"
+        }
+    }
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![file isfile $env($name)]} {
+            return -code error "$env($name): no such file"
+        }
+    }
+    foreach name {SIGNOFF_VDD SIGNOFF_VCM} {
+        if {![string is double -strict $env($name)] || !($env($name) > 0 && $env($name) < 10)} {
+            return -code error "$name '$env($name)' is not a voltage"
+        }
+    }
+    dict create header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
+        vdd $env(SIGNOFF_VDD) vcm $env(SIGNOFF_VCM)
+}
+
+proc ::decflash::model::WriteDeck {path title includes body} {
+    set channel [open $path w]
+    puts $channel "* $title"
+    foreach include $includes {
+        puts $channel ".include \"$include\""
+    }
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+}
+
+# Batch run; returns the log.
+proc ::decflash::model::RunBatch {folder deck} {
+    set log [file rootname $deck].log
+    set status [catch {exec ngspice -b $deck -o $log 2>@1} message]
+    set text ""
+    if {[file isfile $log]} {
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+    }
+    if {$status} {
+        return -code error "ngspice failed on [file tail $deck]: [string range $message 0 300]"
+    }
+    # gmin and source stepping may fail on their way to an answer, so only
+    # errors and aborted analyses count here; a missing figure fails later
+    if {[regexp -nocase -line {^\s*(error|fatal).*$|^.*(aborted|timestep too small).*$} $text line]} {
+        return -code error "ngspice on [file tail $deck]: [string trim $line]"
+    }
+    return $text
+}
+
+# The core's link segment lines (XRLP and XRLN), with their ends renamed.
+proc ::decflash::model::LinkSegment {} {
+    variable root
+    set path [file join $root spice core.spice]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach {name first second} {XRLP LINKAP LINKBP XRLN LINKAN LINKBN} {
+        if {![regexp -line "^${name}\\s+\\S+\\s+\\S+\\s+(\[^\$\]*)" $text -> rest]} {
+            return -code error "$path has no $name line"
+        }
+        lappend lines "$name $first $second [string trim $rest]"
+    }
+    join $lines \n
+}
+
+# ---------------------------------------------------------------------------
+# Preamps, ladder and strings (schematic, operating points and a slow ramp)
+# ---------------------------------------------------------------------------
+
+proc ::decflash::model::PreampDeck {folder environment} {
+    variable root
+    variable preamps
+    variable sweep_span
+    variable ramp_time
+    set vdd [dict get $environment vdd]
+    set vcm [dict get $environment vcm]
+    set test_current 1e-6
+
+    set body "[LinkSegment]\n.control\nset num_threads=1\n"
+    append body "op\n"
+    set names {}
+    for {set k 0} {$k <= 8} {incr k} {
+        append body "let tap$k = v(t$k)\n"
+        lappend names tap$k
+    }
+    for {set s 0} {$s < 10} {incr s} {
+        foreach side {p n} {
+            set ammeter [string toupper "va$side$s"]
+            set current "i($ammeter)"
+            append body "let r${side}${s}_0 = (v(sa) - v(t${side}${s}1)) / $current\n"
+            append body "let r${side}${s}_1 = (v(t${side}${s}1) - v(t${side}${s}2)) / $current\n"
+            append body "let r${side}${s}_2 = (v(t${side}${s}2) - v(t${side}${s}3)) / $current\n"
+            append body "let r${side}${s}_3 = (v(t${side}${s}3) - v(sb)) / $current\n"
+            foreach j {0 1 2 3} {
+                lappend names r${side}${s}_$j
+            }
+        }
+    }
+    append body "let rlinkp = (v(linkap) - v(linkbp)) / i(vlap)\n"
+    append body "let rlinkn = (v(linkan) - v(linkbn)) / i(vlan)\n"
+    append body "let common = (v(outp4) + v(outn4)) / 2\n"
+    lappend names rlinkp rlinkn common
+    append body "print [join $names]\n"
+    set printed [llength $names]
+
+    # one op a trim bit, from code 16
+    foreach {label bits} {base {1 0 0 0 0} b0 {1 0 0 0 1} b1 {1 0 0 1 0} b2 {1 0 1 0 0}
+            b3 {1 1 0 0 0} b4 {0 0 0 0 0}} {
+        foreach bit {4 3 2 1 0} level $bits {
+            append body "alter vtrim$bit dc = [expr {$level ? $vdd : 0}]\n"
+        }
+        append body "op\n"
+        for {set i 0} {$i < $preamps} {incr i} {
+            append body "let ${label}_$i = v(outp$i) - v(outn$i)\n"
+            lappend names ${label}_$i
+        }
+        append body "print [join [lrange $names $printed end]]\n"
+        set printed [llength $names]
+    }
+    append body "alter vtrim4 dc = $vdd\nalter vtrim0 dc = 0\n"
+
+    # CAL on at code 16
+    append body "alter vcal dc = $vdd\nop\n"
+    for {set i 0} {$i < $preamps} {incr i} {
+        append body "let cal_$i = v(outp$i) - v(outn$i)\n"
+        lappend names cal_$i
+    }
+    append body "print [join [lrange $names $printed end]]\n"
+    append body "alter vcal dc = 0\n"
+
+    # output resistance, each preamp at its own nominal threshold
+    for {set i 0} {$i < $preamps} {incr i} {
+        set input [format %.6g [expr {$vcm + 0.5 * ($i - 4) * 0.1}]]
+        append body "alter vinps dc = $input\nop\nlet open_$i = v(outp$i) - v(outn$i)\n"
+        append body "print open_$i\nalter itest$i dc = $test_current\nop\n"
+        append body "let loaded_$i = v(outp$i) - v(outn$i)\n"
+        append body "print loaded_$i\nalter itest$i dc = 0\n"
+        lappend names open_$i loaded_$i
+    }
+
+    # transfer curves, ramp up then down
+    append body "alter vinps dc = [format %.6g [expr {$vcm - $sweep_span / 2.0}]]\n"
+    append body "tran [format %.6g [expr {$ramp_time / 260.0}]] [format %.6g [expr {2.0 * $ramp_time}]]\n"
+    set vectors [list "2*(v(inps)-$vcm)"]
+    for {set i 0} {$i < $preamps} {incr i} {
+        lappend vectors "v(outp$i)-v(outn$i)"
+    }
+    append body "set wr_singlescale\nset wr_vecnames\n"
+    append body "wrdata [file join $folder model_preamp_sweep.dat] [join $vectors]\nquit\n.endc"
+
+    set deck [file join $folder model_preamp.sp]
+    WriteDeck $deck "model characterisation, nine preamps, ladder and strings" \
+        [list [dict get $environment header] [dict get $environment netlist] \
+            [file join $root benches model_preamp.inc]] $body
+    set text [RunBatch $folder $deck]
+    set values [decflash::parse_print $text $names]
+    set columns [ReadColumns [file join $folder model_preamp_sweep.dat] [expr {$preamps + 2}]]
+    set sweep [AverageRamps [lrange $columns 1 end] $sweep_span]
+    dict create values $values sweep $sweep test_current $test_current
+}
+
+# wrdata with one scale: a header line, then the scale and the vectors.
+# Returns a list of columns.
+proc ::decflash::model::ReadColumns {path count} {
+    if {![file isfile $path]} {
+        return -code error "$path: no such file"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set columns [lrepeat $count {}]
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            return -code error "$path: a line of [llength $fields] fields, not $count"
+        }
+        set c 0
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                return -code error "$path: '$field' is not a number"
+            }
+            lset columns $c end+1 $field
+            incr c
+        }
+    }
+    if {[llength [lindex $columns 0]] < 3} {
+        return -code error "$path: too few points"
+    }
+    return $columns
+}
+
+# The first column rises then falls. Each curve is read on a 5 mV grid on
+# both ramps and averaged, which cancels the lag of the outputs behind the
+# ramp.
+proc ::decflash::model::AverageRamps {columns span} {
+    set inputs [lindex $columns 0]
+    set top 0
+    set index 0
+    foreach input $inputs {
+        if {$input > [lindex $inputs $top]} {
+            set top $index
+        }
+        incr index
+    }
+    set up [lrange $inputs 0 $top]
+    set down [lreverse [lrange $inputs $top end]]
+    set grid {}
+    set points [expr {int(round(2.0 * $span / 0.005))}]
+    for {set k 1} {$k < $points} {incr k} {
+        lappend grid [expr {-$span + 0.005 * $k}]
+    }
+    set result [list $grid]
+    foreach curve [lrange $columns 1 end] {
+        set rising [lrange $curve 0 $top]
+        set falling [lreverse [lrange $curve $top end]]
+        lappend result [lmap at $grid {
+            expr {([Interpolate $up $rising $at] + [Interpolate $down $falling $at]) / 2.0}
+        }]
+    }
+    return $result
+}
+
+# Input where the curve crosses level, by linear interpolation of the first
+# sign change. The inputs must rise.
+proc ::decflash::model::Crossing {inputs values level} {
+    set previous_x {}
+    foreach x $inputs y $values {
+        set y [expr {$y - $level}]
+        if {$previous_x ne "" && $previous_y < 0 && $y >= 0} {
+            return [expr {$previous_x - $previous_y * ($x - $previous_x) / ($y - $previous_y)}]
+        }
+        set previous_x $x
+        set previous_y $y
+    }
+    return -code error "the curve never rises through [format %.4g $level] V"
+}
+
+proc ::decflash::model::Interpolate {inputs values at} {
+    set previous_x {}
+    foreach x $inputs y $values {
+        if {$previous_x ne "" && $at >= $previous_x && $at <= $x} {
+            return [expr {$previous_y + ($y - $previous_y) * ($at - $previous_x) / ($x - $previous_x)}]
+        }
+        set previous_x $x
+        set previous_y $y
+    }
+    return -code error "[format %.4g $at] V outside the sweep"
+}
+
+# Preamp, ladder and string parameters from the preamp deck.
+proc ::decflash::model::PreampParameters {result} {
+    variable preamps
+    set values [dict get $result values]
+    set sweep [dict get $result sweep]
+    set inputs [lindex $sweep 0]
+    set parameters [dict create]
+
+    for {set k 0} {$k <= 8} {incr k} {
+        dict lappend parameters tap_voltage [dict get $values tap$k]
+    }
+    for {set i 0} {$i < $preamps} {incr i} {
+        set base [dict get $values base_$i]
+        set steps {}
+        foreach bit {0 1 2 3} {
+            lappend steps [expr {([dict get $values b${bit}_$i] - $base) / 2.0}]
+        }
+        lappend steps [expr {($base - [dict get $values b4_$i]) / 2.0}]
+        foreach step $steps {
+            if {!($step > 0)} {
+                return -code error "preamp $i: a trim bit moves the output by [format %.3g $step] V"
+            }
+            dict lappend parameters trim_step $step
+        }
+        set curve [lindex $sweep [expr {$i + 1}]]
+        set reference [expr {[dict get $values tap$i] - [dict get $values tap[expr {8 - $i}]]}]
+
+        # half unit: the sweep at the preamp's own reference against CAL
+        set at_reference [Interpolate $inputs $curve $reference]
+        set half [expr {($at_reference - [dict get $values cal_$i]) / 2.0}]
+        dict lappend parameters trim_half $half
+
+        # Code 16 adds step 4, less steps 0..3, plus the half unit.
+        set trim [expr {[lindex $steps 4] - [lindex $steps 0] - [lindex $steps 1] \
+            - [lindex $steps 2] - [lindex $steps 3] + $half}]
+        set threshold [Crossing $inputs $curve $trim]
+        set gain [expr {([Interpolate $inputs $curve [expr {$threshold + 2.5e-3}]] \
+            - [Interpolate $inputs $curve [expr {$threshold - 2.5e-3}]]) / 5e-3}]
+        set high [expr {[lindex $curve end] - $trim}]
+        set low [expr {$trim - [lindex $curve 0]}]
+        if {!($gain > 0 && $high > 0 && $low > 0)} {
+            return -code error "preamp $i: gain [format %.3g $gain], ends [format %.3g $low] and [format %.3g $high] V"
+        }
+        dict lappend parameters preamp_gain $gain
+        dict lappend parameters preamp_saturation [expr {($high + $low) / 2.0}]
+        dict lappend parameters preamp_offset [expr {$threshold - $reference}]
+        set resistance [expr {([dict get $values open_$i] - [dict get $values loaded_$i]) \
+            / [dict get $result test_current]}]
+        if {!($resistance > 0)} {
+            return -code error "preamp $i: output resistance [format %.4g $resistance]"
+        }
+        dict lappend parameters preamp_resistance $resistance
+    }
+
+    # string segments, the two sides averaged
+    for {set s 0} {$s < 10} {incr s} {
+        foreach j {0 1 2 3} {
+            set p [dict get $values rp${s}_$j]
+            set n [dict get $values rn${s}_$j]
+            if {!($p > 0 && $n > 0)} {
+                return -code error "string $s segment $j: [format %.4g $p] and [format %.4g $n] Ohm"
+            }
+            dict lappend parameters segment_resistance [expr {($p + $n) / 2.0}]
+        }
+    }
+    dict set parameters link_resistance \
+        [expr {([dict get $values rlinkp] + [dict get $values rlinkn]) / 2.0}]
+    list $parameters [dict get $values common]
+}
+
+# ---------------------------------------------------------------------------
+# Pole, tap delays and noise (extracted slices, AC and .noise)
+# ---------------------------------------------------------------------------
+
+proc ::decflash::model::SliceDeck {folder environment} {
+    variable root
+    variable delay_frequency
+    set vcm [dict get $environment vcm]
+    set f $delay_frequency
+
+    set body ".control\nset num_threads=1\n"
+    set names {}
+
+    # node bandwidth at node 4's threshold
+    append body "op\nac dec 40 1e6 1e10\n"
+    append body "let node = v(outp4) - v(outn4)\nlet magnitude = abs(node)\n"
+    append body "meas ac low_gain find magnitude at=1e6\nlet half = low_gain / sqrt(2)\n"
+    append body "meas ac node_f3db when magnitude = half fall=1\n"
+    append body "let node_bandwidth = node_f3db\nprint node_bandwidth\n"
+    lappend names node_bandwidth
+
+    # Each tap at its own threshold: its low-frequency response fixes its
+    # share of nodes 4 and 5, and the phase left at the test frequency
+    # against that share is its delay.
+    foreach j {1 2 3} {
+        set input [format %.6g [expr {$vcm + 0.5 * $j * 0.025}]]
+        append body "alter vinps dc = $input\nop\nac lin 23 [expr {$f / 23.0}] $f\n"
+        append body "let h4 = v(outp4) - v(outn4)\nlet h5 = v(outp5) - v(outn5)\n"
+        append body "let ht = v(xs4.tp$j) - v(xs4.tn$j)\n"
+        append body "let share = real((ht\[0\] - h5\[0\]) / (h4\[0\] - h5\[0\]))\n"
+        append body "let expected = share * h4\[22\] + (1 - share) * h5\[22\]\n"
+        append body "let tap_delay_$j = -cph(ht\[22\] / expected) / (2 * pi * $f)\n"
+        append body "let tap_share_$j = share\nprint tap_delay_$j tap_share_$j\n"
+        lappend names tap_delay_$j tap_share_$j
+    }
+
+    # Noise at each latch input, node 4's threshold. The clocked latch has no
+    # stationary noise that .noise can see, so this is the preamps', loads'
+    # and string's noise at the tap, integrated to 10 GHz.
+    append body "alter vinps dc = $vcm\n"
+    foreach j {0 1 2 3} {
+        if {$j == 0} {
+            set output "v(outp4,outn4)"
+        } else {
+            set output "v(xs4.tp$j,xs4.tn$j)"
+        }
+        append body "noise $output vinps dec 10 1e6 1e10\n"
+        append body "let noise_$j = onoise_total\nprint noise_$j\n"
+        lappend names noise_$j
+    }
+    append body "quit\n.endc"
+
+    set deck [file join $folder model_slices.sp]
+    WriteDeck $deck "model characterisation, slices 3 to 6" \
+        [list [dict get $environment header] [dict get $environment netlist] \
+            [file join $root benches model_slices.inc]] $body
+    decflash::parse_print [RunBatch $folder $deck] $names
+}
+
+# ---------------------------------------------------------------------------
+# Latches (schematic, transient in one interactive session)
+# ---------------------------------------------------------------------------
+
+proc ::decflash::model::LatchDeck {path environment common} {
+    variable latches
+    variable latch_source
+    variable period
+    variable first_edge
+    set vdd [dict get $environment vdd]
+    set lines {}
+    lappend lines "VDD VDD 0 {vdd}" "VSS VSS 0 0"
+    set rise 100e-12
+    lappend lines [format "VCLK CLKS 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" \
+        [expr {$first_edge - $rise / 2}] $rise $rise [expr {$period / 2 - $rise}] $period]
+    for {set buffer 0} {$buffer < 4} {incr buffer} {
+        lappend lines "XCLK$buffer CLKS VSS VSS VDD VDD CLK$buffer sky130_fd_sc_hd__clkbuf_4"
+    }
+    for {set k 0} {$k < $latches} {incr k} {
+        set buffer [expr {$k / 9}]
+        lappend lines "VLP$k SP$k 0 $common" "VLN$k SN$k 0 $common" \
+            "RLP$k SP$k INP$k $latch_source" "RLN$k SN$k INN$k $latch_source" \
+            "XL$k VDD VSS INP$k INN$k CLK$buffer Q$k decflash_latch" \
+            "XLD$k Q$k VSS VSS VDD VDD QB$k sky130_fd_sc_hd__inv_1" "CLD$k Q$k 0 10f"
+    }
+    WriteDeck $path "model characterisation, 36 latches" \
+        [list [dict get $environment header] [dict get $environment netlist]] [join $lines \n]
+}
+
+# Bisects all 36 thresholds at once, one strobe a step, then times each
+# latch at a few overdrives past its own threshold.
+proc ::decflash::model::LatchSession {folder environment common} {
+    variable latches
+    variable latch_bracket
+    variable latch_halvings
+    variable overdrives
+    variable period
+    variable first_edge
+    variable read_delay
+    set vdd [dict get $environment vdd]
+    set deck [file join $folder model_latches.sp]
+    LatchDeck $deck $environment $common
+
+    set spice [decflash::spice_open $folder [file join $folder model_latches.log] 600]
+    set status [catch {
+        decflash::spice_send $spice [list "source $deck"]
+        set saved {}
+        for {set k 0} {$k < $latches} {incr k} {
+            lappend saved v(q$k)
+        }
+        # At the default reltol the input pair's two nodes near 1.1 V carry
+        # about a millivolt of solver error, which showed as a decision that
+        # followed the one before by several millivolts at -40 C.
+        decflash::spice_send $spice [list "save [join $saved]" "set num_threads=1" \
+            "option reltol=1e-4"]
+        set cycle -1
+        set low [lrepeat $latches [expr {-$latch_bracket}]]
+        set high [lrepeat $latches $latch_bracket]
+
+        # settle, then check the bracket
+        set inputs [lrepeat $latches 0.0]
+        LatchCycle $spice cycle $inputs $common $vdd
+        set at_high [LatchCycle $spice cycle $high $common $vdd]
+        set at_low [LatchCycle $spice cycle $low $common $vdd]
+        for {set k 0} {$k < $latches} {incr k} {
+            if {[lindex $at_high $k] != 1 || [lindex $at_low $k] != 0} {
+                error "latch $k does not switch within ±[expr {1e3 * $latch_bracket}] mV"
+            }
+        }
+
+        for {set step 0} {$step < $latch_halvings} {incr step} {
+            set middle [lmap a $low b $high {expr {($a + $b) / 2.0}}]
+            set levels [LatchCycle $spice cycle $middle $common $vdd]
+            for {set k 0} {$k < $latches} {incr k} {
+                if {[lindex $levels $k]} {
+                    lset high $k [lindex $middle $k]
+                } else {
+                    lset low $k [lindex $middle $k]
+                }
+            }
+        }
+        set thresholds [lmap a $low b $high {expr {($a + $b) / 2.0}}]
+
+        # Delay of a rising Q, after a cycle at the same overdrive below the
+        # threshold. A latch whose decision still follows the one before at
+        # that overdrive is left out of it, and most must be timed. meas
+        # does not work on a paused transient, so the outputs are written
+        # out and the crossings found here.
+        set timed [dict create]
+        foreach overdrive $overdrives {
+            set before [LatchCycle $spice cycle [lmap t $thresholds {expr {$t - $overdrive}}] \
+                $common $vdd]
+            set levels [LatchCycle $spice cycle [lmap t $thresholds {expr {$t + $overdrive}}] \
+                $common $vdd]
+            set rising {}
+            for {set k 0} {$k < $latches} {incr k} {
+                if {![lindex $before $k] && [lindex $levels $k]} {
+                    lappend rising $k
+                }
+            }
+            if {[llength $rising] < $latches * 3 / 4} {
+                error "[llength $rising] of $latches latches timed at [expr {1e3 * $overdrive}] mV"
+            }
+            dict set timed $overdrive [list [expr {$first_edge + $cycle * $period}] $rising]
+        }
+        set waves [file join $folder model_latches.dat]
+        decflash::spice_send $spice [list "set wr_singlescale" "wrdata $waves [join $saved]"]
+        set columns [ReadColumns $waves [expr {$latches + 1}]]
+        set delays [dict create]
+        dict for {overdrive entry} $timed {
+            lassign $entry edge rising
+            set window_end [expr {$edge + $period / 2.0}]
+            set values {}
+            foreach k $rising {
+                set crossing [decflash::crossings [lindex $columns 0] [lindex $columns [expr {$k + 1}]] \
+                    [expr {$vdd / 2.0}] rising]
+                set found {}
+                foreach time $crossing {
+                    if {$time > $edge && $time < $window_end} {
+                        set found [expr {$time - $edge}]
+                        break
+                    }
+                }
+                if {$found eq ""} {
+                    error "latch $k shows no rising output after the strobe at [expr {1e9 * $edge}] ns"
+                }
+                lappend values $found
+            }
+            dict set delays $overdrive $values
+        }
+        set cpu [decflash::cpu_seconds [pid $spice] self]
+    } message options]
+    decflash::spice_close $spice
+    if {$status} {
+        return -options $options $message
+    }
+    dict create thresholds $thresholds delays $delays cpu $cpu
+}
+
+# One strobe: set the inputs 1 ns into the precharge phase, run to the same
+# point of the next cycle and read every Q.
+proc ::decflash::model::LatchCycle {spice cycle_name inputs common vdd} {
+    upvar 1 $cycle_name cycle
+    variable period
+    variable first_edge
+    variable read_delay
+    variable latches
+    incr cycle
+    set commands {}
+    set k 0
+    foreach input $inputs {
+        lappend commands [format "alter vlp$k dc = %.9g" [expr {$common + $input / 2.0}]] \
+            [format "alter vln$k dc = %.9g" [expr {$common - $input / 2.0}]]
+        incr k
+    }
+    set pause [expr {$first_edge + $cycle * $period + $read_delay}]
+    lappend commands "delete all" [format "stop when time > %.6e" $pause]
+    lappend commands [expr {$cycle == 0 ? "tran 1n [expr {$period * 64}]" : "resume"}]
+    lappend commands "let n = length(time)"
+    set names {}
+    for {set k 0} {$k < $latches} {incr k} {
+        lappend commands "let level$k = v(q$k)\[n-1\]"
+        lappend names level$k
+    }
+    lappend commands "print [join $names]"
+    set values [decflash::parse_print [decflash::spice_send $spice $commands] $names]
+    lmap name $names {decflash::logic_level [dict get $values $name] $vdd}
+}
+
+# ---------------------------------------------------------------------------
+# Characterisation
+# ---------------------------------------------------------------------------
+
+# Runs the three decks at the corner and sample of the environment, writes
+# FOLDER/model_parameters.txt and returns its path. The block figures that
+# went into it are kept in the variable summary.
+proc ::decflash::model::characterise {folder} {
+    variable latches
+    variable overdrives
+    if {![file isdirectory $folder]} {
+        return -code error "$folder: no such folder"
+    }
+    set environment [Environment]
+
+    lassign [PreampParameters [PreampDeck $folder $environment]] parameters common
+    set slices [SliceDeck $folder $environment]
+    set latch [LatchSession $folder $environment $common]
+
+    # pole of every preamp from node 4's bandwidth with its real loads
+    set bandwidth [dict get $slices node_bandwidth]
+    if {!($bandwidth > 0)} {
+        return -code error "node bandwidth [format %.4g $bandwidth] Hz"
+    }
+    set tau [expr {1.0 / (2.0 * acos(-1) * $bandwidth)}]
+    dict set parameters preamp_tau [lrepeat 9 $tau]
+    dict set parameters tap_delay [list 0.0 [dict get $slices tap_delay_1] \
+        [dict get $slices tap_delay_2] [dict get $slices tap_delay_3]]
+
+    # Noise was taken on slice 4 alone, and every slice gets its figures by
+    # tap position.
+    dict set parameters latch_offset [dict get $latch thresholds]
+    set noise {}
+    for {set k 0} {$k < $latches} {incr k} {
+        lappend noise [dict get $slices noise_[expr {$k % 4}]]
+    }
+    dict set parameters latch_noise $noise
+
+    # worst latch at each overdrive
+    set worst {}
+    foreach overdrive $overdrives {
+        lappend worst [tcl::mathfunc::max {*}[dict get $latch delays $overdrive]]
+    }
+    set fit [regeneration_fit $overdrives $worst]
+    dict set parameters latch_delay [dict get $fit delay]
+    dict set parameters latch_regeneration [dict get $fit regeneration]
+
+    variable summary [dict create node_bandwidth $bandwidth \
+        tap_delays [lrange [dict get $parameters tap_delay] 1 end] \
+        latch_common_mode $common latch_delays $worst \
+        latch_delay [dict get $fit delay] latch_regeneration [dict get $fit regeneration] \
+        latch_noise [lrange $noise 0 3]]
+    write_parameters [file join $folder model_parameters.txt] $parameters
+}
+
+# ---------------------------------------------------------------------------
+# Model runs
+# ---------------------------------------------------------------------------
+
+# Compiles the model with the calibration logic as the make rules list it,
+# and returns the path of the compiled model.
+proc ::decflash::model::compile {folder} {
+    variable root
+    set lists [decflash::rtl_files $root]
+    set sources {}
+    foreach path [concat [dict get $lists models] [dict get $lists sources]] {
+        if {[file pathtype $path] eq "relative"} {
+            set path [file join $root $path]
+        }
+        lappend sources $path
+    }
+    lappend sources [file join $root model decflash_model.sv] \
+        [file join $root model decflash_model_tb.sv]
+    set binary [file join $folder model.vvp]
+    if {[catch {exec iverilog -g2012 -Wno-timescale -o $binary {*}$sources 2>@1} message]} {
+        return -code error "iverilog: [string range $message 0 500]"
+    }
+    return $binary
+}
+
+# Runs the model on the parameter file ("" for the nominal values) and the
+# stimulus, in folder, and returns the record's path. A compiled model may be
+# given, so that several runs share one build of the logic.
+proc ::decflash::model::simulate {parameters stimulus folder {binary ""}} {
+    if {![file isdirectory $folder]} {
+        return -code error "$folder: no such folder"
+    }
+    if {$parameters ne "" && ![file isfile $parameters]} {
+        return -code error "$parameters: no such parameter file"
+    }
+    set arguments {}
+    switch -- [dict get $stimulus kind] {
+        sine {
+            foreach key {frequency amplitude samples} {
+                lappend arguments +$key=[dict get $stimulus $key]
+            }
+        }
+        ramp {
+            foreach key {cycles low high} {
+                lappend arguments +$key=[dict get $stimulus $key]
+            }
+        }
+        default {
+            return -code error "unknown stimulus '[dict get $stimulus kind]'"
+        }
+    }
+    lappend arguments +kind=[dict get $stimulus kind]
+    if {[dict exists $stimulus seed]} {
+        lappend arguments +seed=[dict get $stimulus seed]
+    }
+    if {$parameters ne ""} {
+        lappend arguments +params=[file normalize $parameters]
+    }
+    set record [file join $folder model_record.txt]
+    set trim [file join $folder model_trim.txt]
+    file delete $record $trim
+    lappend arguments +record=$record +trim=$trim
+
+    if {$binary eq ""} {
+        set binary [compile $folder]
+    }
+    if {[catch {exec vvp -n $binary {*}$arguments 2>@1} message]} {
+        return -code error "vvp: [string range $message 0 500]"
+    }
+    if {[regexp -nocase -line {^.*(fatal|error).*$} $message line]} {
+        return -code error "vvp: $line"
+    }
+    if {![file isfile $record] || ![file isfile $trim]} {
+        return -code error "the model wrote no record"
+    }
+    return $record
+}
+
+# Trim codes written beside a record, by preamp.
+proc ::decflash::model::read_trim {record} {
+    set path [file join [file dirname $record] model_trim.txt]
+    set channel [open $path r]
+    set codes {}
+    foreach line [split [string trim [read $channel]] \n] {
+        lassign $line preamp code
+        lappend codes $code
+    }
+    close $channel
+    if {[llength $codes] != 9} {
+        return -code error "$path holds [llength $codes] trim codes, not 9"
+    }
+    return $codes
+}
