@@ -30,8 +30,14 @@ check-tcl:
 	tclsh tests/all.tcl
 
 # Every configuration is run whole; the d_cosim library must exist first.
+# signoff starts its runs in the order of the rows, which puts the
+# agreement bench's 20-minute ramp after the fifteen offset runs. Half as
+# many runs again as cores lets it start while those still run, and the
+# cores stay busy to the end.
+SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 check-signoff: cosim layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 check: check-tcl check-rtl check-cosim check-signoff
 

@@ -164,9 +164,9 @@ if {[catch {
     set transistors [decflash::strobe_samples $table $vdd $lead $samples $read_delay $outputs]
     dict set table vin [dict get $table pins]
     set pins [decflash::strobe_samples $table $vdd $lead $samples $read_delay $outputs]
-    # The model's stimulus steps every 125 ps.
+    # The model's stimulus is updated 1 ps before each strobe.
     set model [decflash::model_sine_samples $record $frequency $amplitude $period $samples \
-        [dict values $latches] 130e-12]
+        [dict values $latches] 2e-12]
     set found [dict create]
     set thresholds [dict create transistors {} pins {} model {} held {}]
     dict for {output name} $latches {

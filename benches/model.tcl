@@ -112,6 +112,12 @@ puts [format "model latches: delay %s ps at %s mV, fitted %.0f ps + %.1f ps ln(1
     [lmap overdrive $decflash::model::overdrives {format %g [expr {1e3 * $overdrive}]}] \
     [expr {1e12 * [dict get $summary latch_delay]}] [expr {1e12 * [dict get $summary latch_regeneration]}] \
     [lmap noise [dict get $summary latch_noise] {format %.2f [expr {1e3 * $noise}]}]]
+set apertures [dict get $summary latch_apertures]
+puts [format "model latch apertures after CLK at the pin: %.0f to %.0f ps over %d latches, node 4's %.0f ps, clock pins %s ps after the source" \
+    [expr {1e12 * [tcl::mathfunc::min {*}$apertures]}] [expr {1e12 * [tcl::mathfunc::max {*}$apertures]}] \
+    [llength $apertures] [expr {1e12 * [lindex $apertures 16]}] \
+    [lmap delay [dict get $summary clock_pin_delays] {format %.0f [expr {1e12 * $delay}]}]]
+puts "model tap shares of node 4: [lmap share [dict get $summary tap_shares] {format %.4f $share}]"
 puts "model parameters: $parameters"
 puts [format "model: SNDR by a sine fit at %.3f MHz over %d samples, DNL and INL from a sine histogram of %d samples at %.3f MHz" \
     [expr {$frequency / 1e6}] $samples $linearity_samples \

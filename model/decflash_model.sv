@@ -52,12 +52,14 @@ module decflash_model (
     real link_resistance;
 
     // Latch k = 4i + j sits on tap j of string i (j = 0 is node i). A latch
-    // decides 1 when its input exceeds latch_offset plus noise, and resolves
+    // decides 1 when its input latch_aperture after the rising edge exceeds
+    // latch_offset plus noise, and resolves
     //   latch_delay + latch_regeneration ln(1 V / |overdrive|)
     // after the rising edge. tap_delay[j] is the lag of tap j behind the
     // network's instant value.
     real latch_offset       [0:35];
     real latch_noise        [0:35];
+    real latch_aperture     [0:35];
     real latch_delay;
     real latch_regeneration;
     real tap_delay          [0:3];
@@ -90,7 +92,8 @@ module decflash_model (
         link_resistance = 4.0e3;
         for (int k = 0; k < LATCHES; k++) begin
             latch_offset[k] = 0.0;
-            latch_noise[k]  = 1.1e-3;
+            latch_noise[k]    = 1.1e-3;
+            latch_aperture[k] = 0.21e-9;
         end
         latch_delay        = 0.88e-9;
         latch_regeneration = 31e-12;
@@ -146,7 +149,8 @@ module decflash_model (
             "trim_step":          limit = 45;
             "segment_resistance": limit = 40;
             "latch_offset",
-            "latch_noise":        limit = 36;
+            "latch_noise",
+            "latch_aperture":     limit = 36;
             "tap_delay":          limit = 4;
             "link_resistance",
             "latch_delay",
@@ -168,6 +172,7 @@ module decflash_model (
             "link_resistance":    link_resistance           = value;
             "latch_offset":       latch_offset[index]       = value;
             "latch_noise":        latch_noise[index]        = value;
+            "latch_aperture":     latch_aperture[index]     = value;
             "latch_delay":        latch_delay               = value;
             "latch_regeneration": latch_regeneration        = value;
             "tap_delay":          tap_delay[index]          = value;
@@ -295,9 +300,16 @@ module decflash_model (
     // Preamps
     // -----------------------------------------------------------------------
 
-    // drive: open-circuit output; settled: the same after the pole
-    real drive  [0:8];
+    // drive: open-circuit output; settled: the same after the pole, both as
+    // of the last step
+    real drive   [0:8];
     real settled [0:8];
+    real next    [0:8];
+    real step_time;
+
+    // a whole step of follow(), per preamp
+    real decay   [0:8];
+    real lag     [0:8];
 
     function automatic real trim_output(int i, logic [4:0] code, logic in_cal);
         real sum;
@@ -309,7 +321,6 @@ module decflash_model (
 
     // trim and CAL change on clock edges only
     real trim_now [0:8];
-    real decay    [0:8];
 
     always @(trim or cal)
         for (int i = 0; i < PREAMPS; i++)
@@ -323,40 +334,44 @@ module decflash_model (
              + trim_now[i];
     endfunction
 
-    // The pole is stepped exactly for a drive held over each step. Steps
-    // fall half a step off the clock edges, so a strobe never races one.
-    initial begin
-        #(STEP * 0.5e12);
-        for (int i = 0; i < PREAMPS; i++) begin
-            trim_now[i] = trim_output(i, trim[5 * i +: 5], cal);
-            decay[i]    = 1.0 - $exp(-STEP / preamp_tau[i]);
-            drive[i]    = preamp_drive(i, vin);
-            settled[i]  = drive[i];
-        end
-        forever begin
-            #(STEP * 1e12);
-            for (int i = 0; i < PREAMPS; i++) begin
-                settled[i] += (drive[i] - settled[i]) * decay[i];
-                drive[i]    = preamp_drive(i, vin);
-            end
-        end
-    end
+    // Pole output elapsed seconds into a step that starts at state, with the
+    // drive taken as a straight line from start_drive to end_drive over the
+    // step. The pole is solved exactly for that line, so the step adds no
+    // lag of its own.
+    function automatic real follow(real state, real start_drive, real end_drive,
+                                   real elapsed, real tau);
+        real rate;
+        rate = (end_drive - start_drive) / STEP;
+        return start_drive + rate * (elapsed - tau)
+             + (state - start_drive + rate * tau) * $exp(-elapsed / tau);
+    endfunction
 
     // -----------------------------------------------------------------------
     // Latches
     // -----------------------------------------------------------------------
 
-    // A tap lags by tap_delay, taken from the slope of the first-order
-    // outputs. A latch that would resolve after the clock falls is reset by
-    // precharge first, and its SR latch keeps the previous decision.
-    // Noise is the estimate from .noise, because ngspice has no periodic
-    // noise analysis and its devices are silent in transient.
+    // Each latch decides on its input latch_aperture after the rising edge,
+    // its effective sampling instant, which the model works out at the first
+    // step after that instant from the drive at both ends of the step. Its
+    // Q changes latch_delay plus regeneration after the edge, or at that
+    // step if that is later. A tap lags by tap_delay, taken from the slope
+    // of the first-order outputs. A latch that would resolve after the clock
+    // falls is reset by precharge first, and its SR latch keeps the previous
+    // decision. Noise is the estimate from .noise, because ngspice has no
+    // periodic noise analysis and its devices are silent in transient.
     real   latch_input [0:35];
+    real   strobe_time [0:35];
+    bit    pending     [0:35];
+    real   first_strobe;
     real   rise_time, high_time;
 
     initial begin
         q = '0;
         high_time = 10e-9;
+        rise_time = 0.0;
+        first_strobe = 1.0;
+        for (int k = 0; k < LATCHES; k++)
+            pending[k] = 0;
     end
 
     always @(negedge clk)
@@ -364,22 +379,75 @@ module decflash_model (
             high_time = $realtime * 1e-12 - rise_time;
 
     always @(posedge clk) begin
-        real overdrive, resolve, slope;
         rise_time = $realtime * 1e-12;
         for (int k = 0; k < LATCHES; k++) begin
-            latch_input[k] = 0.0;
-            for (int i = 0; i < PREAMPS; i++) begin
-                slope = (drive[i] - settled[i]) / preamp_tau[i];
-                latch_input[k] += weight[k][i] * (settled[i] - tap_delay[k % 4] * slope);
+            if (latch_aperture[k] < 0.0 || latch_aperture[k] >= high_time)
+                $fatal(1, "model: latch %0d aperture %g s outside the clock's high phase",
+                       k, latch_aperture[k]);
+            strobe_time[k] = rise_time + latch_aperture[k];
+            pending[k]     = 1;
+            if (k == 0 || strobe_time[k] < first_strobe)
+                first_strobe = strobe_time[k];
+        end
+    end
+
+    // Steps fall half a step off the clock edges. The testbench updates the
+    // input 1 ps before each step and each edge, so neither reads it stale.
+    initial begin
+        real now, elapsed, state, slope, overdrive, resolve, wait_time;
+        #(STEP * 0.5e12);
+        for (int i = 0; i < PREAMPS; i++) begin
+            trim_now[i] = trim_output(i, trim[5 * i +: 5], cal);
+            drive[i]    = preamp_drive(i, vin);
+            settled[i]  = drive[i];
+            decay[i]    = $exp(-STEP / preamp_tau[i]);
+            lag[i]      = preamp_tau[i] / STEP * (1.0 - decay[i]);
+        end
+        step_time = $realtime * 1e-12;
+        forever begin
+            #(STEP * 1e12);
+            now = $realtime * 1e-12;
+            for (int i = 0; i < PREAMPS; i++)
+                next[i] = preamp_drive(i, vin);
+
+            // Strobes since the last step. first_strobe is the earliest one
+            // pending (1 s when none is), so that most steps skip the latches.
+            if (first_strobe <= now) begin
+                first_strobe = 1.0;
+                for (int k = 0; k < LATCHES; k++)
+                    if (pending[k] && strobe_time[k] > now) begin
+                        if (strobe_time[k] < first_strobe)
+                            first_strobe = strobe_time[k];
+                    end else if (pending[k]) begin
+                        pending[k] = 0;
+                        elapsed = strobe_time[k] - step_time;
+                        latch_input[k] = 0.0;
+                        for (int i = 0; i < PREAMPS; i++) begin
+                            state = follow(settled[i], drive[i], next[i], elapsed, preamp_tau[i]);
+                            slope = (drive[i] + (next[i] - drive[i]) * elapsed / STEP - state)
+                                  / preamp_tau[i];
+                            latch_input[k] += weight[k][i] * (state - tap_delay[k % 4] * slope);
+                        end
+                        overdrive = latch_input[k] - latch_offset[k]
+                                  + latch_noise[k] * $dist_normal(seed, 0, 1000000) * 1e-6;
+                        resolve = latch_delay
+                                + latch_regeneration * $ln(ONE_VOLT / ($abs(overdrive) + 1e-30));
+                        if (resolve < latch_delay)
+                            resolve = latch_delay;
+                        wait_time = rise_time + resolve - now;
+                        if (wait_time < 0.0)
+                            wait_time = 0.0;
+                        if (resolve < high_time)
+                            q[k] <= #(wait_time * 1e12) (overdrive > 0.0);
+                    end
             end
-            overdrive = latch_input[k] - latch_offset[k]
-                      + latch_noise[k] * $dist_normal(seed, 0, 1000000) * 1e-6;
-            resolve = latch_delay
-                    + latch_regeneration * $ln(ONE_VOLT / ($abs(overdrive) + 1e-30));
-            if (resolve < latch_delay)
-                resolve = latch_delay;
-            if (resolve < high_time)
-                q[k] <= #(resolve * 1e12) (overdrive > 0.0);
+
+            for (int i = 0; i < PREAMPS; i++) begin
+                settled[i] = next[i] + (settled[i] - drive[i]) * decay[i]
+                           - (next[i] - drive[i]) * lag[i];
+                drive[i]   = next[i];
+            end
+            step_time = now;
         end
     end
 

@@ -10,6 +10,7 @@ module decflash_model_tb;
     localparam real FIRST_EDGE = 10e-9;
     localparam real INPUT_STEP = 125e-12;
     localparam int  SETTLE     = 4;
+    localparam int  LEAD       = 2;
     localparam real PI         = 3.14159265358979323846;
 
     real         vin;
@@ -37,7 +38,10 @@ module decflash_model_tb;
 
     // +kind=sine with +frequency, +amplitude and +samples, or +kind=ramp with
     // +cycles, +low and +high. Before the stimulus starts the input sits at
-    // zero (sine) or at low (ramp).
+    // zero (sine) or at low (ramp). The stimulus starts SETTLE edges after
+    // DONE, and its time origin, conversion 0, lies LEAD edges later. A sine
+    // is already running there, so that the preamps' lag has settled by the
+    // first conversion, as it has on the transistor benches' sines.
     string  kind, record_path, trim_path;
     real    frequency, amplitude, low, high;
     integer samples, cycles, conversions, record;
@@ -94,24 +98,31 @@ module decflash_model_tb;
     // -----------------------------------------------------------------------
 
     real start_time;
-    bit  started;
+    bit  running, started;
 
     function automatic real stimulus(real now);
         real elapsed;
-        if (!started)
+        if (!running)
             return (kind == "ramp") ? low : 0.0;
         elapsed = now - start_time;
         if (kind == "sine")
             return amplitude * $sin(2.0 * PI * frequency * elapsed);
+        if (elapsed <= 0.0)
+            return low;
         if (elapsed >= cycles * PERIOD)
             return high;
         return low + (high - low) * elapsed / (cycles * PERIOD);
     endfunction
 
+    // The input is updated 1 ps before each of the model's steps, which
+    // fall half a step off the clock edges, and 1 ps before each clock edge,
+    // where the record takes it. The model reads it nowhere else, so it is
+    // never more than 1 ps old.
     initial begin
+        running = 0;
         started = 0;
         vin = 0.0;
-        #1;
+        #(INPUT_STEP * 1e12 - 1);
         forever begin
             vin = stimulus($realtime * 1e-12);
             #(INPUT_STEP * 1e12);
@@ -122,8 +133,8 @@ module decflash_model_tb;
     // Record
     // -----------------------------------------------------------------------
 
-    // Index 0 is the first rising edge of the stimulus, so the conversions
-    // of calibration carry negative indices. Each line is taken at the
+    // Index 0 is the rising edge at the stimulus' time origin, so the
+    // conversions of calibration carry negative indices. Each line is taken at the
     // falling edge, when the calibration logic also reads the latches, and
     // holds the input at the rising edge that fired them.
     integer index, after_done;
@@ -139,10 +150,14 @@ module decflash_model_tb;
     always @(posedge clk) begin
         if (!started && done) begin
             after_done++;
-            if (after_done > SETTLE) begin
+            if (after_done == SETTLE + 1) begin
+                running = 1;
+                start_time = $realtime * 1e-12 + LEAD * PERIOD;
+                vin = stimulus($realtime * 1e-12);
+            end
+            if (after_done == SETTLE + 1 + LEAD) begin
                 started = 1;
-                start_time = $realtime * 1e-12;
-                vin = stimulus(start_time);
+                vin = stimulus($realtime * 1e-12);
                 for (int n = 0; n < waiting.size(); n++)
                     $fwrite(record, "%0d %s", n - waiting.size(), waiting[n]);
             end

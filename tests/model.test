@@ -182,6 +182,54 @@ test regeneration-backwards {delays that grow with overdrive} -body {
     decflash::model::regeneration_fit {1e-4 1e-2} {1e-9 2e-9}
 } -returnCodes error -match glob -result {*does not grow*}
 
+# ---------------------------------------------------------------------------
+# Latch apertures and tap delays
+# ---------------------------------------------------------------------------
+
+# Buffers 0 to 3 at 300, 310, 320 and 330 ps; latch k's ramp crosses at
+# 1.3 ns + k ps.
+test apertures-known {step times less each latch's own clock pin delay} -body {
+    set crossings {}
+    for {set k 0} {$k < 36} {incr k} {
+        lappend crossings [expr {1.3e-9 + $k * 1e-12}]
+    }
+    set apertures [decflash::model::Apertures $crossings {300e-12 310e-12 320e-12 330e-12}]
+    lmap k {0 8 9 17 18 35} {format %.0f [expr {1e12 * [lindex $apertures $k]}]}
+} -result {1000 1008 999 1007 998 1005}
+
+test apertures-before-clock {a crossing before the latch's clock pin edge} -body {
+    decflash::model::Apertures [lrepeat 36 0.2e-9] {300e-12 310e-12 320e-12 330e-12}
+} -returnCodes error -match glob -result {latch 0 samples 0.1 ns before CLK at its pin}
+
+test apertures-short {three clock pins} -body {
+    decflash::model::Apertures [lrepeat 36 1e-9] {300e-12 310e-12 320e-12}
+} -returnCodes error -match glob -result {*and 3 pin delays*}
+
+# Taps 150 ps behind an even mix of two equal nodes, and behind 0.7 of
+# node 4 and 0.3 of a different node 5. The mix of the second is 0.45 - 0.05j.
+proc delayed {response delay} {
+    lassign $response a b
+    set phase [expr {-2.0 * acos(-1) * 23e6 * $delay}]
+    list [expr {$a * cos($phase) - $b * sin($phase)}] [expr {$a * sin($phase) + $b * cos($phase)}]
+}
+
+test tap-delay-known {a tap 150 ps behind its mix of nodes 4 and 5} -body {
+    list [format %.1f [expr {1e12 * [decflash::model::TapDelay 0.5 {0.6 -0.2} {0.6 -0.2} \
+            [delayed {0.6 -0.2} 150e-12] 23e6]}]] \
+        [format %.1f [expr {1e12 * [decflash::model::TapDelay 0.7 {0.6 -0.2} {0.1 0.3} \
+            [delayed {0.45 -0.05} 150e-12] 23e6]}]]
+} -result {150.0 150.0}
+
+test tap-delay-lead {a tap ahead of its nodes gives a negative delay} -body {
+    set phase [expr {2.0 * acos(-1) * 23e6 * 40e-12}]
+    format %.1f [expr {1e12 * [decflash::model::TapDelay 0.5 {1 0} {1 0} \
+        [list [expr {cos($phase)}] [expr {sin($phase)}]] 23e6]}]
+} -result -40.0
+
+test tap-delay-bad-share {a share outside 0 to 1, as an ill-conditioned fit gives} -body {
+    decflash::model::TapDelay -1.36 {1 0} {0.99 0} {1 0} 23e6
+} -returnCodes error -result {tap share '-1.36' is not between 0 and 1}
+
 test parameters-garbled {a parameter that is not a number} -body {
     decflash::model::write_parameters [file join $scratch bad.txt] {preamp_gain {4.0 x}}
 } -returnCodes error -result {parameter preamp_gain 1 is 'x'}
@@ -220,6 +268,50 @@ test model-offset-trimmed {a preamp offset in the parameter file is trimmed out}
     set record [decflash::model::simulate $parameters {kind ramp cycles 320 low -0.42 high 0.42} $folder]
     expr {[lindex [decflash::model::read_trim $record] 4] in {19 20}}
 } -result 1
+
+# Tap 1 of node 4 (therm16) on a full-scale 23 MHz sine. The nominal pole
+# of 0.8 ns and the tap's 0.15 ns lag the input by 0.95 ns, where the sine
+# moves 0.0578 V/ns, so a latch that samples at the edge puts its rising
+# threshold 2.2 LSB above the mean and its falling one as far below.
+# Sampling 0.95 ns after the edge takes the lag out.
+proc aperture_half_difference {aperture} {
+    global scratch
+    set folder [file join $scratch aperture_[expr {round($aperture * 1e12)}]]
+    file delete -force $folder
+    file mkdir $folder
+    set parameters [file join $folder parameters.txt]
+    set channel [open $parameters w]
+    for {set k 0} {$k < 36} {incr k} {
+        puts $channel "latch_aperture $k $aperture"
+        puts $channel "latch_noise $k 0"
+    }
+    close $channel
+    set frequency [expr {50e6 * 471 / 1024.0}]
+    set record [decflash::model::simulate $parameters \
+        [dict create kind sine frequency $frequency amplitude 0.4 samples 1024] $folder]
+    set samples [decflash::model_sine_samples $record $frequency 0.4 20e-9 1024 therm16 2e-12]
+    set slope [decflash::slope_thresholds [dict get $samples inputs] [dict get $samples slopes] \
+        [dict get $samples decisions therm16] 0.0125]
+    expr {([dict get $slope rising threshold] - [dict get $slope falling threshold]) / 0.05}
+}
+
+test model-aperture {a latch that samples after the edge by the pole's lag shows none} -body {
+    set at_edge [aperture_half_difference 0.0]
+    set delayed [aperture_half_difference 0.95e-9]
+    list [expr {$at_edge > 1.9 && $at_edge < 2.5}] [expr {abs($delayed) < 0.2}] \
+        [format %.2f $at_edge] [format %.2f $delayed]
+} -match glob -result {1 1 *}
+
+test model-aperture-negative {a latch that would sample before the edge} -body {
+    set folder [file join $scratch aperture_negative]
+    file delete -force $folder
+    file mkdir $folder
+    set parameters [file join $folder parameters.txt]
+    set channel [open $parameters w]
+    puts $channel "latch_aperture 7 -1e-10"
+    close $channel
+    decflash::model::simulate $parameters {kind ramp cycles 20 low -0.42 high 0.42} $folder
+} -returnCodes error -match glob -result {*latch 7 aperture*outside the clock's high phase*}
 
 test model-bad-parameter {a parameter the model does not know} -body {
     set folder [file join $scratch unknown]

@@ -26,6 +26,14 @@ namespace eval ::decflash::model {
     variable overdrives    {1e-3 4e-3 20e-3}
     variable read_delay    11e-9
 
+    # aperture bisection: a ramp through each latch's threshold, the times
+    # it crosses after the clock source's edge, and the full-scale input
+    # whose slope at the frequency below sets the ramp's
+    variable aperture_span     50e-3
+    variable aperture_bracket  {-1e-9 3e-9}
+    variable aperture_halvings 9
+    variable full_scale        0.4
+
     # frequency of the tap delays, the SNDR row's input
     variable delay_frequency 23e6
 }
@@ -609,19 +617,34 @@ proc ::decflash::model::SliceDeck {folder environment} {
     append body "let node_bandwidth = node_f3db\nprint node_bandwidth\n"
     lappend names node_bandwidth
 
-    # Each tap at its own threshold: its low-frequency response fixes its
-    # share of nodes 4 and 5, and the phase left at the test frequency
-    # against that share is its delay.
+    # Each tap's share of nodes 4 and 5 comes from the low-frequency
+    # response at node 2's threshold, where the two preamps' gains differ
+    # well. At the middle tap's own threshold the two gains are nearly
+    # equal, and the share taken there came out at -1.36 at ss, 85 C, which
+    # put that tap's delay at 53 ps against about 150 ps for the others.
+    set input [format %.6g [expr {$vcm - 0.5 * 0.1}]]
+    append body "alter vinps dc = $input\nop\nac lin 1 [expr {$f / 23.0}] [expr {$f / 23.0}]\n"
+    append body "let h4 = v(outp4) - v(outn4)\nlet h5 = v(outp5) - v(outn5)\n"
+    foreach j {1 2 3} {
+        append body "let ht = v(xs4.tp$j) - v(xs4.tn$j)\n"
+        append body "let tap_share_$j = real((ht - h5) / (h4 - h5))\n"
+        append body "print tap_share_$j\n"
+        lappend names tap_share_$j
+    }
+
+    # Each tap at its own threshold: the phase left at the test frequency
+    # against its share of nodes 4 and 5 is its delay, worked out below.
     foreach j {1 2 3} {
         set input [format %.6g [expr {$vcm + 0.5 * $j * 0.025}]]
-        append body "alter vinps dc = $input\nop\nac lin 23 [expr {$f / 23.0}] $f\n"
-        append body "let h4 = v(outp4) - v(outn4)\nlet h5 = v(outp5) - v(outn5)\n"
-        append body "let ht = v(xs4.tp$j) - v(xs4.tn$j)\n"
-        append body "let share = real((ht\[0\] - h5\[0\]) / (h4\[0\] - h5\[0\]))\n"
-        append body "let expected = share * h4\[22\] + (1 - share) * h5\[22\]\n"
-        append body "let tap_delay_$j = -cph(ht\[22\] / expected) / (2 * pi * $f)\n"
-        append body "let tap_share_$j = share\nprint tap_delay_$j tap_share_$j\n"
-        lappend names tap_delay_$j tap_share_$j
+        append body "alter vinps dc = $input\nop\nac lin 1 $f $f\n"
+        set printed {}
+        foreach {label node} [list h4_$j "v(outp4) - v(outn4)" h5_$j "v(outp5) - v(outn5)" \
+                ht_$j "v(xs4.tp$j) - v(xs4.tn$j)"] {
+            append body "let ${label}_re = real($node)\nlet ${label}_im = imag($node)\n"
+            lappend printed ${label}_re ${label}_im
+        }
+        append body "print [join $printed]\n"
+        lappend names {*}$printed
     }
 
     # Noise at each latch input, node 4's threshold. The clocked latch has no
@@ -644,7 +667,41 @@ proc ::decflash::model::SliceDeck {folder environment} {
     WriteDeck $deck "model characterisation, slices 3 to 6" \
         [list [dict get $environment header] [dict get $environment netlist] \
             [file join $root benches model_slices.inc]] $body
-    decflash::parse_print [RunBatch $folder $deck] $names
+    set values [decflash::parse_print [RunBatch $folder $deck] $names]
+    foreach j {1 2 3} {
+        set responses {}
+        foreach label {h4 h5 ht} {
+            lappend responses [list [dict get $values ${label}_${j}_re] [dict get $values ${label}_${j}_im]]
+        }
+        dict set values tap_delay_$j [TapDelay [dict get $values tap_share_$j] {*}$responses $f]
+    }
+    return $values
+}
+
+# Lag of a tap behind share of node 4 and the rest of node 5, from the three
+# responses at frequency, each a list of real and imaginary parts. A share
+# outside 0 to 1 is a failed measurement.
+proc ::decflash::model::TapDelay {share node4 node5 tap frequency} {
+    if {![string is double -strict $share] || !($share > 0 && $share < 1)} {
+        return -code error "tap share '$share' is not between 0 and 1"
+    }
+    lassign $node4 a4 b4
+    lassign $node5 a5 b5
+    lassign $tap at bt
+    set real [expr {$share * $a4 + (1 - $share) * $a5}]
+    set imaginary [expr {$share * $b4 + (1 - $share) * $b5}]
+    if {$real == 0 && $imaginary == 0} {
+        return -code error "nodes 4 and 5 give no response"
+    }
+    set phase [expr {atan2($bt, $at) - atan2($imaginary, $real)}]
+    set pi [expr {acos(-1)}]
+    while {$phase > $pi} {
+        set phase [expr {$phase - 2 * $pi}]
+    }
+    while {$phase <= -$pi} {
+        set phase [expr {$phase + 2 * $pi}]
+    }
+    expr {-$phase / (2 * $pi * $frequency)}
 }
 
 # ---------------------------------------------------------------------------
@@ -668,7 +725,8 @@ proc ::decflash::model::LatchDeck {path environment common} {
     for {set k 0} {$k < $latches} {incr k} {
         set buffer [expr {$k / 9}]
         lappend lines "VLP$k SP$k 0 $common" "VLN$k SN$k 0 $common" \
-            "RLP$k SP$k INP$k $latch_source" "RLN$k SN$k INN$k $latch_source" \
+            "VSTEP$k ST$k SP$k pulse(0 0 0 10p 10p 1 2)" \
+            "RLP$k ST$k INP$k $latch_source" "RLN$k SN$k INN$k $latch_source" \
             "XL$k VDD VSS INP$k INN$k CLK$buffer Q$k decflash_latch" \
             "XLD$k Q$k VSS VSS VDD VDD QB$k sky130_fd_sc_hd__inv_1" "CLD$k Q$k 0 10f"
     }
@@ -676,9 +734,11 @@ proc ::decflash::model::LatchDeck {path environment common} {
         [list [dict get $environment header] [dict get $environment netlist]] [join $lines \n]
 }
 
-# Bisects all 36 thresholds at once, one strobe a step, then times each
-# latch at a few overdrives past its own threshold.
-proc ::decflash::model::LatchSession {folder environment common} {
+# Bisects all 36 thresholds at once, one strobe a step, times each latch at
+# a few overdrives past its own threshold, then bisects each latch's
+# aperture: the time after CLK at its clock pin at which a ramp must cross
+# its threshold to flip its decision. slope: the ramp's, in V/s.
+proc ::decflash::model::LatchSession {folder environment common slope} {
     variable latches
     variable latch_bracket
     variable latch_halvings
@@ -697,6 +757,7 @@ proc ::decflash::model::LatchSession {folder environment common} {
         for {set k 0} {$k < $latches} {incr k} {
             lappend saved v(q$k)
         }
+        lappend saved v(clk0) v(clk1) v(clk2) v(clk3)
         # At the default reltol the input pair's two nodes near 1.1 V carry
         # about a millivolt of solver error, which showed as a decision that
         # followed the one before by several millivolts at -40 C.
@@ -752,9 +813,11 @@ proc ::decflash::model::LatchSession {folder environment common} {
             }
             dict set timed $overdrive [list [expr {$first_edge + $cycle * $period}] $rising]
         }
+        set aperture [ApertureRamps $spice cycle $thresholds $common $vdd $slope]
+
         set waves [file join $folder model_latches.dat]
         decflash::spice_send $spice [list "set wr_singlescale" "wrdata $waves [join $saved]"]
-        set columns [ReadColumns $waves [expr {$latches + 1}]]
+        set columns [ReadColumns $waves [expr {$latches + 5}]]
         set delays [dict create]
         dict for {overdrive entry} $timed {
             lassign $entry edge rising
@@ -777,18 +840,123 @@ proc ::decflash::model::LatchSession {folder environment common} {
             }
             dict set delays $overdrive $values
         }
+
+        # clock pin edges of the last strobe, one buffer for nine latches
+        set edge [dict get $aperture edge]
+        set pins {}
+        for {set buffer 0} {$buffer < 4} {incr buffer} {
+            set found {}
+            foreach time [decflash::crossings [lindex $columns 0] \
+                    [lindex $columns [expr {$latches + 1 + $buffer}]] [expr {$vdd / 2.0}] rising] {
+                if {$time > $edge - $period / 4.0} {
+                    set found $time
+                    break
+                }
+            }
+            if {$found eq ""} {
+                error "CLK$buffer shows no rising edge at [expr {1e9 * $edge}] ns"
+            }
+            lappend pins [expr {$found - $edge}]
+        }
+        set apertures [Apertures [dict get $aperture crossings] $pins]
         set cpu [decflash::cpu_seconds [pid $spice] self]
     } message options]
     decflash::spice_close $spice
     if {$status} {
         return -options $options $message
     }
-    dict create thresholds $thresholds delays $delays cpu $cpu
+    dict create thresholds $thresholds delays $delays apertures $apertures pin_delays $pins cpu $cpu
 }
 
-# One strobe: set the inputs 1 ns into the precharge phase, run to the same
-# point of the next cycle and read every Q.
-proc ::decflash::model::LatchCycle {spice cycle_name inputs common vdd} {
+# Each latch gets a rising ramp at slope from aperture_span below its
+# threshold to as far above it, crossing the threshold at a time after the
+# clock source's edge that is bisected per latch: a ramp that crosses
+# before the latch samples gives 1, one that crosses after it gives 0. The
+# ramp has a sine's slope, so that whatever the latch makes of a moving
+# input is measured as the sine shows it; a step would not show it. Returns
+# each latch's crossing time and the source edge of the last strobe.
+proc ::decflash::model::ApertureRamps {spice cycle_name thresholds common vdd slope} {
+    upvar 1 $cycle_name cycle
+    variable latches
+    variable period
+    variable first_edge
+    variable aperture_span
+    variable aperture_bracket
+    variable aperture_halvings
+    if {!($slope > 0)} {
+        return -code error "ramp slope '$slope' is not positive"
+    }
+    set rise [expr {2.0 * $aperture_span / $slope}]
+    set inputs [lmap t $thresholds {expr {$t - $aperture_span}}]
+    lassign $aperture_bracket early late
+    set low [lrepeat $latches $early]
+    set high [lrepeat $latches $late]
+
+    # bracket, then halvings
+    set tries [list $low $high]
+    for {set step 0} {$step < $aperture_halvings + 2} {incr step} {
+        if {$step < 2} {
+            set times [lindex $tries $step]
+        } else {
+            set times [lmap a $low b $high {expr {($a + $b) / 2.0}}]
+        }
+        set edge [expr {$first_edge + ($cycle + 1) * $period}]
+        set commands {}
+        set k 0
+        foreach time $times {
+            lappend commands [format "alter @vstep%d\[pulse\] = \[ 0 %.6g %.9e %.6g 10p 5n 1 \]" \
+                $k [expr {2.0 * $aperture_span}] [expr {$edge + $time - $rise / 2.0}] $rise]
+            incr k
+        }
+        set levels [LatchCycle $spice cycle $inputs $common $vdd $commands]
+        for {set k 0} {$k < $latches} {incr k} {
+            set level [lindex $levels $k]
+            if {$step == 0 && $level != 1} {
+                error "latch $k decides 0 on a ramp through its threshold\
+                    [expr {1e9 * $early}] ns after the clock"
+            }
+            if {$step == 1 && $level != 0} {
+                error "latch $k decides 1 on a ramp through its threshold\
+                    [expr {1e9 * $late}] ns after the clock"
+            }
+            if {$step >= 2} {
+                if {$level} {
+                    lset low $k [lindex $times $k]
+                } else {
+                    lset high $k [lindex $times $k]
+                }
+            }
+        }
+    }
+    dict create crossings [lmap a $low b $high {expr {($a + $b) / 2.0}}] edge $edge
+}
+
+# Apertures after CLK at each latch's pin: crossings are the latches' ramp
+# crossing times after the clock source's edge, pins the four buffers'
+# delays after it, each buffer driving nine latches in order.
+proc ::decflash::model::Apertures {crossings pins} {
+    variable latches
+    if {[llength $crossings] != $latches || [llength $pins] != 4} {
+        return -code error "[llength $crossings] crossing times and [llength $pins] pin delays,\
+            not $latches and 4"
+    }
+    set result {}
+    set k 0
+    foreach time $crossings {
+        set aperture [expr {$time - [lindex $pins [expr {$k / 9}]]}]
+        if {!($aperture > 0)} {
+            return -code error [format "latch %d samples %.4g ns before CLK at its pin" \
+                $k [expr {-1e9 * $aperture}]]
+        }
+        lappend result $aperture
+        incr k
+    }
+    return $result
+}
+
+# One strobe: set the inputs 1 ns into the precharge phase, send any extra
+# commands, run to the same point of the next cycle and read every Q.
+proc ::decflash::model::LatchCycle {spice cycle_name inputs common vdd {extra {}}} {
     upvar 1 $cycle_name cycle
     variable period
     variable first_edge
@@ -802,6 +970,7 @@ proc ::decflash::model::LatchCycle {spice cycle_name inputs common vdd} {
             [format "alter vln$k dc = %.9g" [expr {$common - $input / 2.0}]]
         incr k
     }
+    lappend commands {*}$extra
     set pause [expr {$first_edge + $cycle * $period + $read_delay}]
     lappend commands "delete all" [format "stop when time > %.6e" $pause]
     lappend commands [expr {$cycle == 0 ? "tran 1n [expr {$period * 64}]" : "resume"}]
@@ -826,6 +995,8 @@ proc ::decflash::model::LatchCycle {spice cycle_name inputs common vdd} {
 proc ::decflash::model::characterise {folder} {
     variable latches
     variable overdrives
+    variable full_scale
+    variable delay_frequency
     if {![file isdirectory $folder]} {
         return -code error "$folder: no such folder"
     }
@@ -833,7 +1004,10 @@ proc ::decflash::model::characterise {folder} {
 
     lassign [PreampParameters [PreampDeck $folder $environment]] parameters common
     set slices [SliceDeck $folder $environment]
-    set latch [LatchSession $folder $environment $common]
+    # The ramp slope is a full-scale sine's at node 4's gain.
+    set slope [expr {2.0 * acos(-1) * $delay_frequency * $full_scale \
+        * [lindex [dict get $parameters preamp_gain] 4]}]
+    set latch [LatchSession $folder $environment $common $slope]
 
     # pole of every preamp from node 4's bandwidth with its real loads
     set bandwidth [dict get $slices node_bandwidth]
@@ -848,6 +1022,7 @@ proc ::decflash::model::characterise {folder} {
     # Noise was taken on slice 4 alone, and every slice gets its figures by
     # tap position.
     dict set parameters latch_offset [dict get $latch thresholds]
+    dict set parameters latch_aperture [dict get $latch apertures]
     set noise {}
     for {set k 0} {$k < $latches} {incr k} {
         lappend noise [dict get $slices noise_[expr {$k % 4}]]
@@ -867,7 +1042,10 @@ proc ::decflash::model::characterise {folder} {
         tap_delays [lrange [dict get $parameters tap_delay] 1 end] \
         latch_common_mode $common latch_delays $worst \
         latch_delay [dict get $fit delay] latch_regeneration [dict get $fit regeneration] \
-        latch_noise [lrange $noise 0 3]]
+        latch_noise [lrange $noise 0 3] latch_apertures [dict get $latch apertures] \
+        clock_pin_delays [dict get $latch pin_delays] tap_shares [list \
+            [dict get $slices tap_share_1] [dict get $slices tap_share_2] \
+            [dict get $slices tap_share_3]]]
     write_parameters [file join $folder model_parameters.txt] $parameters
 }
 

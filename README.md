@@ -1,6 +1,6 @@
 # decflash
 
-decflash is a 5-bit, 50 MS/s interpolating flash ADC hard macro for SKY130. It converts a 0.8 V peak-to-peak differential input at a 0.9 V common mode (LSB 25 mV) into a 31-bit thermometer code. Nine resistor-loaded LVT double-pair preamps with 5-bit trim DACs drive an interpolate-by-four res_high_po string, whose taps feed StrongARM latches. Preamp 8 closes onto preamp 0, crossed, through a link of two strings and a segment, so both end nodes see a neighbour beyond them. One slice (a preamp with its trim, its string and four latches) is drawn in Magic from the kit's device generators, and every bench that holds a slice simulates its extraction. After reset, the calibration logic (rtl/decflash_cal.sv) trims every preamp against its own references, all nine at once, and then releases the converter.
+decflash is a 5-bit, 50 MS/s interpolating flash ADC hard macro for SKY130. It converts a 0.8 V peak-to-peak differential input at a 0.9 V common mode (LSB 25 mV) into a 31-bit thermometer code. Nine resistor-loaded LVT double-pair preamps with 5-bit trim DACs drive an interpolate-by-four res_high_po string, whose taps feed StrongARM latches. Preamp 8 closes onto preamp 0, crossed, through a link of two strings and a segment, so both end nodes see a neighbour beyond them. One slice (a preamp with its trim, its string and four latches) is drawn in Magic from the kit's device generators, and every bench that holds a slice simulates its extraction. After reset, the calibration logic (rtl/decflash_cal.sv) trims every preamp against its own references: all nine take the common moves together and then finish in three groups with no two string neighbours in one group. CAL falls 45 cycles after reset is released, DONE rises 12 cycles later, and the logic's clock then stops behind a kit clock gate. The datasheet is doc/datasheet.rst.
 
 The design is not signed off. signoff/pending lists every row, cell and fault that is not met or not built, and CI prints it.
 
@@ -42,19 +42,24 @@ All fifteen offset runs finished. The residual offset misses 3 mV at tt (3.16 mV
 
 ## 2 Tools
 
-The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. It also uses ngspice with d_cosim, Verilator, Icarus Verilog, Magic, netgen, KLayout (with its Python module for the layout picture), Tcl with tcltest, and the SKY130 kit under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. It also uses ngspice with d_cosim, Verilator, Icarus Verilog, Magic, netgen, KLayout (with its Python module for the layout picture), OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME` and Yosys, Tcl with tcltest, and the SKY130 kit under `$PDK_ROOT`. The datasheet plots need gnuplot (Debian's gnuplot-nox), which CI does not use.
 
 The make targets are listed in the following table.
 
 | Target | Action |
 |---|---|
 | `make` | the typical ramp on both mismatch samples, then its result table |
-| `make check` | Tcl tests, the calibration RTL bench, the d_cosim smoke test, the slice layout, and `signoff run` on each configuration in signoff/ |
+| `make check` | Tcl tests, the calibration RTL bench and its code trace, the d_cosim smoke test, the slice layout, and `signoff run` on each configuration in signoff/ |
 | `make layout` | the slice's GDS from layout/slice.tcl, its extraction, and the extraction with parallel fingers merged, all under build/layout/ |
 | `make layout-png` | doc/slice_layout.png from the GDS |
 | `make review` | the design-review runs of doc/design_review.rst |
+| `make -j2 release` | the whole core at ss and ff with the input parked 1 mV either side of node 0's threshold, RANGE_LO from DONE on |
+| `make -j2 dynamic` | slice 4's thresholds on both slopes of a 23 MHz sine, transistors against the model, at ss, -40 C and 85 C |
 | `make -j6 crossings` | the slice, trim, offset and ramp benches at six corner crossings, without mismatch (doc/crossings.rst) |
+| `make plots` | doc/ramp.png, doc/spectrum.png and doc/trim_curve.png, from the run folders of a whole `signoff run` |
+| `make ci-time CI_SECONDS=N` | doc/ci_time.rst from the run folders of a whole `signoff run` |
+| `make datasheet-rows` | the results table of doc/datasheet.rst from signoff's table |
 
 ## 3 Documents
 
-doc/design_review.rst holds the review findings with the run that covers each, doc/design_notes.rst the design failures met so far with their causes and fixes, and doc/crossings.rst the runs at the corner crossings. doc/slice_layout.png shows the drawn slice.
+doc/datasheet.rst is the datasheet. doc/design_review.rst holds the review findings with the run that covers each, doc/design_notes.rst the design failures met so far with their causes and fixes, doc/crossings.rst the runs at the corner crossings, and doc/ci_time.rst the time each bench took in the last clean-clone CI run. doc/slice_layout.png shows the drawn slice.
