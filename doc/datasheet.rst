@@ -84,7 +84,16 @@ The ramp bench measures the converter's power at tt and 50 MS/s from the
 average VDD current over the ramp and what VREFP and VREFN deliver. The
 calibration logic runs in d_cosim there, so its power comes from the flow's
 power report at the typical Liberty with the clock gate closed. The macro's
-power is the sum of the two.
+power is the sum of the two, given in the table below from the clean-clone
+CI run of @CI2@.
+
+=====================================  =============  ====================
+Part                                   Power (mW)     Source
+=====================================  =============  ====================
+Converter, VDD and references          @RAMP_MW@      ramp, tt, worst of two samples
+Calibration logic after DONE           @LOGIC_MW@     flow, tt Liberty, 50 MHz
+Macro                                  @TOTAL_MW@     limit 3.5
+=====================================  =============  ====================
 
 6 Curves
 ========
@@ -121,8 +130,57 @@ circuit cannot be simulated in ngspice, which has no periodic noise analysis
 and whose devices are silent in transient, so the model's latch noise is an
 estimate from .noise.
 
+The characterisation decks are listed below. Each runs at the corner and
+sample of the model bench's run.
+
+============  ==========================  ========================================
+Deck          Netlist                     Figures
+============  ==========================  ========================================
+Preamp        nine schematic preamps,     ladder taps, string and link segments,
+              ladder, strings, bias       transfer curve (gain, offset,
+                                          saturation), trim step of every bit,
+                                          half unit, output resistance
+Slice         extracted slices 3 to 6     output pole, tap delays, noise at the
+                                          latch inputs (.noise)
+Latch         36 schematic latches        offset, sampling instant after CLK,
+                                          delay against overdrive
+============  ==========================  ========================================
+
+The model bench calibrates through the shipped logic, then converts a
+coherent full-scale sine of 941 cycles in 2,048 samples (22.974 MHz) and
+takes SNDR from a three-parameter sine fit at the known frequency. Its DNL
+and INL come from a sine histogram of 8,192 samples at 0.80 MHz.
+
+The model's thresholds on the slopes of a 23 MHz sine were compared once
+with transistors (``make -j2 dynamic``, slices 3 to 5, ss, nominal). The
+spread between slice 4's latches agrees within 0.18 LSB, but the model lags
+the transistors by a common 1.9 LSB, because its latch deck characterises
+the latches' sampling instant with a faster clock edge than the converter's
+latches see. That check is not met.
+
 8 Open rows
 ===========
 
-The rows below were not met in the sign-off run, or are not built, and stay
-in signoff/pending.
+Every row of the specification is met in the sign-off run. The items in the
+table below are not met. All but the stretch row, which is printed and gates
+nothing, stay in signoff/pending.
+
+============================================  ==============================
+Item                                          Best figure, run
+============================================  ==============================
+Input gate-node pole (the project's own row)  @POLE@ MHz at ss, 1.7 V, -40 C
+                                              against 1000 MHz, CI run of
+                                              @CI2@, extracted slice
+Residual offset, stretch row                  @RES_WORST@ mV against 1.5 mV,
+                                              CI run of @CI2@
+Model dynamics against transistors            +1.94 LSB (common lag) against
+                                              0.25 LSB, ``make -j2 dynamic``
+Offset bench without mismatch                 1.28 mV against 0.3 mV, run
+                                              before the group finish
+Corner crossings                              gain, gate pole and node 0 at
+                                              three crossings, run before the
+                                              latch wiring changed
+============================================  ==============================
+
+The crossings report holds the crossing runs, and signoff/pending gives
+each item's reason.

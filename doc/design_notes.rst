@@ -439,3 +439,47 @@ after reset release and DONE at edge 57. The coupled case then missed 60 of
 1 code low when their group finished and a later neighbour's last move
 raised the null, and two were left more than two codes low by the common
 moves. These 60 stay in the testbench as listed misses.
+
+1.21 Model latches that sampled at the clock edge
+-------------------------------------------------
+
+The dynamic bench (``make -j2 dynamic``) compares the thresholds of slice
+4's four latches on the rising and falling slopes of a full-scale 23 MHz
+sine, transistors (slices 3 to 5 with preamp 6, extracted, nominal) against
+the model, each side's mean removed. The first model decided on its latch
+input at the rising clock edge and used the latch delay only to judge
+whether a decision resolved in time. Its half-differences were 2.8 to
+3.4 LSB where the transistors' were -0.33 to +0.36 LSB, a common lag of
+3.30 LSB at ss, -40 C and 3.29 LSB at 85 C. Node 4 lags the input by about
+1.1 ns, and the transistor StrongARM latches decide on their input about
+1.1 ns after CLK crosses its midpoint, so their thresholds hardly depend on
+the slope. The model's testbench also held its input for 125 ps steps.
+
+The latch deck now bisects, for every latch, the time at which a ramp
+through its threshold with a 23 MHz sine's slope flips the decision, and
+the model decides on its input that long after the edge, with the input
+updated before every model step. The characterised instants are 0.17 to
+0.23 ns, and the lag fell to 1.94 and 1.89 LSB. The instant depends on the
+clock edge at the latch's clock pin: the latch deck's buffers give a
+10 to 90% rise of about 90 ps, while the slices in the dynamic bench get
+about 1.0 ns at 85 C and 1.1 ns at -40 C from one clkbuf_4. The latch deck
+must be driven with the edge that the converter's latches see. That is not
+built, and the check is listed in the pending list.
+
+The same runs showed the middle tap's delay at 53 ps at 85 C against 145 to
+150 ps for the outer taps. Its share of nodes 4 and 5 had been taken at its
+own threshold, where both preamps have nearly the same gain, and came out at
+-1.36. The shares are now taken at node 2's threshold, where the two gains
+differ, and a share outside 0 to 1 fails the run. The middle tap's delay is
+now 188 ps at 85 C and 178 ps at -40 C.
+
+1.22 CI time with the model, agreement and flow benches
+-------------------------------------------------------
+
+The clean-clone CI run of the first commit with every bench took 59.0
+minutes (two other simulations ran beside it for most of that time).
+signoff starts its runs in the order of the rows: the six ramps and fifteen
+offset runs filled the eight cores for 35 minutes, and only then did the
+agreement bench start its 20-minute ramp, which ran nearly alone at the
+end. ``make check`` now gives signoff half as many jobs again as there are
+cores, so that ramp starts while the offset runs still go.

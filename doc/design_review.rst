@@ -148,9 +148,11 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - tap-delay characterisation deck feeding the model's SNDR at ss.
      - The model bench's slice deck (extracted slices 3 to 6) takes each
        tap's lag behind its share of nodes 4 and 5 from the phase at
-       23 MHz: 139 to 188 ps at ss, against the 100 ps budget, so the budget
-       is not met as measured. The model carries these delays, and its
-       SNDR at ss is @SNDR@ (section 4 of the datasheet).
+       23 MHz: 140 to 149 ps for the outer taps and 178 to 188 ps for the
+       middle one at ss, -40 C and 85 C, over the 100 ps budget as
+       measured. The model carries these delays, and its SNDR at ss is
+       @SNDR@ dB at worst in the clean-clone CI run of @CI2@, against
+       28 dB.
    * - R10 Overdrive headroom
      - A preamp overdriven to full scale at ss, -40 C, 1.7 V has one output
        near 0.6 V, so its input device is in triode and cannot stay
@@ -236,7 +238,9 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        0.5 ns before each rising edge to 3 ns after it. It passes, and the
        same case fails 126 times when the votes are read on the rising
        edge. The flow constrains the decisions as inputs that arrive 0.5 ns
-       to 6 ns after the rising edge, captured on the falling edge: @R16@
+       to 6 ns after the rising edge, captured on the falling edge: in the clean-clone CI run of @CI2@ the routed logic has @SETUP@ ns of
+       setup slack (slow corner) and @HOLD@ ns of hold slack (fast corner)
+       with a 5% derate, and no routing or antenna violation.
    * - R17 Overdrive-recovery budget
      - A saturated output near 1.1 V decays with 0.7 to 0.8 ns, so 0.5 to
        1 LSB remains 2 ns after the input returns, against 0.1 LSB.
@@ -244,9 +248,21 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - Replaced by a full-scale 23 MHz sine at ss, 85 C, each latch's
        threshold on both slopes within 0.25 LSB of the model. The SNDR row
        judges the rest.
-     - the 23 MHz transient beside the model bench.
-     - Waits for the real-number model, which is not built yet. R10's run
-       confirms the case (1.11 to 1.17 LSB at 2 ns, ss, 85 C).
+     - dynamic bench (``make -j2 dynamic``): slices 3 to 5 with preamp 6
+       on transistors (extracted slices, nominal, trim code 15) and the
+       model at the same corner, a full-scale 22.998 MHz sine over 1,024
+       samples, each of slice 4's latches' thresholds on rising and falling
+       slopes, compared after removing each side's mean.
+     - Not met. The first model sampled its latches at the clock edge and
+       lagged the transistors by a common 3.30 LSB at ss, -40 C and
+       3.29 LSB at 85 C. With each latch's sampling instant characterised
+       (0.17 to 0.23 ns), it still lags by 1.94 and 1.89 LSB, because the
+       latch deck's clock edge is about ten times faster than the one the
+       slices get. The spread between latches agrees to 0.14 and 0.18 LSB.
+       A lag common to every latch only moves the sampling instant, and the
+       SNDR row is met, but the check is listed in the pending list
+       (design notes, 1.21). R10's run confirms the original case (1.11 to
+       1.17 LSB at 2 ns, ss, 85 C).
    * - R18 Interpolation error
      - A truncated probe put slice 4's thresholds up to 0.2 LSB from a
        linear solve of its network, against a 0.05 LSB budget.
@@ -304,7 +320,18 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - RTL bench's coupled case; the logic bench around the model, printing
        each channel's distance from its final null for both schedules; the
        offset bench at tt, ss and ff.
-     - @R20@
+     - In the logic bench around the model (20 fixed-seed converters on
+       the model's nominal figures), each channel ends 0.53 codes from the
+       null that its neighbours' final codes set at the 90th percentile and
+       0.82 codes at worst, against 0.60 and 0.92 for the old schedule run
+       from a patched copy. The RTL bench's coupled case leaves 60 of 900
+       channels more than one code below their nulls, listed as misses
+       (132 with the first group finish, design notes 1.20). In the
+       clean-clone CI run of @CI2@ the worst residual over five samples is
+       @RES_TT@ mV at tt, @RES_SS@ mV at ss and @RES_FF@ mV at ff (extracted
+       slices), against 3.16, 3.09 and 2.59 mV before, so residual_offset is
+       met at every corner. The offset bench still measures nodes 0, 2 and 4
+       only.
    * - R21 DONE before the end preamps settle
      - CAL's fall kicks preamp 8's bias node by 2.3 mV, and node 0 moves
        about 1.5 mV input-referred over 300 ns. DONE rose with CAL, so the
@@ -331,7 +358,10 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        drew 0.114 mW). Reset reopens the gate.
      - flow bench: logic_power_mw from OpenROAD's power report at the
        typical Liberty and 50 MHz with the gate closed.
-     - @R22@
+     - @LOGIC_MW@ mW for the logic after DONE in the clean-clone CI run of
+       @CI2@ (0.114 mW with the synchroniser on the free clock), so the
+       macro draws @RAMP_MW@ mW (ramp, tt, extracted slices) plus
+       @LOGIC_MW@ mW, @TOTAL_MW@ mW against 3.5 mW.
    * - R23 CI time with the new benches
      - Six ramps and fifteen offset runs took about 370 core-minutes, 46
        minutes on 8 cores. The agreement ramp, the model, logic and flow
@@ -343,7 +373,12 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        time is kept from the clean-clone CI run (doc/ci_time.rst, generated
        by doc/ci_time.tcl).
      - One timed clean-clone CI run.
-     - @R23@
+     - The clean-clone CI run of 1b14808 took 59.0 minutes with two other
+       simulations beside it: signoff starts its runs in the order of the
+       rows, so the agreement ramp started after 35 minutes and ran alone
+       at the end. signoff now runs 12 jobs on 8 cores, so that ramp starts
+       while the offset runs still go. The clean-clone CI run of @CI2@ took
+       @CI2_MIN@ minutes (doc/ci_time.rst).
 
 3 Stability and start-up
 ========================

@@ -361,4 +361,32 @@ test read_table-1.7 {header without rows fails} -body {
     decflash::read_table [file join $cases header_only.dat]
 } -returnCodes error -match glob -result {*header_only.dat: no data rows}
 
+# ---------------------------------------------------------------------------
+# Histogram and table times
+# ---------------------------------------------------------------------------
+
+test code_histogram-1.1 {counts by code} -body {
+    decflash::code_histogram {2 0 2 3 2} 4
+} -result {1 0 3 1}
+
+test code_histogram-2.1 {a code past the top fails} -body {
+    decflash::code_histogram {0 4} 4
+} -returnCodes error -result {code '4' outside 0 .. 3}
+
+test code_histogram-2.2 {a garbled code fails} -body {
+    decflash::code_histogram {0 1x} 4
+} -returnCodes error -result {code '1x' outside 0 .. 3}
+
+test table_times-1.1 {the time column of a good table} -body {
+    decflash::table_times {time {0 1e-9 2e-9} clk {0 1 0}} clk
+} -result {0 1e-9 2e-9}
+
+test table_times-2.1 {a missing column fails} -body {
+    decflash::table_times {time {0 1e-9} clk {0 1}} {clk vin}
+} -returnCodes error -result {no column vin}
+
+test table_times-2.2 {time that stands still fails} -body {
+    decflash::table_times {time {0 1e-9 1e-9} clk {0 1 0}} clk
+} -returnCodes error -result {time does not increase at 1e-9}
+
 cleanupTests

@@ -79,19 +79,7 @@ proc ::decflash::ramp_transitions {samples window} {
 # latch half a period later.
 proc ::decflash::ramp_latch_samples {table vdd} {
     set level [expr {$vdd / 2.0}]
-    foreach name [list time clk rst_n done vin {*}[latch_names]] {
-        if {![dict exists $table $name]} {
-            return -code error "no column $name"
-        }
-    }
-    set times [dict get $table time]
-    set previous {}
-    foreach time $times {
-        if {$previous ne "" && $time <= $previous} {
-            return -code error "time does not increase at $time"
-        }
-        set previous $time
-    }
+    set times [table_times $table [list clk rst_n done vin {*}[latch_names]]]
 
     set edges [crossings $times [dict get $table clk] $level rising]
     if {[llength $edges] < 2} {

@@ -22,19 +22,7 @@ namespace eval ::decflash {
 # threshold by a tenth of an LSB at 23 MHz. An edge further than
 # tolerance from the line is an error; the furthest is returned as jitter.
 proc ::decflash::strobe_samples {table vdd lead count read_delay outputs {tolerance 100e-12}} {
-    foreach name [list time clk vin {*}$outputs] {
-        if {![dict exists $table $name]} {
-            return -code error "no column $name"
-        }
-    }
-    set times [dict get $table time]
-    set previous {}
-    foreach time $times {
-        if {$previous ne "" && $time <= $previous} {
-            return -code error "time does not increase at $time"
-        }
-        set previous $time
-    }
+    set times [table_times $table [list clk vin {*}$outputs]]
     set edges [crossings $times [dict get $table clk] [expr {$vdd / 2.0}] rising]
     if {[llength $edges] < $lead + $count} {
         return -code error "clk rises [llength $edges] times, not [expr {$lead + $count}]"

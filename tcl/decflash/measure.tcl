@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 namespace eval ::decflash {
-    namespace export crossings median sample_at logic_levels thermometer_code \
+    namespace export crossings median sample_at logic_levels thermometer_code code_histogram \
         conversion_strobes histogram_transitions dnl_inl missing_codes \
         worst_abs cal_cycles fit_deviation
 }
@@ -137,6 +137,18 @@ proc ::decflash::cal_cycles {edges reset_time done_time} {
 # Static linearity
 # ---------------------------------------------------------------------------
 
+# Counts of each code 0 .. code_count-1.
+proc ::decflash::code_histogram {codes code_count} {
+    set histogram [lrepeat $code_count 0]
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code >= $code_count} {
+            return -code error "code '$code' outside 0 .. [expr {$code_count - 1}]"
+        }
+        lset histogram $code [expr {[lindex $histogram $code] + 1}]
+    }
+    return $histogram
+}
+
 # Code density on a ramp: transition k lies at the input below which exactly
 # the samples with code < k fall. The inputs are sorted, so a ramp that is not
 # quite linear (or not monotonic) is still mapped through its own samples.
@@ -148,13 +160,7 @@ proc ::decflash::histogram_transitions {codes inputs code_count} {
     if {$count == 0} {
         return -code error "no samples"
     }
-    set histogram [lrepeat $code_count 0]
-    foreach code $codes {
-        if {![string is integer -strict $code] || $code < 0 || $code >= $code_count} {
-            return -code error "code '$code' outside 0 .. [expr {$code_count - 1}]"
-        }
-        lset histogram $code [expr {[lindex $histogram $code] + 1}]
-    }
+    set histogram [code_histogram $codes $code_count]
     set sorted [lsort -real $inputs]
 
     # the boundary sits half a sample past the last one below it

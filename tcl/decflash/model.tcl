@@ -195,13 +195,7 @@ proc ::decflash::model::sine_histogram_transitions {codes code_count} {
     if {$count == 0} {
         return -code error "no samples"
     }
-    set histogram [lrepeat $code_count 0]
-    foreach code $codes {
-        if {![string is integer -strict $code] || $code < 0 || $code >= $code_count} {
-            return -code error "code '$code' outside 0 .. [expr {$code_count - 1}]"
-        }
-        lset histogram $code [expr {[lindex $histogram $code] + 1}]
-    }
+    set histogram [decflash::code_histogram $codes $code_count]
     if {[lindex $histogram 0] == 0 || [lindex $histogram end] == 0} {
         return -code error "the sine does not reach both end codes"
     }

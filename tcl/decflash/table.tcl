@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 namespace eval ::decflash {
-    namespace export read_table column_name
+    namespace export read_table column_name table_times
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable row_pattern "^\\s*(?:$number\\s+)*$number\\s*\$"
     variable number_pattern "^$number\$"
@@ -96,4 +96,23 @@ proc ::decflash::read_table {path {required {}}} {
         }
     }
     return $table
+}
+
+# The time column of a table that must hold every named column, checked to
+# increase from row to row.
+proc ::decflash::table_times {table names} {
+    foreach name [list time {*}$names] {
+        if {![dict exists $table $name]} {
+            return -code error "no column $name"
+        }
+    }
+    set times [dict get $table time]
+    set previous {}
+    foreach time $times {
+        if {$previous ne "" && $time <= $previous} {
+            return -code error "time does not increase at $time"
+        }
+        set previous $time
+    }
+    return $times
 }

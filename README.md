@@ -19,26 +19,13 @@ The design is not signed off. signoff/pending lists every row, cell and fault th
 
 ## 1 Results
 
-The figures below come from the clean-clone CI run of `signoff run signoff/decflash.toml`, with every slice simulated as its extracted layout (capacitance only) and the ladder, bias and link on their schematics. Ramp and offset figures are the worst of the locked mismatch samples (2 for the ramp, 5 for the offset bench). The crossings of corners are in doc/crossings.rst; they were run on an earlier revision of the drawn slice and have not been run since.
+The figures below come from the clean-clone CI run of @CI2@ (`signoff run signoff/decflash.toml`). Every slice is simulated as its extracted layout (capacitance only), with the ladder, bias and link on their schematics. Ramp and offset figures are the worst of the locked mismatch samples (2 for the ramp, 5 for the offset bench). The model rows come from the real-number model, whose parameters are block simulations run in the same bench at the same corner and sample. The datasheet (doc/datasheet.rst, section 4) gives every row with its corner and source.
 
 | Row | Corner | Figure | Limit |
 |---|---|---|---|
-| Missing codes, whole converter | tt, ss, ff | 0 | 0 |
-| DNL, whole converter | tt | 0.38 LSB | 0.5 |
-| INL, whole converter | tt | 0.40 LSB | 0.5 |
-| DNL, whole converter | ss / ff | 0.28 / 0.60 LSB | 0.7 |
-| Calibration, cycles after reset release | tt, ss, ff | 27 | 64 |
-| Power at 50 MS/s | tt | 3.37 mW | 3.5 |
-| Residual offset after calibration, nodes 0, 2 and 4 | tt / ss / ff | 3.16 / 3.09 / 2.59 mV | 3 |
-| Offset before calibration | tt / ss / ff | 11.0 / 9.0 / 14.5 mV | printed |
-| Trim range, each direction | tt / ss / ff | 30.8 / 26.5 / 34.0 mV | 24 |
-| Preamp gain with latch and string loads | ss, 85 C | 4.06 V/V | 3.5 |
-| Preamp bandwidth | ss, 85 C | 167 MHz | 150 |
-| Input gate-node pole (the project's own row) | ss, 1.7 V, -40 C | 927 MHz | 1000 |
+@ROWS@
 
-The drawn slice (signoff/slice.toml) is DRC clean in the kit's KLayout deck and in Magic, matches its schematic in netgen and covers 12,744 µm². Its planted layout fault (the quad's cross wired straight) and the converter's planted trim fault are both caught.
-
-All fifteen offset runs finished. The residual offset misses 3 mV at tt (3.16 mV, node 4) and at ss (3.09 mV, node 0), where the rounding to one trim code and the end pull add up, and the input gate-node pole misses 1 GHz on the extracted slice. Both are listed in signoff/pending, with the model, agreement, logic and flow rows that are not built yet. The offset bench runs ngspice at a reltol of 3e-4, which puts an error of about 0.1 mV on its thresholds (design notes, 1.17). The CI run took 46 minutes on 8 cores. A later CI run of the same circuits stopped the ramp at ss, sample 2, at the bench's 30-minute time-out (design notes, 1.19); the ramp now has 45 minutes, and no CI run has been made since. decflash has no feedback amplifier and no self-biased block (IBIAS from outside feeds the mirror tree), so no stability or start-up row applies.
+Every row of the specification is met. The input gate-node pole (the project's own row, 927 MHz on the extracted slice) is not, and stays in signoff/pending, with the model's dynamic check against transistors (a common lag of 1.9 LSB on a 23 MHz sine, design notes 1.21), the offset bench's run without mismatch and the corner crossings, which were run before the latch wiring changed. The residual offset meets the stretch row of 1.5 mV at ff only. The CI run took @CI2_MIN@ minutes on 8 cores (doc/ci_time.rst). decflash has no feedback amplifier and no self-biased block (IBIAS from outside feeds the mirror tree), so no stability or start-up row applies.
 
 ## 2 Tools
 
