@@ -81,7 +81,7 @@ plots:
 	tclsh doc/plots/ramp_plot.tcl $(SIGNOFF_RUN)/ramp/tt_sample_1 1.8 \
 	    "Transistor ramp at tt, sample 1" doc/ramp.png
 	tclsh doc/plots/spectrum_plot.tcl \
-	    "$(SIGNOFF_RUN)/model/ss_temp_-40.0_sample_1/model_record.txt" \
+	    "$(SIGNOFF_RUN)/model/ss_temp_-40_sample_1/model_record.txt" \
 	    "Model at ss, -40 C, sample 1" doc/spectrum.png
 	tclsh doc/plots/trim_curve.tcl doc/trim_curve.png
 

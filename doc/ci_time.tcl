@@ -86,12 +86,13 @@ set text "CI time
 1 Benches
 ---------
 
-The run $label took [minutes $ci_seconds] minutes of wall time for the
-whole of .ci/run on [exec nproc] cores, and its bench runs took
+[string toupper $label 0 0] took [minutes $ci_seconds] minutes of wall
+time for the whole of .ci/run on [exec nproc] cores, and its bench runs took
 [minutes $core_seconds] minutes added up. Each run is one ngspice or tool
-process, timed from its folder's start and end files, so with a core for
-every run its time is its CPU time; under full load it is somewhat longer.
-The table below gives each bench's runs.
+process, timed from its folder's start and end files. signoff runs half as
+many jobs again as there are cores, so a run's time is up to 1.5 times its
+CPU time while every job slot is busy. The table below gives each bench's
+runs.
 
 [rst_table {Bench Runs {Total, min} {Longest, min} {Longest run}} $rows]
 

@@ -482,4 +482,10 @@ signoff starts its runs in the order of the rows: the six ramps and fifteen
 offset runs filled the eight cores for 35 minutes, and only then did the
 agreement bench start its 20-minute ramp, which ran nearly alone at the
 end. ``make check`` now gives signoff half as many jobs again as there are
-cores, so that ramp starts while the offset runs still go.
+cores, so that ramp starts while the offset runs still go. The next
+clean-clone CI run (commit 26cc9ef, nothing else running) took 58.4
+minutes: the agreement ramp started after 31 minutes instead of 35, and the
+ramps ran up to 35 minutes each under the heavier load. CI stays under 60
+minutes by less than two, far from the 30 it aims at. The offset bench's
+fifteen runs (213 minutes added up) and the six ramps (181) are the places
+to cut next.
