@@ -15,12 +15,12 @@ package require decflash
 # two different ladder taps, node 4 one tap twice.
 set slices         {0 1 2 3 4 5 6 7 8}
 set measured_nodes {0 2 4}
+set prefix         xcore.
+set reference_step 0.1
 
 # The offsets before calibration are printed only, so one node stands for
 # them, to keep CI's offset runs within their time.
 set before_nodes {4}
-set prefix         xcore.
-set reference_step 0.1
 
 # Rising clock edges at 10 ns + 20 ns k, as in offset.inc. Each cycle pauses
 # 1 ns into the precharge phase: the SR latches hold the decision there, and
