@@ -53,21 +53,36 @@ proc transistor_deck {text header netlist} {
     list $deck [dict create kind ramp cycles $cycles low $vlow high $vhigh]
 }
 
-proc run_transistors {folder deck vdd} {
+# The transistor ramp runs in its own ngspice process while the model is
+# characterised and run beside it, so the bench takes two cores for the
+# model's few minutes and ends that much sooner. start_transistors returns
+# the pipe; finish_transistors waits for it, checks the log and reads the
+# ramp.
+proc start_transistors {folder deck} {
     set path [file join $folder agreement_ramp.sp]
     set log [file join $folder agreement_ramp.log]
     set channel [open $path w]
     puts $channel $deck
     close $channel
     file delete [file join $folder ramp.dat]
+    open |[list sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $folder $path $log] r
+}
 
-    set before [decflash::cpu_seconds [pid] children]
-    decflash::spice_batch $folder $path $log
-    set cpu [expr {[decflash::cpu_seconds [pid] children] - $before}]
-
+proc finish_transistors {pipe folder vdd} {
+    set log [file join $folder agreement_ramp.log]
+    read $pipe
+    if {[catch {close $pipe} message]} {
+        error "ngspice failed ($message), see $log"
+    }
+    decflash::spice_log_errors $log
     set table [decflash::read_table [file join $folder ramp.dat] \
         [list time clk rst_n done vin {*}[decflash::latch_names]]]
-    list [decflash::ramp_latch_samples $table $vdd] $cpu
+    decflash::ramp_latch_samples $table $vdd
+}
+
+proc stop_transistors {pipe} {
+    catch {exec kill [pid $pipe]}
+    catch {close $pipe}
 }
 
 # ---------------------------------------------------------------------------
@@ -106,7 +121,7 @@ foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $ramp_deck $core_d
     }
 }
 
-# The model is checked before the transistor ramp is spent on a run that
+# The model is checked before the transistor ramp is started on a run that
 # cannot be compared.
 foreach command {::decflash::model::characterise ::decflash::model::simulate} {
     if {[llength [info commands $command]] == 0} {
@@ -122,16 +137,22 @@ if {[catch {transistor_deck $ramp_text $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST
 }
 lassign $built deck stimulus
 
-if {[catch {run_transistors $folder $deck $vdd} result]} {
-    fail "transistors: $result"
+# Children's CPU counts once each is waited for: the model's runs end
+# inside run_model, the transistor ramp when its pipe is closed.
+if {[catch {start_transistors $folder $deck} pipe]} {
+    fail "transistors: $pipe"
 }
-lassign $result transistor_samples transistor_cpu
-puts [format "agreement: transistor ramp, ngspice %.0f s of CPU" $transistor_cpu]
-
 if {[catch {run_model [file join $folder model] $stimulus} result]} {
+    stop_transistors $pipe
     fail "model: $result"
 }
 lassign $result model_samples model_cpu
+set before [decflash::cpu_seconds [pid] children]
+if {[catch {finish_transistors $pipe $folder $vdd} transistor_samples]} {
+    fail "transistors: $transistor_samples"
+}
+set transistor_cpu [expr {[decflash::cpu_seconds [pid] children] - $before}]
+puts [format "agreement: transistor ramp, ngspice %.0f s of CPU" $transistor_cpu]
 puts [format "agreement: model characterisation and ramp, %.0f s of CPU" $model_cpu]
 
 # ---------------------------------------------------------------------------

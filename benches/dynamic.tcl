@@ -188,6 +188,11 @@ if {[catch {
         [dict get $thresholds pins] $lsb]
     set as_held [decflash::slope_error [dict get $thresholds held] \
         [dict get $thresholds transistors] $lsb]
+
+    # the clock edge at the slices, for the one the latch deck gave the model
+    set slice_edge [decflash::edge_times [dict get $table time] [dict get $table clk] $vdd \
+        [expr {$first_edge + ($lead - 0.25) * $period}]]
+    set slice_rise [expr {[dict get $slice_edge high] - [dict get $slice_edge low]}]
 } message]} {
     fail $message
 }
@@ -229,6 +234,19 @@ puts [format "dynamic: worst %s; against the input at the pins, %+.4f LSB (%s);\
     [dict get $comparison worst_name] \
     [dict get $at_pins worst] [dict get $at_pins worst_name] \
     [dict get $as_held worst] [dict get $as_held worst_name]]
+set summary $decflash::model::summary
+set apertures [dict get $summary latch_apertures]
+puts [format "dynamic: CLK 10 to 90%% rise %.0f ps at the slices, %.0f ps at the model's characterised latches;\
+    apertures %.0f to %.0f ps after CLK at the pin, node 4's %.0f ps" \
+    [expr {1e12 * $slice_rise}] [expr {1e12 * [dict get $summary clock_rise]}] \
+    [expr {1e12 * [tcl::mathfunc::min {*}$apertures]}] [expr {1e12 * [tcl::mathfunc::max {*}$apertures]}] \
+    [expr {1e12 * [lindex $apertures 16]}]]
+puts [format "dynamic: drawn latch at node 4 samples %.0f ps after CLK at the slices, the schematic latches %.0f ps;\
+    node pole %.0f ps from node 4's phase at 23 MHz, %.0f ps from its bandwidth" \
+    [expr {1e12 * [dict get $summary drawn_aperture]}] \
+    [expr {1e12 * [tcl::mathop::+ {*}[dict get $summary schematic_apertures]] / 36.0}] \
+    [expr {1e12 * [dict get $summary node_tau]}] \
+    [expr {1e12 / (2.0 * acos(-1) * [dict get $summary node_bandwidth])}]]
 puts [format "dynamic: %.3f MHz sine, %d strobes, CLK edges within %.1f ps of the fitted period,\
     %s transient timepoints, ngspice %.1f s and model %.1f s of CPU" [expr {$frequency / 1e6}] \
     $samples [expr {1e12 * [dict get $transistors jitter]}] $timepoints $transistor_cpu $model_cpu]

@@ -446,32 +446,58 @@ moves. These 60 stay in the testbench as listed misses.
 The dynamic bench (``make -j2 dynamic``) compares the thresholds of slice
 4's four latches on the rising and falling slopes of a full-scale 23 MHz
 sine, transistors (slices 3 to 5 with preamp 6, extracted, nominal) against
-the model, each side's mean removed. The first model decided on its latch
-input at the rising clock edge and used the latch delay only to judge
-whether a decision resolved in time. Its half-differences were 2.8 to
-3.4 LSB where the transistors' were -0.33 to +0.36 LSB, a common lag of
-3.30 LSB at ss, -40 C and 3.29 LSB at 85 C. Node 4 lags the input by about
-1.1 ns, and the transistor StrongARM latches decide on their input about
-1.1 ns after CLK crosses its midpoint, so their thresholds hardly depend on
-the slope. The model's testbench also held its input for 125 ps steps.
+the model, each side's mean removed. A lag of the model behind the
+transistors shows as a half-difference between the slopes common to every
+latch. Four attempts were made; the fourth met the check.
 
-The latch deck now bisects, for every latch, the time at which a ramp
-through its threshold with a 23 MHz sine's slope flips the decision, and
-the model decides on its input that long after the edge, with the input
-updated before every model step. The characterised instants are 0.17 to
-0.23 ns, and the lag fell to 1.94 and 1.89 LSB. The instant depends on the
-clock edge at the latch's clock pin: the latch deck's buffers give a
-10 to 90% rise of about 90 ps, while the slices in the dynamic bench get
-about 1.0 ns at 85 C and 1.1 ns at -40 C from one clkbuf_4. The latch deck
-must be driven with the edge that the converter's latches see. That is not
-built, and the check is listed in the pending list.
+1. The first model decided on its latch input at the rising clock edge and
+   used the latch delay only to judge whether a decision resolved in time.
+   Its half-differences were 2.8 to 3.4 LSB where the transistors' were
+   -0.33 to +0.36 LSB, a common lag of 3.30 LSB at ss, -40 C and 3.29 LSB
+   at 85 C. The model's testbench also held its input for 125 ps steps.
+2. The latch deck was made to bisect, for every latch, the time at which a
+   ramp through its threshold with a 23 MHz sine's slope flips the
+   decision, and the model to decide on its input that long after the
+   edge, with the input updated before every model step. The instants came
+   out at 0.17 to 0.23 ns, and the lag fell to 1.94 and 1.89 LSB.
+3. The latch deck's four clkbuf_4 gave its latches a 10 to 90% rise of
+   about 90 ps, while the slices get about 1.1 ns at ss, -40 C. The deck
+   now clocks its latches as the benches clock the macro: one clkbuf_8
+   into the 36 latches, the link's three dummies and nine slices' drawn
+   clock wiring (37 fF a slice, the extracted capacitors on the slice's
+   CLK, taken to ground). Its rise matched the slices' to 3 ps (1112 ps
+   against 1109 ps at -40 C, 960 ps against 953 ps at 85 C), but the lag
+   only fell to 1.51 and 1.59 LSB: the edge was not the cause.
+4. Two scratch copies of the dynamic deck at ss, -40 C, run for 300
+   strobes with node 4 saved, found the cause. With the extracted slices,
+   node 4 lagged the input by 1.07 ns and its latch decided on node 4 as
+   it stood 1.13 ns after CLK at the slices; with the slices' schematic,
+   the same latch decided on node 4 at about 0.4 ns, as the schematic
+   latch deck had it (0.36 ns). The drawn latch's own parasitics make it
+   sample about 0.75 ns later than the schematic latch. The model also
+   took its one pole from node 4's bandwidth (0.87 ns), which leaves out
+   the gate node's pole, so its node lagged 0.2 ns short.
 
-The same runs showed the middle tap's delay at 53 ps at 85 C against 145 to
-150 ps for the outer taps. Its share of nodes 4 and 5 had been taken at its
-own threshold, where both preamps have nearly the same gain, and came out at
--1.36. The shares are now taken at node 2's threshold, where the two gains
-differ, and a share outside 0 to 1 fails the run. The middle tap's delay is
-now 188 ps at 85 C and 178 ps at -40 C.
+The model bench now times the drawn latch in its place: with the clock
+running, it bisects node 4's threshold in the extracted slices, then the
+time at which a ramp at a full-scale sine's slope, starting 0.3 V below,
+must cross it to be decided 1, and takes the instant after CLK at the
+slices at which node 4 crosses its static value on that ramp. Each of the
+36 schematic latches keeps its own difference from the schematic mean, and
+the drawn instant sets the mean. The model's pole is set to give node 4 its
+phase at 23 MHz in the extracted slices (1.03 ns at -40 C, against 0.87 ns
+from the bandwidth). The dynamic bench then gave a drawn instant of 1.15 ns
+at -40 C and 1.13 ns at 85 C, and a worst error of -0.107 LSB at -40 C and
+-0.163 LSB at 85 C against 0.25 LSB; the spread between latches agrees to
+0.10 and 0.15 LSB.
+
+The runs of the second attempt showed the middle tap's delay at 53 ps at
+85 C against 145 to 150 ps for the outer taps. Its share of nodes 4 and 5
+had been taken at its own threshold, where both preamps have nearly the
+same gain, and came out at -1.36. The shares are now taken at node 2's
+threshold, where the two gains differ, and a share outside 0 to 1 fails the
+run. In those runs the middle tap's delay then came out at 188 ps at 85 C
+and 178 ps at -40 C.
 
 1.22 CI time with the model, agreement and flow benches
 -------------------------------------------------------

@@ -126,7 +126,8 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        against 0.3 mV, so the check is missed. The bench holds the whole
        core, and the figure is the rounding of the trim to one code of
        about 3 mV. The search first ended on the code below the null and
-       printed 1.45 mV; the half-unit source now rounds. Section 4.6.
+       printed 1.45 mV; the half-unit source now rounds. Section 4.6. The
+       latest run, with the group finish, is in R15's row.
    * - R8 Ramp CPU time
      - About 8,000 unknowns at 300 to 500 timepoints a cycle over 347
        cycles take 25 to 40 minutes a run. A planted fault on a
@@ -219,8 +220,13 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - The offset bench holds the whole core, so no node has a truncated
        network.
      - offset bench without mismatch, under 0.3 mV.
-     - Not met: 1.28 mV at node 2 at tt without mismatch, the rounding of
-       every preamp to one trim code, and listed. Slices 2 to 6 alone,
+     - Not met, and listed. With the group finish, the whole core without
+       mismatch put node 0 at 2.16 mV, node 2 at 0.16 mV and node 4 at
+       -0.34 mV at tt (``signoff sim signoff/decflash.toml offset --corner
+       tt --samples 0``, extracted slices), every code at 13 or 14 where a
+       network without offset would end near 16; the common offset behind
+       that is not yet found. Before the group finish node 2 sat at
+       1.28 mV, the rounding of every preamp to one trim code. Slices 2 to 6 alone,
        symmetric about node 4, put the thresholds at
        codes 15 and 16 at +1.45 and -1.52 mV, a midpoint of -0.03 mV. A
        truncated end network (slices 7, 8, 0, 1, 2) put node 0 about 2 mV
@@ -253,16 +259,19 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        model at the same corner, a full-scale 22.998 MHz sine over 1,024
        samples, each of slice 4's latches' thresholds on rising and falling
        slopes, compared after removing each side's mean.
-     - Not met. The first model sampled its latches at the clock edge and
-       lagged the transistors by a common 3.30 LSB at ss, -40 C and
-       3.29 LSB at 85 C. With each latch's sampling instant characterised
-       (0.17 to 0.23 ns), it still lags by 1.94 and 1.89 LSB, because the
-       latch deck's clock edge is about ten times faster than the one the
-       slices get. The spread between latches agrees to 0.14 and 0.18 LSB.
-       A lag common to every latch only moves the sampling instant, and the
-       SNDR row is met, but the check is listed in the pending list
-       (design notes, 1.21). R10's run confirms the original case (1.11 to
-       1.17 LSB at 2 ns, ss, 85 C).
+     - Met after four attempts (design notes, 1.21). The first model
+       sampled its latches at the clock edge and lagged the transistors by
+       a common 3.30 LSB at ss, -40 C and 3.29 LSB at 85 C; a characterised
+       sampling instant left 1.94 and 1.89 LSB, and the converter's clock
+       edge in the latch deck 1.51 and 1.59 LSB. Scratch runs with node 4
+       saved showed the cause: the drawn latch samples 1.13 ns after CLK,
+       the schematic latch 0.4 ns, and the model's pole from the bandwidth
+       put node 4's lag 0.2 ns short. With the drawn latch timed in the
+       extracted slices and the pole set from node 4's phase at 23 MHz,
+       the worst error is -0.107 LSB at -40 C and -0.163 LSB at 85 C
+       against 0.25 LSB (``make -j2 dynamic``, model, extracted slices).
+       R10's run confirms the original case (1.11 to 1.17 LSB at 2 ns,
+       ss, 85 C).
    * - R18 Interpolation error
      - A truncated probe put slice 4's thresholds up to 0.2 LSB from a
        linear solve of its network, against a 0.05 LSB budget.

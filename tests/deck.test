@@ -92,4 +92,24 @@ test deck-3.2 {an error line in the log fails} -body {
     decflash::spice_batch [file dirname $deck] $deck [file rootname $deck].log
 } -returnCodes error -match glob -result {ngspice*}
 
+test deck-3.3 {a clean log passes the error check} -body {
+    set path [file join [temporaryDirectory] spice_batch clean.log]
+    set channel [open $path w]
+    puts $channel "Circuit: divider\nv(b) = 7.5e-01"
+    close $channel
+    decflash::spice_log_errors $path
+} -result {}
+
+test deck-3.4 {an error line in a log written beside the bench fails} -body {
+    set path [file join [temporaryDirectory] spice_batch error.log]
+    set channel [open $path w]
+    puts $channel "Circuit: ramp\nError: no such vector ramp\n"
+    close $channel
+    decflash::spice_log_errors $path
+} -returnCodes error -match glob -result {ngspice: Error: no such vector ramp, see *}
+
+test deck-3.5 {a log that is not there fails} -body {
+    decflash::spice_log_errors [file join [temporaryDirectory] spice_batch nolog.log]
+} -returnCodes error -match glob -result {couldn't open*}
+
 cleanupTests

@@ -389,4 +389,42 @@ test table_times-2.2 {time that stands still fails} -body {
     decflash::table_times {time {0 1e-9 1e-9} clk {0 1 0}} clk
 } -returnCodes error -result {time does not increase at 1e-9}
 
+# ---------------------------------------------------------------------------
+# Clock edges
+# ---------------------------------------------------------------------------
+
+# A 1.8 V clock that rises linearly over 2 ns from 10 ns, after a falling
+# edge from 4 to 5 ns: 10%, 50% and 90% at 10.2, 11.0 and 11.8 ns.
+proc clock_wave {} {
+    set times {0 4e-9 5e-9 10e-9 12e-9 15e-9}
+    set values {1.8 1.8 0.0 0.0 1.8 1.8}
+    list $times $values
+}
+
+test edge-times-known {a linear rise gives its 10, 50 and 90% times} -body {
+    lassign [clock_wave] times values
+    set edge [decflash::edge_times $times $values 1.8 0.0]
+    lmap key {low middle high} {format %.2f [expr {1e9 * [dict get $edge $key]}]}
+} -result {10.20 11.00 11.80}
+
+test edge-times-supply {half the supply moves every mark to the lower half of the rise} -body {
+    lassign [clock_wave] times values
+    set edge [decflash::edge_times $times $values 0.9 0.0]
+    lmap key {low middle high} {format %.2f [expr {1e9 * [dict get $edge $key]}]}
+} -result {10.10 10.50 10.90}
+
+test edge-times-falling {a falling edge only gives no rise} -body {
+    decflash::edge_times {0 4e-9 5e-9} {1.8 1.8 0.0} 1.8 0.0
+} -returnCodes error -match glob -result {no rise through 10% *}
+
+test edge-times-after {an edge before the time given is not taken} -body {
+    lassign [clock_wave] times values
+    decflash::edge_times $times $values 1.8 11.5e-9
+} -returnCodes error -match glob -result {no rise through 10% *}
+
+test edge-times-supply-garbled {a supply that is not positive} -body {
+    lassign [clock_wave] times values
+    decflash::edge_times $times $values 0 0.0
+} -returnCodes error -result {supply '0' is not positive}
+
 cleanupTests

@@ -201,9 +201,133 @@ test apertures-before-clock {a crossing before the latch's clock pin edge} -body
     decflash::model::Apertures [lrepeat 36 0.2e-9] {300e-12 310e-12 320e-12 330e-12}
 } -returnCodes error -match glob -result {latch 0 samples 0.1 ns before CLK at its pin}
 
-test apertures-short {three clock pins} -body {
-    decflash::model::Apertures [lrepeat 36 1e-9] {300e-12 310e-12 320e-12}
-} -returnCodes error -match glob -result {*and 3 pin delays*}
+test apertures-one-buffer {one buffer for every latch, as the latch deck has it} -body {
+    set crossings {}
+    for {set k 0} {$k < 36} {incr k} {
+        lappend crossings [expr {1.3e-9 + $k * 1e-12}]
+    }
+    set apertures [decflash::model::Apertures $crossings {600e-12}]
+    lmap k {0 17 35} {format %.0f [expr {1e12 * [lindex $apertures $k]}]}
+} -result {700 717 735}
+
+test apertures-short {five clock pins share 36 latches unevenly} -body {
+    decflash::model::Apertures [lrepeat 36 1e-9] {300e-12 310e-12 320e-12 330e-12 340e-12}
+} -returnCodes error -match glob -result {*and 5 pin delays*}
+
+test apertures-none {no clock pin} -body {
+    decflash::model::Apertures [lrepeat 36 1e-9] {}
+} -returnCodes error -match glob -result {*and 0 pin delays*}
+
+# One pole of 1 ns at 23 MHz: the response 1 / (1 + j w tau).
+test phase-tau-known {one pole's phase gives its time constant} -body {
+    set w [expr {2.0 * acos(-1) * 23e6}]
+    set d [expr {1.0 + ($w * 1e-9) ** 2}]
+    format %.4f [expr {1e9 * [decflash::model::PhaseTau [expr {4.0 / $d}] [expr {-4.0 * $w * 1e-9 / $d}] 23e6]}]
+} -result {1.0000}
+
+test phase-tau-two-poles {poles of 0.85 and 0.17 ns lag a 23 MHz sine by about their sum} -body {
+    set w [expr {2.0 * acos(-1) * 23e6}]
+    set phase [expr {-atan($w * 0.85e-9) - atan($w * 0.17e-9)}]
+    format %.2f [expr {1e9 * [decflash::model::PhaseTau [expr {cos($phase)}] [expr {sin($phase)}] 23e6]}]
+} -result {1.02}
+
+test phase-tau-lead {a response that leads is no pole} -body {
+    decflash::model::PhaseTau 1.0 0.1 23e6
+} -returnCodes error -match glob -result {node phase 0.09967 rad *}
+
+test phase-tau-inverted {an inverted node lags by more than a quarter period} -body {
+    decflash::model::PhaseTau -1.0 -0.1 23e6
+} -returnCodes error -match glob -result {node phase -3.042 rad *}
+
+test phase-tau-garbled {a part that is not a number} -body {
+    decflash::model::PhaseTau 1.0 nan0 23e6
+} -returnCodes error -result {imaginary part 'nan0' is not a number}
+
+# The drawn latch's instant moves every schematic latch by its difference
+# from their mean, 0.3 ns here.
+test drawn-apertures-known {each latch keeps its own spread about the drawn instant} -body {
+    set schematic [lrepeat 36 0.3e-9]
+    lset schematic 0 0.2e-9
+    lset schematic 35 0.4e-9
+    set apertures [decflash::model::drawn_apertures $schematic 1.1e-9]
+    lmap k {0 1 35} {format %.0f [expr {1e12 * [lindex $apertures $k]}]}
+} -result {1000 1100 1200}
+
+test drawn-apertures-count {35 schematic apertures} -body {
+    decflash::model::drawn_apertures [lrepeat 35 0.3e-9] 1.1e-9
+} -returnCodes error -result {35 schematic apertures, not 36}
+
+test drawn-apertures-negative {a drawn instant before the clock} -body {
+    decflash::model::drawn_apertures [lrepeat 36 0.3e-9] -0.1e-9
+} -returnCodes error -result {drawn aperture '-0.1e-9' is not a positive time}
+
+test drawn-deck-text {the parked clock and the plain input become a running clock and a ramp} -body {
+    set text "* slices\nVINPS     INPS   0      dc {vcm} ac 0.5\nVCLK      CLKS   0      0\nXCLK CLKS VSS VSS VDD VDD CLK x\n"
+    set lines [split [decflash::model::DrawnDeckText $text] \n]
+    list [lindex $lines 1] [lindex $lines 2] [lindex $lines 3]
+} -result {{VINPS     INPS0  0      dc {vcm}} {VRAMP     INPS   INPS0  pulse(0 0 0 10p 10p 1 2)} {VCLK      CLKS   0      pulse(0 {vdd} 9.95e-09 100p 100p 9.9e-09 2e-08)}}
+
+test drawn-deck-text-missing {a deck without the parked clock} -body {
+    decflash::model::DrawnDeckText "VINPS     INPS   0      dc {vcm} ac 0.5\n"
+} -returnCodes error -match glob -result {model_slices.inc has 0 lines like *VCLK*}
+
+test drawn-deck-text-twice {a deck with two inputs} -body {
+    decflash::model::DrawnDeckText "VCLK CLKS 0 0\nVINPS INPS 0 dc {vcm} ac 0.5\nVINPS INPS 0 dc {vcm} ac 0.5\n"
+} -returnCodes error -match glob -result {model_slices.inc has 2 lines like *VINPS*}
+
+# The drawn slice's clock wiring: capacitors on CLK inside decflash_slice,
+# either terminal, a continuation line; one on CLK in another subcircuit
+# and one between two other nets are not counted.
+proc wiring_case {name text} {
+    file mkdir $::scratch
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+set wiring_netlist {* extracted
+.subckt decflash_slice VDD VSS VINP VINN CLK Q0
+X1 a CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+C1 CLK Q0 1.5e-15
+C2 VDD CLK 2.5e-16
+C3
++ CLK VSS 3e-15
+C4 Q0 VSS 9e-15
+.ends
+.subckt decflash_bias VDD VSS CLK
+C9 CLK VSS 1e-12
+.ends
+}
+
+test clock-wiring-known {capacitors on CLK inside the drawn slice only} -body {
+    set path [wiring_case wiring_known.spice $wiring_netlist]
+    format %.3e [decflash::model::clock_wiring $path]
+} -result {4.750e-15}
+
+test clock-wiring-no-slice {a netlist without the drawn slice} -body {
+    set path [wiring_case wiring_none.spice ".subckt decflash_bias VDD VSS CLK\nC9 CLK VSS 1e-12\n.ends\n"]
+    decflash::model::clock_wiring $path
+} -returnCodes error -match glob -result {*holds no decflash_slice subcircuit}
+
+test clock-wiring-schematic {a slice with no capacitor on CLK} -body {
+    set path [wiring_case wiring_schematic.spice ".subckt decflash_slice VDD CLK Q0\nC4 Q0 VDD 1e-15\n.ends\n"]
+    decflash::model::clock_wiring $path
+} -returnCodes error -match glob -result {*no capacitor on the drawn slice's CLK}
+
+test clock-wiring-garbled {a capacitor value that is not a number} -body {
+    set path [wiring_case wiring_garbled.spice ".subckt decflash_slice VDD CLK Q0\nC1 CLK Q0 1.5x\n.ends\n"]
+    decflash::model::clock_wiring $path
+} -returnCodes error -match glob -result {*capacitor C1 has the value '1.5x'}
+
+test clock-wiring-unended {a slice subcircuit that never ends} -body {
+    set path [wiring_case wiring_open.spice ".subckt decflash_slice VDD CLK Q0\nC1 CLK Q0 1e-15\n"]
+    decflash::model::clock_wiring $path
+} -returnCodes error -match glob -result {*decflash_slice has no .ends}
+
+test clock-wiring-missing {a netlist file that is not there} -body {
+    decflash::model::clock_wiring [file join $scratch nofile.spice]
+} -returnCodes error -match glob -result {*no such file*}
 
 # Taps 150 ps behind an even mix of two equal nodes, and behind 0.7 of
 # node 4 and 0.3 of a different node 5. The mix of the second is 0.45 - 0.05j.

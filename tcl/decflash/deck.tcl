@@ -58,11 +58,17 @@ proc ::decflash::converter_deck {text root header netlist {edits {}}} {
 # Runs ngspice on deck in folder, its output in log. A non-zero exit or any
 # error line in the log fails.
 proc ::decflash::spice_batch {folder deck log} {
-    variable spice_errors
     if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh \
             $folder $deck $log} message]} {
         return -code error "ngspice failed ($message), see $log"
     }
+    spice_log_errors $log
+}
+
+# Fails on the first line of an ngspice log that reports an error, or on a
+# log that is not there.
+proc ::decflash::spice_log_errors {log} {
+    variable spice_errors
     set channel [open $log r]
     set text [read $channel]
     close $channel

@@ -39,6 +39,34 @@ proc ::decflash::crossings {times values level direction} {
     return $result
 }
 
+# The first rising edge of a clock after the time after: the times at which
+# it crosses 10%, 50% and 90% of vdd, each after the one before, as a dict
+# with keys low, middle and high. An edge that does not rise through all
+# three fails.
+proc ::decflash::edge_times {times values vdd after} {
+    if {!($vdd > 0)} {
+        return -code error "supply '$vdd' is not positive"
+    }
+    set result [dict create]
+    set from $after
+    foreach key {low middle high} fraction {0.1 0.5 0.9} {
+        set found {}
+        foreach time [crossings $times $values [expr {$fraction * $vdd}] rising] {
+            if {$time > $from} {
+                set found $time
+                break
+            }
+        }
+        if {$found eq ""} {
+            return -code error [format "no rise through %.0f%% of %g V after %.6g s" \
+                [expr {100 * $fraction}] $vdd $from]
+        }
+        dict set result $key $found
+        set from $found
+    }
+    return $result
+}
+
 proc ::decflash::median {values} {
     set count [llength $values]
     if {$count == 0} {

@@ -4,7 +4,8 @@
 
 namespace eval ::decflash::model {
     namespace export characterise compile simulate read_record read_trim record_codes \
-        sine_sndr sine_histogram_transitions write_parameters regeneration_fit
+        sine_sndr sine_histogram_transitions write_parameters regeneration_fit \
+        clock_wiring
 
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
@@ -36,6 +37,23 @@ namespace eval ::decflash::model {
 
     # frequency of the tap delays, the SNDR row's input
     variable delay_frequency 23e6
+
+    # The latches' clock as the benches give the macro's CLK pin: one kit
+    # clkbuf_8 into the 36 slice latches, the link's 3 dummies and the drawn
+    # clock wiring of nine slices. A latch's sampling instant after the
+    # midpoint of its clock edge grows with the edge's rise time.
+    variable clock_cell    sky130_fd_sc_hd__clkbuf_8
+    variable clock_dummies 3
+    variable clock_slices  9
+
+    # The drawn latch, timed in its place at node 4 of the extracted slices:
+    # the input ramps through node 4's threshold at a full-scale sine's
+    # slope from drawn_span below it, far enough for the node to reach its
+    # steady lag, and the crossing time is bisected within drawn_bracket of
+    # the clock source's edge.
+    variable drawn_bracket  {-1e-9 6e-9}
+    variable drawn_halvings 9
+    variable drawn_span     0.6
 }
 
 # ---------------------------------------------------------------------------
@@ -611,6 +629,15 @@ proc ::decflash::model::SliceDeck {folder environment} {
     append body "let node_bandwidth = node_f3db\nprint node_bandwidth\n"
     lappend names node_bandwidth
 
+    # Node 4's phase at the test frequency at its own threshold. The node
+    # has the load pole and the gate-node pole; the model's one pole is set
+    # to give the node its phase there, so that the node lags a 23 MHz sine
+    # as the transistors do. The bandwidth above would put the lag about
+    # 0.16 ns short at ss, -40 C.
+    append body "ac lin 1 $f $f\nlet h4_0 = v(outp4) - v(outn4)\n"
+    append body "let h4_0_re = real(h4_0)\nlet h4_0_im = imag(h4_0)\nprint h4_0_re h4_0_im\n"
+    lappend names h4_0_re h4_0_im
+
     # Each tap's share of nodes 4 and 5 comes from the low-frequency
     # response at node 2's threshold, where the two preamps' gains differ
     # well. At the middle tap's own threshold the two gains are nearly
@@ -669,7 +696,28 @@ proc ::decflash::model::SliceDeck {folder environment} {
         }
         dict set values tap_delay_$j [TapDelay [dict get $values tap_share_$j] {*}$responses $f]
     }
+    dict set values node_tau [PhaseTau [dict get $values h4_0_re] [dict get $values h4_0_im] $f]
     return $values
+}
+
+# The time constant of one pole with the phase of the response re + j im at
+# frequency: tan(-phase) / (2 pi frequency). A response that does not lag,
+# or lags by a quarter period or more, fails.
+proc ::decflash::model::PhaseTau {re im frequency} {
+    foreach {name value} [list real $re imaginary $im frequency $frequency] {
+        if {![string is double -strict $value]} {
+            return -code error "$name part '$value' is not a number"
+        }
+    }
+    if {!($frequency > 0)} {
+        return -code error "frequency $frequency is not positive"
+    }
+    set phase [expr {atan2($im, $re)}]
+    if {!($phase < 0 && $phase > -acos(-1) / 2.0)} {
+        return -code error [format "node phase %.4g rad at %.4g Hz is not a lag of one pole" \
+            $phase $frequency]
+    }
+    expr {tan(-$phase) / (2.0 * acos(-1) * $frequency)}
 }
 
 # Lag of a tap behind share of node 4 and the rest of node 5, from the three
@@ -699,32 +747,273 @@ proc ::decflash::model::TapDelay {share node4 node5 tap frequency} {
 }
 
 # ---------------------------------------------------------------------------
+# The drawn latch at node 4 (extracted slices, transient)
+# ---------------------------------------------------------------------------
+
+# The slice deck's text with its clock running as the dynamic bench runs it
+# and a ramp source in series with the input. Each replaced line must be
+# there once.
+proc ::decflash::model::DrawnDeckText {text} {
+    variable period
+    variable first_edge
+    foreach {pattern replacement} [list \
+            {^VCLK\s+CLKS\s+0\s+0\s*$} \
+            [format "VCLK      CLKS   0      pulse(0 {vdd} %.6g 100p 100p %.6g %.6g)" \
+                [expr {$first_edge - 50e-12}] [expr {$period / 2.0 - 100e-12}] $period] \
+            {^VINPS\s+INPS\s+0\s+dc \{vcm\} ac 0\.5\s*$} \
+            "VINPS     INPS0  0      dc {vcm}\nVRAMP     INPS   INPS0  pulse(0 0 0 10p 10p 1 2)"] {
+        set count [regexp -all -line -- $pattern $text]
+        if {$count != 1} {
+            return -code error "model_slices.inc has $count lines like '$pattern', not one"
+        }
+        regsub -line -- $pattern $text $replacement text
+    }
+    return $text
+}
+
+# Bisects node 4's threshold with the clock running, then the time at which
+# a ramp at the input's slope through it must cross to be decided 1. The
+# drawn latch's aperture is the time after CLK's midpoint at the slices at
+# which node 4, on the last ramp, crosses the value it had at the static
+# threshold. Returns aperture, node_threshold, clock_rise and cpu.
+proc ::decflash::model::DrawnLatch {folder environment slope} {
+    variable root
+    variable period
+    variable first_edge
+    variable latch_bracket
+    variable latch_halvings
+    variable drawn_bracket
+    variable drawn_halvings
+    variable drawn_span
+    if {!($slope > 0)} {
+        return -code error "input slope '$slope' is not positive"
+    }
+    set vdd [dict get $environment vdd]
+    set vcm [dict get $environment vcm]
+    set channel [open [file join $root benches model_slices.inc] r]
+    set text [read $channel]
+    close $channel
+    set deck [file join $folder model_drawn.sp]
+    WriteDeck $deck "model characterisation, the drawn latch at node 4" \
+        [list [dict get $environment header] [dict get $environment netlist]] \
+        "[DrawnDeckText $text]\n.options klu"
+
+    set spice [decflash::spice_open $folder [file join $folder model_drawn.log] 600]
+    set status [catch {
+        decflash::spice_send $spice [list "source $deck" "save v(q40) v(clk) v(outp4) v(outn4)" \
+            "set num_threads=1" "option reltol=1e-4"]
+        set cycle -1
+        # The input base is set 1 ns into the precharge phase, as the latch
+        # deck does it; a ramp's alter takes effect with it.
+        set decide {{input {extra {}}} {
+            upvar 1 spice spice cycle cycle vcm vcm vdd vdd
+            incr cycle
+            set pause [expr {$::decflash::model::first_edge + $cycle * $::decflash::model::period \
+                + $::decflash::model::read_delay}]
+            set commands [list [format "alter vinps dc = %.9g" [expr {$vcm + $input / 2.0}]] {*}$extra \
+                "delete all" [format "stop when time > %.6e" $pause] \
+                [expr {$cycle == 0 ? "tran 1n [expr {$::decflash::model::period * 64}]" : "resume"}] \
+                "let n = length(time)" "let level = v(q40)\[n-1\]" \
+                "let node = v(outp4)\[n-1\] - v(outn4)\[n-1\]" "print level node"]
+            set values [decflash::parse_print [decflash::spice_send $spice $commands] {level node}]
+            list [decflash::logic_level [dict get $values level] $vdd] [dict get $values node]
+        }}
+
+        # settle, bracket, halvings
+        apply $decide 0.0
+        apply $decide 0.0
+        set low [expr {-$latch_bracket}]
+        set high $latch_bracket
+        if {[lindex [apply $decide $high] 0] != 1 || [lindex [apply $decide $low] 0] != 0} {
+            error "node 4's latch does not switch within ±[expr {1e3 * $latch_bracket}] mV"
+        }
+        for {set step 0} {$step < $latch_halvings} {incr step} {
+            set middle [expr {($low + $high) / 2.0}]
+            if {[lindex [apply $decide $middle] 0]} {
+                set high $middle
+            } else {
+                set low $middle
+            }
+        }
+        set threshold [expr {($low + $high) / 2.0}]
+        set node_threshold [lindex [apply $decide $threshold] 1]
+
+        # ramps
+        set rise [expr {$drawn_span / $slope}]
+        set base [expr {$threshold - $drawn_span / 2.0}]
+        lassign $drawn_bracket early late
+        set tries [list $early $late]
+        set edges {}
+        for {set step 0} {$step < $drawn_halvings + 2} {incr step} {
+            set time [expr {$step < 2 ? [lindex $tries $step] : ($early + $late) / 2.0}]
+            set edge [expr {$first_edge + ($cycle + 1) * $period}]
+            set start [expr {$edge + $time - $rise / 2.0}]
+            set width [expr {max(0.0, $edge + 0.45 * $period - $start - $rise)}]
+            set ramp [format "alter @vramp\[pulse\] = \[ 0 %.6g %.9e %.6g 10p %.6g 1 \]" \
+                [expr {$drawn_span / 2.0}] $start $rise $width]
+            set level [lindex [apply $decide $base [list $ramp]] 0]
+            if {$step == 0 && $level != 1} {
+                error "node 4's latch decides 0 on a ramp through its threshold\
+                    [expr {1e9 * $early}] ns after the clock"
+            }
+            if {$step == 1 && $level != 0} {
+                error "node 4's latch decides 1 on a ramp through its threshold\
+                    [expr {1e9 * $late}] ns after the clock"
+            }
+            if {$step >= 2} {
+                if {$level} {
+                    set early $time
+                } else {
+                    set late $time
+                }
+            }
+            lappend edges $edge
+        }
+
+        # node 4 and CLK on the last ramp
+        set waves [file join $folder model_drawn.dat]
+        decflash::spice_send $spice [list "set wr_singlescale" \
+            "wrdata $waves v(clk) v(outp4) v(outn4)"]
+        set columns [ReadColumns $waves 4]
+        set times [lindex $columns 0]
+        set node [lmap p [lindex $columns 2] n [lindex $columns 3] {expr {$p - $n}}]
+        set edge [lindex $edges end]
+        set clock [decflash::edge_times $times [lindex $columns 1] $vdd [expr {$edge - $period / 4.0}]]
+        set crossing {}
+        foreach t [decflash::crossings $times $node $node_threshold rising] {
+            if {$t > $edge - $period / 2.0} {
+                set crossing $t
+                break
+            }
+        }
+        if {$crossing eq "" || $crossing > $edge + $period / 2.0} {
+            error "node 4 does not cross [format %.4g $node_threshold] V on the last ramp"
+        }
+        set aperture [expr {$crossing - [dict get $clock middle]}]
+        set cpu [decflash::cpu_seconds [pid $spice] self]
+    } message options]
+    decflash::spice_close $spice
+    if {$status} {
+        return -options $options $message
+    }
+    dict create aperture $aperture node_threshold $node_threshold threshold $threshold \
+        clock_rise [expr {[dict get $clock high] - [dict get $clock low]}] cpu $cpu
+}
+
+# Apertures of the 36 latches: each schematic latch's own instant, moved by
+# the difference between the drawn latch's instant at node 4 and the mean
+# of the schematic latches'. The drawn parasitics move every latch alike;
+# mismatch moves each.
+proc ::decflash::model::drawn_apertures {schematic drawn} {
+    variable latches
+    if {[llength $schematic] != $latches} {
+        return -code error "[llength $schematic] schematic apertures, not $latches"
+    }
+    if {![string is double -strict $drawn] || !($drawn > 0)} {
+        return -code error "drawn aperture '$drawn' is not a positive time"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$schematic] / double($latches)}]
+    lmap aperture $schematic {expr {$aperture - $mean + $drawn}}
+}
+
+# ---------------------------------------------------------------------------
 # Latches (schematic, transient in one interactive session)
 # ---------------------------------------------------------------------------
+
+# Capacitance on the CLK pin of the drawn slice, in farads: the sum of the
+# extracted capacitors inside the decflash_slice subcircuit of the netlist
+# file that have CLK as a terminal. Most of them couple to other nets of the
+# slice; the latch deck takes them to ground. A netlist with no drawn slice,
+# no capacitor on CLK or a value that is not a number fails.
+proc ::decflash::model::clock_wiring {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match {+*} $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set inside 0
+    set found 0
+    set total 0.0
+    set count 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq "decflash_slice"} {
+            if {"CLK" ni [lrange $words 2 end]} {
+                return -code error "$path: decflash_slice has no CLK pin"
+            }
+            set inside 1
+            set found 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {[string index $first 0] eq "c" && "CLK" in [lrange $words 1 2]} {
+            set value [lindex $words 3]
+            if {![string is double -strict $value] || $value < 0} {
+                return -code error "$path: capacitor [lindex $words 0] has the value '$value'"
+            }
+            set total [expr {$total + $value}]
+            incr count
+        }
+    }
+    if {!$found} {
+        return -code error "$path holds no decflash_slice subcircuit"
+    }
+    if {$inside} {
+        return -code error "$path: decflash_slice has no .ends"
+    }
+    if {$count == 0} {
+        return -code error "$path: no capacitor on the drawn slice's CLK"
+    }
+    return $total
+}
 
 proc ::decflash::model::LatchDeck {path environment common} {
     variable latches
     variable latch_source
     variable period
     variable first_edge
+    variable clock_cell
+    variable clock_dummies
+    variable clock_slices
     set vdd [dict get $environment vdd]
+    set wiring [expr {$clock_slices * [clock_wiring [dict get $environment netlist]]}]
     set lines {}
     lappend lines "VDD VDD 0 {vdd}" "VSS VSS 0 0"
     set rise 100e-12
     lappend lines [format "VCLK CLKS 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" \
         [expr {$first_edge - $rise / 2}] $rise $rise [expr {$period / 2 - $rise}] $period]
-    for {set buffer 0} {$buffer < 4} {incr buffer} {
-        lappend lines "XCLK$buffer CLKS VSS VSS VDD VDD CLK$buffer sky130_fd_sc_hd__clkbuf_4"
-    }
+    lappend lines "XCLK CLKS VSS VSS VDD VDD CLK0 $clock_cell" \
+        [format "CWIRE CLK0 0 %.6g" $wiring]
     for {set k 0} {$k < $latches} {incr k} {
-        set buffer [expr {$k / 9}]
         lappend lines "VLP$k SP$k 0 $common" "VLN$k SN$k 0 $common" \
             "VSTEP$k ST$k SP$k pulse(0 0 0 10p 10p 1 2)" \
             "RLP$k ST$k INP$k $latch_source" "RLN$k SN$k INN$k $latch_source" \
-            "XL$k VDD VSS INP$k INN$k CLK$buffer Q$k decflash_latch" \
+            "XL$k VDD VSS INP$k INN$k CLK0 Q$k decflash_latch" \
             "XLD$k Q$k VSS VSS VDD VDD QB$k sky130_fd_sc_hd__inv_1" "CLD$k Q$k 0 10f"
     }
-    WriteDeck $path "model characterisation, 36 latches" \
+    # the link's dummies, 5 mV apart so that they never sit undecided
+    lappend lines [format "VDP DP 0 %.9g" [expr {$common + 2.5e-3}]] \
+        [format "VDN DN 0 %.9g" [expr {$common - 2.5e-3}]]
+    for {set k 0} {$k < $clock_dummies} {incr k} {
+        lappend lines "XLDUM$k VDD VSS DP DN CLK0 QDUM$k decflash_latch"
+    }
+    WriteDeck $path "model characterisation, 36 latches on the converter's clock" \
         [list [dict get $environment header] [dict get $environment netlist]] [join $lines \n]
 }
 
@@ -751,7 +1040,7 @@ proc ::decflash::model::LatchSession {folder environment common slope} {
         for {set k 0} {$k < $latches} {incr k} {
             lappend saved v(q$k)
         }
-        lappend saved v(clk0) v(clk1) v(clk2) v(clk3)
+        lappend saved v(clk0)
         # At the default reltol the input pair's two nodes near 1.1 V carry
         # about a millivolt of solver error, which showed as a decision that
         # followed the one before by several millivolts at -40 C.
@@ -811,7 +1100,7 @@ proc ::decflash::model::LatchSession {folder environment common slope} {
 
         set waves [file join $folder model_latches.dat]
         decflash::spice_send $spice [list "set wr_singlescale" "wrdata $waves [join $saved]"]
-        set columns [ReadColumns $waves [expr {$latches + 5}]]
+        set columns [ReadColumns $waves [expr {$latches + 2}]]
         set delays [dict create]
         dict for {overdrive entry} $timed {
             lassign $entry edge rising
@@ -835,23 +1124,13 @@ proc ::decflash::model::LatchSession {folder environment common slope} {
             dict set delays $overdrive $values
         }
 
-        # clock pin edges of the last strobe, one buffer for nine latches
+        # the clock pins' edge of the last strobe: its midpoint after the
+        # source's, and its 10 to 90% rise
         set edge [dict get $aperture edge]
-        set pins {}
-        for {set buffer 0} {$buffer < 4} {incr buffer} {
-            set found {}
-            foreach time [decflash::crossings [lindex $columns 0] \
-                    [lindex $columns [expr {$latches + 1 + $buffer}]] [expr {$vdd / 2.0}] rising] {
-                if {$time > $edge - $period / 4.0} {
-                    set found $time
-                    break
-                }
-            }
-            if {$found eq ""} {
-                error "CLK$buffer shows no rising edge at [expr {1e9 * $edge}] ns"
-            }
-            lappend pins [expr {$found - $edge}]
-        }
+        set marks [decflash::edge_times [lindex $columns 0] [lindex $columns [expr {$latches + 1}]] \
+            $vdd [expr {$edge - $period / 4.0}]]
+        set pins [list [expr {[dict get $marks middle] - $edge}]]
+        set clock_rise [expr {[dict get $marks high] - [dict get $marks low]}]
         set apertures [Apertures [dict get $aperture crossings] $pins]
         set cpu [decflash::cpu_seconds [pid $spice] self]
     } message options]
@@ -859,7 +1138,8 @@ proc ::decflash::model::LatchSession {folder environment common slope} {
     if {$status} {
         return -options $options $message
     }
-    dict create thresholds $thresholds delays $delays apertures $apertures pin_delays $pins cpu $cpu
+    dict create thresholds $thresholds delays $delays apertures $apertures pin_delays $pins \
+        clock_rise $clock_rise cpu $cpu
 }
 
 # Each latch gets a rising ramp at slope from aperture_span below its
@@ -926,18 +1206,20 @@ proc ::decflash::model::ApertureRamps {spice cycle_name thresholds common vdd sl
 }
 
 # Apertures after CLK at each latch's pin: crossings are the latches' ramp
-# crossing times after the clock source's edge, pins the four buffers'
-# delays after it, each buffer driving nine latches in order.
+# crossing times after the clock source's edge, pins the clock buffers'
+# delays after it, the buffers sharing the latches equally and in order.
 proc ::decflash::model::Apertures {crossings pins} {
     variable latches
-    if {[llength $crossings] != $latches || [llength $pins] != 4} {
-        return -code error "[llength $crossings] crossing times and [llength $pins] pin delays,\
-            not $latches and 4"
+    set buffers [llength $pins]
+    if {[llength $crossings] != $latches || $buffers == 0 || $latches % $buffers != 0} {
+        return -code error "[llength $crossings] crossing times and $buffers pin delays,\
+            not $latches and a divisor of $latches"
     }
+    set share [expr {$latches / $buffers}]
     set result {}
     set k 0
     foreach time $crossings {
-        set aperture [expr {$time - [lindex $pins [expr {$k / 9}]]}]
+        set aperture [expr {$time - [lindex $pins [expr {$k / $share}]]}]
         if {!($aperture > 0)} {
             return -code error [format "latch %d samples %.4g ns before CLK at its pin" \
                 $k [expr {-1e9 * $aperture}]]
@@ -1002,13 +1284,15 @@ proc ::decflash::model::characterise {folder} {
     set slope [expr {2.0 * acos(-1) * $delay_frequency * $full_scale \
         * [lindex [dict get $parameters preamp_gain] 4]}]
     set latch [LatchSession $folder $environment $common $slope]
+    set drawn [DrawnLatch $folder $environment \
+        [expr {2.0 * acos(-1) * $delay_frequency * $full_scale}]]
 
-    # pole of every preamp from node 4's bandwidth with its real loads
+    # pole of every preamp from node 4's phase with its real loads
     set bandwidth [dict get $slices node_bandwidth]
     if {!($bandwidth > 0)} {
         return -code error "node bandwidth [format %.4g $bandwidth] Hz"
     }
-    set tau [expr {1.0 / (2.0 * acos(-1) * $bandwidth)}]
+    set tau [dict get $slices node_tau]
     dict set parameters preamp_tau [lrepeat 9 $tau]
     dict set parameters tap_delay [list 0.0 [dict get $slices tap_delay_1] \
         [dict get $slices tap_delay_2] [dict get $slices tap_delay_3]]
@@ -1016,7 +1300,8 @@ proc ::decflash::model::characterise {folder} {
     # Noise was taken on slice 4 alone, and every slice gets its figures by
     # tap position.
     dict set parameters latch_offset [dict get $latch thresholds]
-    dict set parameters latch_aperture [dict get $latch apertures]
+    set apertures [drawn_apertures [dict get $latch apertures] [dict get $drawn aperture]]
+    dict set parameters latch_aperture $apertures
     set noise {}
     for {set k 0} {$k < $latches} {incr k} {
         lappend noise [dict get $slices noise_[expr {$k % 4}]]
@@ -1036,8 +1321,11 @@ proc ::decflash::model::characterise {folder} {
         tap_delays [lrange [dict get $parameters tap_delay] 1 end] \
         latch_common_mode $common latch_delays $worst \
         latch_delay [dict get $fit delay] latch_regeneration [dict get $fit regeneration] \
-        latch_noise [lrange $noise 0 3] latch_apertures [dict get $latch apertures] \
-        clock_pin_delays [dict get $latch pin_delays] tap_shares [list \
+        latch_noise [lrange $noise 0 3] latch_apertures $apertures \
+        schematic_apertures [dict get $latch apertures] drawn_aperture [dict get $drawn aperture] \
+        drawn_clock_rise [dict get $drawn clock_rise] node_tau $tau \
+        clock_pin_delays [dict get $latch pin_delays] clock_rise [dict get $latch clock_rise] \
+        clock_wiring [clock_wiring [dict get $environment netlist]] tap_shares [list \
             [dict get $slices tap_share_1] [dict get $slices tap_share_2] \
             [dict get $slices tap_share_3]]]
     write_parameters [file join $folder model_parameters.txt] $parameters
