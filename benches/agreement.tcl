@@ -22,6 +22,12 @@ set ramp_deck  [file join $bench_folder ramp.sp]
 set cosim_lib  [file join $root build cosim decflash_cal_cosim.so]
 set core_deck  [file join $root spice core.spice]
 
+# The transistor ramp runs as two pieces side by side, each after its own
+# calibration, so that the bench ends in about half the time: at tt the
+# pieces took 1195 s of CPU against 1174 s for one ramp. The split falls
+# 0.525 LSB above zero, half way between two ideal transitions.
+set split_cycles 165
+
 # transition offsets printed for both halves, as the ramp prints them
 set end_latches {range_lo therm0 therm1 therm2 therm3 therm27 therm28 therm29 therm30 range_hi}
 
@@ -53,12 +59,12 @@ proc transistor_deck {text header netlist} {
     list $deck [dict create kind ramp cycles $cycles low $vlow high $vhigh]
 }
 
-# The transistor ramp runs in its own ngspice process while the model is
-# characterised and run beside it, so the bench takes two cores for the
-# model's few minutes and ends that much sooner. start_transistors returns
-# the pipe; finish_transistors waits for it, checks the log and reads the
-# ramp.
+# Each piece of the transistor ramp runs in its own ngspice process, in its
+# own folder, while the model is characterised and run beside them.
+# start_transistors returns the pipe; finish_transistors waits for it,
+# checks the log and reads the piece.
 proc start_transistors {folder deck} {
+    file mkdir $folder
     set path [file join $folder agreement_ramp.sp]
     set log [file join $folder agreement_ramp.log]
     set channel [open $path w]
@@ -137,22 +143,47 @@ if {[catch {transistor_deck $ramp_text $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST
 }
 lassign $built deck stimulus
 
+if {[catch {decflash::split_ramp $deck $split_cycles} pieces]} {
+    fail "ramp pieces: $pieces"
+}
+lassign $pieces lower_deck upper_deck split
+
 # Children's CPU counts once each is waited for: the model's runs end
-# inside run_model, the transistor ramp when its pipe is closed.
-if {[catch {start_transistors $folder $deck} pipe]} {
-    fail "transistors: $pipe"
+# inside run_model, each piece when its pipe is closed.
+set pipes {}
+foreach piece {lower upper} {
+    if {[catch {start_transistors [file join $folder $piece] [set ${piece}_deck]} pipe]} {
+        foreach started $pipes {
+            stop_transistors $started
+        }
+        fail "transistors, $piece piece: $pipe"
+    }
+    lappend pipes $pipe
 }
 if {[catch {run_model [file join $folder model] $stimulus} result]} {
-    stop_transistors $pipe
+    foreach pipe $pipes {
+        stop_transistors $pipe
+    }
     fail "model: $result"
 }
 lassign $result model_samples model_cpu
 set before [decflash::cpu_seconds [pid] children]
-if {[catch {finish_transistors $pipe $folder $vdd} transistor_samples]} {
+set found {}
+foreach piece {lower upper} pipe $pipes {
+    if {[catch {finish_transistors $pipe [file join $folder $piece] $vdd} samples]} {
+        foreach other $pipes {
+            stop_transistors $other
+        }
+        fail "transistors, $piece piece: $samples"
+    }
+    lappend found $samples
+}
+if {[catch {decflash::merge_ramp_samples {*}$found} transistor_samples]} {
     fail "transistors: $transistor_samples"
 }
 set transistor_cpu [expr {[decflash::cpu_seconds [pid] children] - $before}]
-puts [format "agreement: transistor ramp, ngspice %.0f s of CPU" $transistor_cpu]
+puts [format "agreement: transistor ramp in two pieces split at %.4f V, ngspice %.0f s of CPU" \
+    $split $transistor_cpu]
 puts [format "agreement: model characterisation and ramp, %.0f s of CPU" $model_cpu]
 
 # ---------------------------------------------------------------------------

@@ -515,3 +515,18 @@ ramps ran up to 35 minutes each under the heavier load. CI stays under 60
 minutes by less than two, far from the 30 it aims at. The offset bench's
 fifteen runs (213 minutes added up) and the six ramps (181) are the places
 to cut next.
+
+The clean-clone CI run of commit 516a70e, with nothing else running, took
+66.0 minutes, over the 60 allowed. Its offset and ramp runs were the same
+as in the run of 26cc9ef, yet took 1.3 and 1.2 times as long (280 and 225
+minutes added up): an offset run at tt used 730 s of CPU against about
+530 s before, so the machine gave each job less under the same load. The
+agreement bench started after 42 minutes and ran 21.6 minutes, nearly alone
+again. Its transistor ramp now runs as two pieces side by side, each after
+its own calibration (165 and 155 of the 320 cycles, split 0.525 LSB above
+zero, half way between two transitions), with the model's characterisation
+and ramp beside them. Run alone at tt (``signoff sim signoff/decflash.toml
+agreement --corner tt``), the two pieces took 1195 s of CPU against 1174 s
+for the single ramp, and the bench 10.5 minutes of wall time against 19.6,
+with the same figure (0.2153 LSB). The model bench's limit went from 10 to 20 minutes, since its longest
+run took 8.3 minutes in that CI run.

@@ -284,4 +284,59 @@ test compare-garbled "a transition that is not a number fails" -body {
     decflash::compare_transitions [thresholds] $transistors $lsb
 } -returnCodes error -result "transistors: transition 'nan' is not a number"
 
+# ---------------------------------------------------------------------------
+# The ramp in two pieces
+# ---------------------------------------------------------------------------
+
+set piece_text "* ramp\n.param ramp_on  = 1230n\n.param ramp_off = {ramp_on + 320*period}\n.param vlow     = -0.42\n.param vhigh    = 0.42\ntran 1n 8u\n"
+
+test split-ramp-known {165 of 320 cycles split a ramp of -0.42 to 0.42 V at 0.013125 V} -body {
+    lassign [decflash::split_ramp $piece_text 165] lower upper split
+    list [format %.6f $split] \
+        [regexp -all -inline -line {^\.param (?:vlow|vhigh|ramp_off).*$} $lower] \
+        [regexp -all -inline -line {^\.param (?:vlow|vhigh|ramp_off).*$} $upper]
+} -result {0.013125 {{.param ramp_off = {ramp_on + 165*period}} {.param vlow     = -0.42} {.param vhigh    = 0.013125}} {{.param ramp_off = {ramp_on + 155*period}} {.param vlow     = 0.013125} {.param vhigh    = 0.42}}}
+
+test split-ramp-falling {a falling ramp splits the same way} -body {
+    set text [string map {{= -0.42} {= 0.42} {= 0.42} {= -0.42}} $piece_text]
+    format %.6f [lindex [decflash::split_ramp $text 80] 2]
+} -result {0.210000}
+
+test split-ramp-bounds {a split at the last cycle leaves no second piece} -body {
+    decflash::split_ramp $piece_text 320
+} -returnCodes error -result {a split after 320 of 320 cycles}
+
+test split-ramp-no-vhigh {a deck without vhigh} -body {
+    decflash::split_ramp [string map {vhigh vtop} $piece_text] 165
+} -returnCodes error -result {the ramp deck has no single numeric .param vhigh}
+
+test split-ramp-garbled {a ramp_off that is not N cycles} -body {
+    decflash::split_ramp [string map {320*period 6.4u} $piece_text] 165
+} -returnCodes error -match glob -result {the ramp deck has no single ramp_off*}
+
+# Lower piece at 1, 2, 3 mV; the upper piece's flat start repeats 3 mV
+# twice, then 4 and 5 mV.
+proc piece {inputs bits} {
+    dict create inputs $inputs bits [dict create therm0 $bits therm1 [lreverse $bits]]
+}
+
+test merge-ramp-known {the upper piece's flat start is left out} -body {
+    set merged [decflash::merge_ramp_samples [piece {1e-3 2e-3 3e-3} {0 0 1}] \
+        [piece {3e-3 3e-3 4e-3 5e-3} {1 1 1 0}]]
+    list [dict get $merged inputs] [dict get $merged bits therm0] [dict get $merged bits therm1]
+} -result {{1e-3 2e-3 3e-3 4e-3 5e-3} {0 0 1 1 0} {1 0 0 1 1}}
+
+test merge-ramp-latches {pieces with different latches} -body {
+    decflash::merge_ramp_samples [piece {1e-3} {0}] \
+        [dict create inputs {2e-3} bits [dict create therm0 {1}]]
+} -returnCodes error -result {the two pieces have different latches}
+
+test merge-ramp-empty {an upper piece with no conversion above the lower} -body {
+    decflash::merge_ramp_samples [piece {1e-3 3e-3} {0 1}] [piece {3e-3 2e-3} {1 1}]
+} -returnCodes error -result {the upper piece has no conversion above 0.003 V}
+
+test merge-ramp-missing {a piece with no conversions} -body {
+    decflash::merge_ramp_samples [dict create inputs {} bits {}] [piece {1e-3} {0}]
+} -returnCodes error -result {the lower piece has no conversions}
+
 cleanupTests

@@ -4,7 +4,7 @@
 
 namespace eval ::decflash {
     namespace export latch_names latch_transition ramp_latch_samples \
-        read_model_record ramp_transitions compare_transitions
+        read_model_record ramp_transitions compare_transitions split_ramp merge_ramp_samples
 }
 
 # range_lo, therm0 .. therm30, range_hi: ideal transition k at (k - 16) LSB
@@ -211,4 +211,81 @@ proc ::decflash::compare_transitions {model transistors lsb} {
     set differences [lmap a $model b $transistors {expr {($a - $b) / $lsb}}]
     lassign [worst_abs $differences] worst index
     dict create differences $differences worst $worst worst_name [lindex [latch_names] $index]
+}
+
+# ---------------------------------------------------------------------------
+# A ramp in two pieces
+# ---------------------------------------------------------------------------
+
+# The ramp deck's text as two decks that each calibrate and then run one
+# piece of the same ramp: the first its first cycles, from vlow to the
+# split, the second the rest, from the split to vhigh, at the same slope.
+# The deck must give vlow, vhigh and ramp_off = {ramp_on + N*period} as
+# plain .param lines, and 0 < cycles < N. Returns the two texts and the
+# split in volts.
+proc ::decflash::split_ramp {text cycles} {
+    foreach name {vlow vhigh} {
+        set pattern "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$"
+        if {[regexp -all -line -nocase -- $pattern $text] != 1
+                || ![regexp -line -nocase -- $pattern $text -> value]
+                || ![string is double -strict $value]} {
+            return -code error "the ramp deck has no single numeric .param $name"
+        }
+        set $name $value
+    }
+    set pattern {^\.param\s+ramp_off\s*=\s*\{ramp_on\s*\+\s*(\d+)\s*\*\s*period\}\s*$}
+    if {[regexp -all -line -nocase -- $pattern $text] != 1
+            || ![regexp -line -nocase -- $pattern $text -> total]} {
+        return -code error "the ramp deck has no single ramp_off of the form {ramp_on + N*period}"
+    }
+    if {![string is integer -strict $cycles] || $cycles <= 0 || $cycles >= $total} {
+        return -code error "a split after $cycles of $total cycles"
+    }
+    set split [expr {$vlow + ($vhigh - $vlow) * $cycles / double($total)}]
+    set pieces {}
+    foreach {low high count} [list $vlow $split $cycles $split $vhigh [expr {$total - $cycles}]] {
+        set piece $text
+        foreach {name value} [list vlow $low vhigh $high] {
+            regsub -line -nocase -- "^(\\.param\\s+$name\\s*=\\s*)\\S+(\\s*)\$" $piece \
+                "\\1[format %.9g $value]\\2" piece
+        }
+        regsub -line -nocase -- {^(\.param\s+ramp_off\s*=\s*\{ramp_on\s*\+\s*)\d+} $piece \
+            "\\1$count" piece
+        lappend pieces $piece
+    }
+    list {*}$pieces $split
+}
+
+# Samples of the two pieces as one ramp: the second piece's conversions
+# before its ramp starts sit at the split, where the first piece ends, so
+# only its samples above the first piece's highest input are kept.
+proc ::decflash::merge_ramp_samples {lower upper} {
+    foreach piece {lower upper} {
+        if {![dict exists [set $piece] inputs] || [llength [dict get [set $piece] inputs]] == 0} {
+            return -code error "the $piece piece has no conversions"
+        }
+    }
+    set names [lsort [dict keys [dict get $lower bits]]]
+    if {$names ne [lsort [dict keys [dict get $upper bits]]]} {
+        return -code error "the two pieces have different latches"
+    }
+    set top [tcl::mathfunc::max {*}[dict get $lower inputs]]
+    set keep {}
+    set index 0
+    foreach input [dict get $upper inputs] {
+        if {$input > $top} {
+            lappend keep $index
+        }
+        incr index
+    }
+    if {[llength $keep] == 0} {
+        return -code error "the upper piece has no conversion above [format %.6g $top] V"
+    }
+    set merged [dict create inputs [concat [dict get $lower inputs] \
+        [lmap k $keep {lindex [dict get $upper inputs] $k}]]]
+    foreach name $names {
+        set bits [dict get $upper bits $name]
+        dict set merged bits $name [concat [dict get $lower bits $name] [lmap k $keep {lindex $bits $k}]]
+    }
+    return $merged
 }
