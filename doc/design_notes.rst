@@ -530,3 +530,14 @@ agreement --corner tt``), the two pieces took 1195 s of CPU against 1174 s
 for the single ramp, and the bench 10.5 minutes of wall time against 19.6,
 with the same figure (0.2153 LSB). The model bench's limit went from 10 to 20 minutes, since its longest
 run took 8.3 minutes in that CI run.
+
+The clean-clone CI run of commit 52918ff, with the two pieces, also took
+66.0 minutes, and it failed: the ramp at ss, sample 2 had not finished
+after its 45 minutes of wall time (the other ramps' transients took 34 to
+43 minutes of CPU), so the corner rows that need every ramp gave no value.
+The agreement bench had only started after 43 minutes, as before. The
+ramp's time-out is now 60 minutes. CI's time stays listed in the pending
+list: the same benches ran 1.2 to 1.3 times slower from one run to the next
+on the same machine, and the offset runs and ramps, about 500 of the 573
+minutes that the runs of 516a70e added up to, have to shrink before CI can
+come near 30 minutes.

@@ -152,7 +152,7 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        23 MHz: 140 to 149 ps for the outer taps and 178 to 188 ps for the
        middle one at ss, -40 C and 85 C, over the 100 ps budget as
        measured. The model carries these delays, and its SNDR at ss is
-       30.76 dB at worst in the clean-clone CI run of commit 26cc9ef, against
+       30.84 dB at worst in the clean-clone CI run of commit 516a70e, against
        28 dB.
    * - R10 Overdrive headroom
      - A preamp overdriven to full scale at ss, -40 C, 1.7 V has one output
@@ -244,7 +244,7 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        0.5 ns before each rising edge to 3 ns after it. It passes, and the
        same case fails 126 times when the votes are read on the rising
        edge. The flow constrains the decisions as inputs that arrive 0.5 ns
-       to 6 ns after the rising edge, captured on the falling edge: in the clean-clone CI run of commit 26cc9ef the routed logic has 3.91 ns of
+       to 6 ns after the rising edge, captured on the falling edge: in the clean-clone CI run of commit 516a70e the routed logic has 3.91 ns of
        setup slack (slow corner) and 0.108 ns of hold slack (fast corner)
        with a 5% derate, and no routing or antenna violation.
    * - R17 Overdrive-recovery budget
@@ -336,7 +336,7 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        from a patched copy. The RTL bench's coupled case leaves 60 of 900
        channels more than one code below their nulls, listed as misses
        (132 with the first group finish, design notes 1.20). In the
-       clean-clone CI run of commit 26cc9ef the worst residual over five samples is
+       clean-clone CI run of commit 516a70e the worst residual over five samples is
        2.34 mV at tt, 2.28 mV at ss and 1.41 mV at ff (extracted
        slices), against 3.16, 3.09 and 2.59 mV before, so residual_offset is
        met at every corner. The offset bench still measures nodes 0, 2 and 4
@@ -368,7 +368,7 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - flow bench: logic_power_mw from OpenROAD's power report at the
        typical Liberty and 50 MHz with the gate closed.
      - 0.008 mW for the logic after DONE in the clean-clone CI run of
-       commit 26cc9ef (0.114 mW with the synchroniser on the free clock), so the
+       commit 516a70e (0.114 mW with the synchroniser on the free clock), so the
        macro draws 3.369 mW (ramp, tt, extracted slices) plus
        0.008 mW, 3.377 mW against 3.5 mW.
    * - R23 CI time with the new benches
@@ -386,8 +386,13 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        simulations beside it: signoff starts its runs in the order of the
        rows, so the agreement ramp started after 35 minutes and ran alone
        at the end. signoff now runs 12 jobs on 8 cores, so that ramp starts
-       while the offset runs still go. The clean-clone CI run of commit 26cc9ef took
-       58.4 minutes (doc/ci_time.rst).
+       while the offset runs still go. The clean-clone CI run of commit
+       26cc9ef took 58.4 minutes; that of 516a70e, with the same offset and
+       ramp runs 1.2 to 1.3 times slower, 66.0 minutes (doc/ci_time.rst).
+       The agreement bench now runs its ramp in two pieces side by side
+       (10.5 instead of 19.6 minutes alone at tt); the next run, of
+       52918ff, took 66.0 minutes and failed when a ramp at ss passed its
+       45-minute time-out, now 60. Not met, and listed as ci_time.
 
 3 Stability and start-up
 ========================

@@ -19,7 +19,7 @@ The design is not signed off. signoff/pending lists every row, cell and fault th
 
 ## 1 Results
 
-The figures below come from the clean-clone CI run of commit 26cc9ef (`signoff run signoff/decflash.toml`). Every slice is simulated as its extracted layout (capacitance only), with the ladder, bias and link on their schematics. Ramp and offset figures are the worst of the locked mismatch samples (2 for the ramp, 5 for the offset bench). The model rows come from the real-number model, whose parameters are block simulations run in the same bench at the same corner and sample. The datasheet (doc/datasheet.rst, section 4) gives every row with its corner and source.
+The figures below come from the clean-clone CI run of commit 516a70e (`signoff run signoff/decflash.toml`). Every slice is simulated as its extracted layout (capacitance only), with the ladder, bias and link on their schematics. Ramp and offset figures are the worst of the locked mismatch samples (2 for the ramp, 5 for the offset bench). The model rows come from the real-number model, whose parameters are block simulations run in the same bench at the same corner and sample. The datasheet (doc/datasheet.rst, section 4) gives every row with its corner and source.
 
 | Row | Corner | Figure | Limit |
 |---|---|---|---|
@@ -34,14 +34,14 @@ The figures below come from the clean-clone CI run of commit 26cc9ef (`signoff r
 | Trim range, each direction | worst (ss) | 26.5 mV | 24 |
 | Preamp gain with latch and string loads | ss, 85 C | 4.06 V/V | 3.5 |
 | Preamp bandwidth | ss, 85 C | 167 MHz | 150 |
-| SNDR at 23 MHz, model | ss, -40 C and 85 C | 30.76 dB | 28 |
+| SNDR at 23 MHz, model | ss, -40 C and 85 C | 30.84 dB | 28 |
 | Model against transistors, worst code transition | tt, nominal | 0.215 LSB | 0.25 |
 | Logic bench failures / unknown outputs after reset | one run | 0 / 0 | 0 |
 | Setup / hold slack, slow and fast Liberty, 5% derate | flow | 3.91 / 0.108 ns | 0 |
 | Routing and antenna violations | flow | 0 | 0 |
 | Input gate-node pole (the project's own row) | ss, 1.7 V, -40 C | 927 MHz | 1000 |
 
-Every row of the specification is met. The input gate-node pole (the project's own row, 927 MHz on the extracted slice) is not, and stays in signoff/pending, with the model's dynamic check against transistors (a common lag of 1.9 LSB on a 23 MHz sine, design notes 1.21), the offset bench's run without mismatch and the corner crossings, which were run before the latch wiring changed. The residual offset meets the stretch row of 1.5 mV at ff only. The CI run took 58.4 minutes on 8 cores (doc/ci_time.rst). decflash has no feedback amplifier and no self-biased block (IBIAS from outside feeds the mirror tree), so no stability or start-up row applies.
+Every row of the specification is met. The input gate-node pole (the project's own row, 927 MHz on the extracted slice) is not, and stays in signoff/pending with the offset bench's run without mismatch (2.16 mV at node 0 against the review's 0.3 mV), the corner crossings, which were run before the latch wiring changed, and CI's time. The residual offset meets the stretch row of 1.5 mV at ff only. The CI run took 66.0 minutes on 8 cores (doc/ci_time.rst), over the 60 allowed; the next one, of commit 52918ff, failed when a ramp at ss passed its 45-minute time-out, which is now 60 minutes (design notes, 1.22). decflash has no feedback amplifier and no self-biased block (IBIAS from outside feeds the mirror tree), so no stability or start-up row applies.
 
 ## 2 Tools
 
