@@ -803,40 +803,25 @@ proc ::decflash::model::DrawnLatch {folder environment slope} {
         decflash::spice_send $spice [list "source $deck" "save v(q40) v(clk) v(outp4) v(outn4)" \
             "set num_threads=1" "option reltol=1e-4"]
         set cycle -1
-        # The input base is set 1 ns into the precharge phase, as the latch
-        # deck does it; a ramp's alter takes effect with it.
-        set decide {{input {extra {}}} {
-            upvar 1 spice spice cycle cycle vcm vcm vdd vdd
-            incr cycle
-            set pause [expr {$::decflash::model::first_edge + $cycle * $::decflash::model::period \
-                + $::decflash::model::read_delay}]
-            set commands [list [format "alter vinps dc = %.9g" [expr {$vcm + $input / 2.0}]] {*}$extra \
-                "delete all" [format "stop when time > %.6e" $pause] \
-                [expr {$cycle == 0 ? "tran 1n [expr {$::decflash::model::period * 64}]" : "resume"}] \
-                "let n = length(time)" "let level = v(q40)\[n-1\]" \
-                "let node = v(outp4)\[n-1\] - v(outn4)\[n-1\]" "print level node"]
-            set values [decflash::parse_print [decflash::spice_send $spice $commands] {level node}]
-            list [decflash::logic_level [dict get $values level] $vdd] [dict get $values node]
-        }}
-
         # settle, bracket, halvings
-        apply $decide 0.0
-        apply $decide 0.0
+        DrawnCycle $spice cycle 0.0 $vcm $vdd
+        DrawnCycle $spice cycle 0.0 $vcm $vdd
         set low [expr {-$latch_bracket}]
         set high $latch_bracket
-        if {[lindex [apply $decide $high] 0] != 1 || [lindex [apply $decide $low] 0] != 0} {
+        if {[lindex [DrawnCycle $spice cycle $high $vcm $vdd] 0] != 1
+                || [lindex [DrawnCycle $spice cycle $low $vcm $vdd] 0] != 0} {
             error "node 4's latch does not switch within ±[expr {1e3 * $latch_bracket}] mV"
         }
         for {set step 0} {$step < $latch_halvings} {incr step} {
             set middle [expr {($low + $high) / 2.0}]
-            if {[lindex [apply $decide $middle] 0]} {
+            if {[lindex [DrawnCycle $spice cycle $middle $vcm $vdd] 0]} {
                 set high $middle
             } else {
                 set low $middle
             }
         }
         set threshold [expr {($low + $high) / 2.0}]
-        set node_threshold [lindex [apply $decide $threshold] 1]
+        set node_threshold [lindex [DrawnCycle $spice cycle $threshold $vcm $vdd] 1]
 
         # ramps
         set rise [expr {$drawn_span / $slope}]
@@ -851,7 +836,7 @@ proc ::decflash::model::DrawnLatch {folder environment slope} {
             set width [expr {max(0.0, $edge + 0.45 * $period - $start - $rise)}]
             set ramp [format "alter @vramp\[pulse\] = \[ 0 %.6g %.9e %.6g 10p %.6g 1 \]" \
                 [expr {$drawn_span / 2.0}] $start $rise $width]
-            set level [lindex [apply $decide $base [list $ramp]] 0]
+            set level [lindex [DrawnCycle $spice cycle $base $vcm $vdd [list $ramp]] 0]
             if {$step == 0 && $level != 1} {
                 error "node 4's latch decides 0 on a ramp through its threshold\
                     [expr {1e9 * $early}] ns after the clock"
@@ -898,6 +883,26 @@ proc ::decflash::model::DrawnLatch {folder environment slope} {
     }
     dict create aperture $aperture node_threshold $node_threshold threshold $threshold \
         clock_rise [expr {[dict get $clock high] - [dict get $clock low]}] cpu $cpu
+}
+
+# One strobe of the drawn latch deck, as LatchCycle for the latch deck: set
+# the input base 1 ns into the precharge phase with any extra commands (a
+# ramp's alter), run to the same point of the next cycle, and return node
+# 4's latch decision and node 4's voltage there.
+proc ::decflash::model::DrawnCycle {spice cycle_name input vcm vdd {extra {}}} {
+    upvar 1 $cycle_name cycle
+    variable period
+    variable first_edge
+    variable read_delay
+    incr cycle
+    set pause [expr {$first_edge + $cycle * $period + $read_delay}]
+    set commands [list [format "alter vinps dc = %.9g" [expr {$vcm + $input / 2.0}]] {*}$extra \
+        "delete all" [format "stop when time > %.6e" $pause] \
+        [expr {$cycle == 0 ? "tran 1n [expr {$period * 64}]" : "resume"}] \
+        "let n = length(time)" "let level = v(q40)\[n-1\]" \
+        "let node = v(outp4)\[n-1\] - v(outn4)\[n-1\]" "print level node"]
+    set values [decflash::parse_print [decflash::spice_send $spice $commands] {level node}]
+    list [decflash::logic_level [dict get $values level] $vdd] [dict get $values node]
 }
 
 # Apertures of the 36 latches: each schematic latch's own instant, moved by
@@ -992,7 +997,8 @@ proc ::decflash::model::LatchDeck {path environment common} {
     variable clock_dummies
     variable clock_slices
     set vdd [dict get $environment vdd]
-    set wiring [expr {$clock_slices * [clock_wiring [dict get $environment netlist]]}]
+    set slice_wiring [clock_wiring [dict get $environment netlist]]
+    set wiring [expr {$clock_slices * $slice_wiring}]
     set lines {}
     lappend lines "VDD VDD 0 {vdd}" "VSS VSS 0 0"
     set rise 100e-12
@@ -1015,6 +1021,7 @@ proc ::decflash::model::LatchDeck {path environment common} {
     }
     WriteDeck $path "model characterisation, 36 latches on the converter's clock" \
         [list [dict get $environment header] [dict get $environment netlist]] [join $lines \n]
+    return $slice_wiring
 }
 
 # Bisects all 36 thresholds at once, one strobe a step, times each latch at
@@ -1031,7 +1038,7 @@ proc ::decflash::model::LatchSession {folder environment common slope} {
     variable read_delay
     set vdd [dict get $environment vdd]
     set deck [file join $folder model_latches.sp]
-    LatchDeck $deck $environment $common
+    set wiring [LatchDeck $deck $environment $common]
 
     set spice [decflash::spice_open $folder [file join $folder model_latches.log] 600]
     set status [catch {
@@ -1139,7 +1146,7 @@ proc ::decflash::model::LatchSession {folder environment common slope} {
         return -options $options $message
     }
     dict create thresholds $thresholds delays $delays apertures $apertures pin_delays $pins \
-        clock_rise $clock_rise cpu $cpu
+        clock_rise $clock_rise clock_wiring $wiring cpu $cpu
 }
 
 # Each latch gets a rising ramp at slope from aperture_span below its
@@ -1325,7 +1332,7 @@ proc ::decflash::model::characterise {folder} {
         schematic_apertures [dict get $latch apertures] drawn_aperture [dict get $drawn aperture] \
         drawn_clock_rise [dict get $drawn clock_rise] node_tau $tau \
         clock_pin_delays [dict get $latch pin_delays] clock_rise [dict get $latch clock_rise] \
-        clock_wiring [clock_wiring [dict get $environment netlist]] tap_shares [list \
+        clock_wiring [dict get $latch clock_wiring] tap_shares [list \
             [dict get $slices tap_share_1] [dict get $slices tap_share_2] \
             [dict get $slices tap_share_3]]]
     write_parameters [file join $folder model_parameters.txt] $parameters
