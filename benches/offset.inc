@@ -4,17 +4,24 @@
 
 * A node latch must resolve about 0.2 mV at its input against nodes near
 * 1.2 V. Scratch runs of the whole core (ff, one mismatch sample, extracted
-* slice) stepped the input by 0.1 mV every two strobes: the node latch
-* switched at the same steps at reltol 2e-4, 1e-4, 3e-5 and 1e-5, one step
-* (0.1 mV) earlier at 3e-4 and four steps earlier at 1e-3. A 200 ns run took
-* 2362 time points at 1e-4, 1814 at 2e-4 and 1499 at 3e-4. The bench runs
-* at 3e-4, so its thresholds carry an error of about 0.1 mV, the size of its
-* resolution, which keeps CI's fifteen offset runs within their time
+* slice, Gear integration) stepped the input by 0.1 mV every two strobes:
+* the node latch switched at the same steps at reltol 2e-4, 1e-4, 3e-5 and
+* 1e-5, one step (0.1 mV) earlier at 3e-4 and four steps earlier at 1e-3
 * (design notes, 1.17).
-.options reltol=3e-4
+*
+* The bench integrates by the trapezoidal rule with device bypass, at reltol
+* 2e-4. Node 0 and node 4 searched at fixed codes (tt, sample 1, 34 cycles)
+* gave, against Gear at 1e-4 (+0.969 and +0.094 mV, 374 s of CPU):
+*   Gear at 3e-4                      +0.906  +0.094 mV   274 s
+*   trapezoidal, bypass, at 3e-4      +0.781  +0.094 mV   159 s
+*   trapezoidal, bypass, at 2e-4      +0.844  +0.031 mV   208 s
+*   trapezoidal, bypass, at 1e-4      +0.906  +0.094 mV   244 s
+* so the thresholds carry an error of about 0.1 mV, as at Gear and 3e-4,
+* for a quarter less CPU (design notes, 1.23).
+.options reltol=2e-4
 
 * KLU halves the CPU time of the whole core.
-.options klu
+.options klu method=trap bypass=1
 
 * ---------------------------------------------------------------------------
 * Supplies, references and bias

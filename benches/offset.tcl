@@ -195,27 +195,27 @@ proc threshold_errors {nodes idle_cycles step resolution} {
 # Polarity
 # ---------------------------------------------------------------------------
 
-# Q0 must be high when the latch input OUTP - OUTN is positive, and the
-# measured node's input must move that input the same way about its ideal
-# threshold.
+# Q0 must be high when the latch input OUTP - OUTN is positive, and every
+# node's input must move that input the same way. Two cycles judge all nine
+# nodes: the input sits search_limit below the lowest ideal threshold, then
+# search_limit above the highest, so every preamp output must leave the
+# polarity margin on the input's side and every latch decide its sign.
 proc check_latches {} {
-    global slices measured_nodes search_limit polarity_margin
-    foreach node $measured_nodes {
-        foreach offset [list $search_limit [expr {-$search_limit}]] {
-            set input [expr {[ideal_threshold $node] + $offset}]
-            set_input $input
-            set result [run_cycle]
-            foreach slice $slices {
-                set output [dict get $result output $slice]
-                set level [dict get $result level $slice]
-                if {abs($output) > $polarity_margin && $level != ($output > 0)} {
-                    error [format "node %d decided %d with its latch input at %.4g V" \
-                        $slice $level $output]
-                }
+    global slices search_limit polarity_margin
+    set lowest [ideal_threshold [lindex $slices 0]]
+    set highest [ideal_threshold [lindex $slices end]]
+    foreach input [list [expr {$lowest - $search_limit}] [expr {$highest + $search_limit}]] {
+        set_input $input
+        set result [run_cycle]
+        foreach slice $slices {
+            set output [dict get $result output $slice]
+            set level [dict get $result level $slice]
+            if {!(abs($output) > $polarity_margin) || ($output > 0) != ($input > 0)} {
+                error [format "node %d output %.4g V at input %.4g V" $slice $output $input]
             }
-            set output [dict get $result output $node]
-            if {!(abs($output) > $polarity_margin) || ($output > 0) != ($offset > 0)} {
-                error [format "node %d output %.4g V at input %.4g V" $node $output $input]
+            if {$level != ($output > 0)} {
+                error [format "node %d decided %d with its latch input at %.4g V" \
+                    $slice $level $output]
             }
         }
     }

@@ -214,7 +214,15 @@ CL30      THERM30 0 10f
 * bridges would drop trtol to 1, which took 134 s against 87 s of transient
 * time on a 1 us trial at tt; their events set breakpoints of their own, so
 * the analog default of 7 is kept.
-.options klu xtrtol=7
+*
+* The trapezoidal rule and device bypass cut the CPU time by about a third.
+* The first 1430 ns of this deck at tt, sample 1, took 342 s of transient
+* time with Gear, 315 s with the trapezoidal rule and 275 s with bypass.
+* The whole ramp with both took 1198 s at tt, sample 1, against 2459 s with
+* Gear in a CI run, with the same missing codes, cal_cycles and DNL within
+* 0.01 LSB in both samples; single transitions moved by one sample, the
+* ramp's own resolution (design notes, 1.23).
+.options klu xtrtol=7 method=trap bypass=1
 
 .csparam stop     = {stop}
 .csparam ramp_on  = {ramp_on}

@@ -541,3 +541,47 @@ list: the same benches ran 1.2 to 1.3 times slower from one run to the next
 on the same machine, and the offset runs and ramps, about 500 of the 573
 minutes that the runs of 516a70e added up to, have to shrink before CI can
 come near 30 minutes.
+
+1.23 Simulation time of the ramp and offset decks
+-------------------------------------------------
+
+The runs of the CI run of 52918ff took about 517 minutes of CPU between
+them, more than eight cores give in 60 minutes, so no order of the
+runs could bring CI under 60. The six ramps (34 to 43 minutes each) and the
+fifteen offset runs (11.5 to 16 minutes each) took 445 of them. A profile
+of the first 1430 ns of the ramp deck at tt, sample 1 (``rusage all``)
+put 77 % of the transient time in loading the devices, 5.2 Newton
+iterations a time point, and 58 of the 75 time points of each cycle within
+3 ns of a clock edge, where the 36 latches regenerate. Looser tolerances
+moved the time points but not the iterations: reltol 2e-3 took 17 % fewer
+points and as many iterations; abstol 1e-10 with vntol 1e-5, a time step
+cap of 2 ns and first-order Gear changed little or cost more. Device bypass
+(``.options bypass=1``) cut the transient time from 342 s to 275 s, the
+trapezoidal rule to 315 s, and both together to 214 s, with the same
+iterations.
+
+Both decks now integrate by the trapezoidal rule with bypass. The whole
+ramp at tt then took 1198 s and 1181 s of transient time (samples 1 and
+2, nine runs sharing the eight cores), against 2459 s and 2448 s with Gear
+in the CI run of 52918ff. Missing codes and cal_cycles did not move, DNL
+moved by 0.001 and 0.005 LSB, and INL by 0.10 and 0.02 LSB, single
+transitions moving by one ramp sample (0.105 LSB). Five and four of the nine
+trim codes came out one code apart: the ramp deck's reltol of 1e-3 leaves
+decisions near a tie to the integration method (1.17), as a change of the
+time step cap or vntol alone moved slice 4's code in the short runs.
+
+The offset deck needs a finer tolerance, so the method was tried at three.
+Node 0 and node 4 searched at fixed codes (tt, sample 1) gave +0.969 and
++0.094 mV with Gear at reltol 1e-4, and +0.906 and +0.094 mV with Gear at
+3e-4 (274 s), the bench's setting until now. The trapezoidal rule with
+bypass gave +0.781 and +0.094 mV at 3e-4 (159 s), +0.844 and +0.031 mV at
+2e-4 (208 s) and +0.906 and +0.094 mV at 1e-4 (244 s). The deck now runs
+the trapezoidal rule with bypass at 2e-4: an error near 0.1 mV, as before,
+for a quarter less CPU. Its latch check takes two cycles instead of six:
+the input sits 64 mV below node 0's ideal threshold and then 64 mV above
+node 8's, and every node's output and decision must follow it, so the check
+now covers all nine nodes. The whole bench at tt then gave the same codes
+in sample 2, with node 0 0.06 mV lower and nodes 2 and 4 unchanged, and
+in sample 1 one code apart at slice 6, which moved node 4 from +0.09 to
+-0.09 mV; its runs took 437 s and 451 s of CPU (107 and 109 cycles),
+against 808 s and 795 s with Gear and nine runs sharing the cores.
