@@ -135,4 +135,6 @@ foreach {name value} [list \
         logic_power_mw      [format %.4f $power]] {
     puts "$name = $value"
 }
+# The flow's tools are this bench's children, each waited for.
+puts [format "flow: tools %.1f s of CPU" [decflash::cpu_seconds [pid] children]]
 exit 0

@@ -215,14 +215,9 @@ CL30      THERM30 0 10f
 * time on a 1 us trial at tt; their events set breakpoints of their own, so
 * the analog default of 7 is kept.
 *
-* The trapezoidal rule and device bypass cut the CPU time by about a third.
-* The first 1430 ns of this deck at tt, sample 1, took 342 s of transient
-* time with Gear, 315 s with the trapezoidal rule and 275 s with bypass.
-* The whole ramp with both took 1198 s at tt, sample 1, against 2459 s with
-* Gear in a CI run, with the same missing codes, cal_cycles and DNL within
-* 0.01 LSB in both samples; single transitions moved by one sample, the
-* ramp's own resolution (design notes, 1.23).
-.options klu xtrtol=7 method=trap bypass=1
+* Device bypass cut the transient time of the first 1430 ns of this deck at
+* tt, sample 1, from 342 s to 275 s (design notes, 1.23).
+.options klu xtrtol=7 bypass=1
 
 .csparam stop     = {stop}
 .csparam ramp_on  = {ramp_on}

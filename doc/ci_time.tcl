@@ -21,7 +21,9 @@ set channel [open [file join $folder report.json]]
 set report [json::json2dict [read $channel]]
 close $channel
 
-set summary [decflash::bench_times [decflash::run_times [file join $folder spec]]]
+set times [decflash::run_times [file join $folder spec]]
+set summary [decflash::bench_times $times]
+set cpu_summary [decflash::cpu_times [file join $folder spec] $times]
 
 proc minutes {seconds} {
     format %.1f [expr {$seconds / 60.0}]
@@ -33,10 +35,21 @@ proc minutes {seconds} {
 
 set rows {}
 set core_seconds 0
+set cpu_seconds 0.0
 dict for {bench figures} $summary {
     dict with figures {
-        lappend rows [list $bench $runs [minutes $total] [minutes $longest] $longest_run]
+        set printed [dict get $cpu_summary $bench printed]
+        set cpu [dict get $cpu_summary $bench cpu]
+        if {$printed == 0} {
+            set cpu_cell "not printed"
+        } elseif {$printed == $runs} {
+            set cpu_cell [minutes $cpu]
+        } else {
+            set cpu_cell "[minutes $cpu] ($printed of $runs runs)"
+        }
+        lappend rows [list $bench $runs [minutes $total] [minutes $longest] $longest_run $cpu_cell]
         incr core_seconds $total
+        set cpu_seconds [expr {$cpu_seconds + $cpu}]
     }
 }
 set check_rows {}
@@ -91,10 +104,13 @@ time for the whole of .ci/run on [exec nproc] cores, and its bench runs took
 [minutes $core_seconds] minutes added up. Each run is one ngspice or tool
 process, timed from its folder's start and end files. signoff runs half as
 many jobs again as there are cores, so a run's time is up to 1.5 times its
-CPU time while every job slot is busy. The table below gives each bench's
-runs.
+CPU time while every job slot is busy. The last column adds up the CPU time
+that each run printed, [minutes $cpu_seconds] minutes in all: a command
+bench's own count, and for a deck ngspice's transient time, which leaves out
+the netlist's parsing and expansion. A run that printed none is marked so
+and counts nothing. The table below gives each bench's runs.
 
-[rst_table {Bench Runs {Total, min} {Longest, min} {Longest run}} $rows]
+[rst_table {Bench Runs {Total, min} {Longest, min} {Longest run} {CPU, min}} $rows]
 
 2 Checks
 --------

@@ -560,15 +560,24 @@ cap of 2 ns and first-order Gear changed little or cost more. Device bypass
 trapezoidal rule to 315 s, and both together to 214 s, with the same
 iterations.
 
-Both decks now integrate by the trapezoidal rule with bypass. The whole
-ramp at tt then took 1198 s and 1181 s of transient time (samples 1 and
-2, nine runs sharing the eight cores), against 2459 s and 2448 s with Gear
-in the CI run of 52918ff. Missing codes and cal_cycles did not move, DNL
-moved by 0.001 and 0.005 LSB, and INL by 0.10 and 0.02 LSB, single
-transitions moving by one ramp sample (0.105 LSB). Five and four of the nine
-trim codes came out one code apart: the ramp deck's reltol of 1e-3 leaves
-decisions near a tie to the integration method (1.17), as a change of the
-time step cap or vntol alone moved slice 4's code in the short runs.
+The first attempt ran both decks by the trapezoidal rule with bypass. The
+whole ramp at tt took 1198 s and 1181 s of transient time (samples 1 and 2,
+nine runs sharing the eight cores), against 2459 s and 2448 s with Gear in
+the CI run of 52918ff, with the same missing codes and cal_cycles, DNL
+within 0.01 LSB and INL within 0.1 LSB. Its clean-clone CI run (commit
+6db59b6) took 49.2 minutes and failed: model_agreement came out at
+0.52 LSB (therm6) against 0.25, where it had been 0.22 LSB, and the DNL at
+ff, sample 1 at 0.70 LSB against 0.57. The nominal agreement ramp had
+calibrated every preamp to code 15, where Gear gives 13 and 14, and its
+transitions below the middle sat 0.1 to 0.2 LSB higher and those above it
+0.1 to 0.3 LSB lower than with Gear. At the ramp deck's reltol of 1e-3 the
+trapezoidal rule shifts the latches' decisions by millivolts, as the
+offset deck's trials below show in small. The ramp deck went back to Gear
+and keeps bypass alone: the agreement bench at tt then gave 0.2153 LSB,
+as with Gear, the same codes, and every transition within one ramp sample
+of Gear's (0.105 LSB). The ramps at ff with bypass gave a DNL of 0.49 and
+0.47 LSB (samples 1 and 2) against 0.57 and 0.47 with Gear in the CI run
+of 52918ff, sample 1's worst code one ramp sample narrower.
 
 The offset deck needs a finer tolerance, so the method was tried at three.
 Node 0 and node 4 searched at fixed codes (tt, sample 1) gave +0.969 and
@@ -583,5 +592,6 @@ node 8's, and every node's output and decision must follow it, so the check
 now covers all nine nodes. The whole bench at tt then gave the same codes
 in sample 2, with node 0 0.06 mV lower and nodes 2 and 4 unchanged, and
 in sample 1 one code apart at slice 6, which moved node 4 from +0.09 to
--0.09 mV; its runs took 437 s and 451 s of CPU (107 and 109 cycles),
-against 808 s and 795 s with Gear and nine runs sharing the cores.
+-0.09 mV. In the CI run of 6db59b6 the fifteen offset runs took 524 s to
+657 s of CPU each (107 to 109 cycles), against 688 s to 964 s in that of
+52918ff, and the worst residual came out at 2.28 mV (tt, sample 5).

@@ -72,6 +72,61 @@ test runtime-2.4 {a folder with no runs fails} -body {
 } -returnCodes error -match glob -result {*no bench runs}
 
 # ---------------------------------------------------------------------------
+# CPU time that runs printed
+# ---------------------------------------------------------------------------
+
+# Writes text into a log of a run folder, made if need be.
+proc write_log {spec bench run name text} {
+    set folder [file join $spec $bench $run]
+    file mkdir $folder
+    set channel [open [file join $folder $name] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $folder
+}
+
+test printed-1.1 {a command bench's count, two parts added, a deck's transient} -body {
+    set spec [fresh_spec printed]
+    set offset [write_log $spec offset tt_sample_1 command.log \
+        "residual_mv = 0.9\noffset: 111 clock cycles, 0 split votes, ngspice 736.5 s of CPU\n"]
+    set agreement [write_log $spec agreement tt command.log \
+        "agreement: transistor ramp in two pieces, ngspice 1743 s of CPU\nagreement: model characterisation and ramp, 264 s of CPU\n"]
+    set ramp [write_log $spec ramp tt_sample_1 run.log \
+        "Transient iterations = 151481\n\nTransient analysis time = 2459.57\npower_mw = 3.37\n"]
+    list [decflash::run_cpu $offset] [decflash::run_cpu $agreement] [decflash::run_cpu $ramp]
+} -result {736.5 2007 2459.57}
+
+test printed-1.2 {a run that printed no CPU time gives an empty string} -body {
+    decflash::run_cpu [write_log [fresh_spec silent] trim tt run.log "gain = 4.1\n"]
+} -result {}
+
+test printed-1.3 {per bench: runs that printed, added up, whichever run printed} -body {
+    set spec [fresh_spec partial]
+    write_log $spec ramp ss_sample_1 run.log "Transient analysis time = 600\n"
+    write_log $spec ramp ss_sample_2 run.log "timed out\n"
+    write_log $spec trim tt run.log "gain = 4.1\n"
+    set first [decflash::cpu_times $spec {ramp {{ss_sample_1 10} {ss_sample_2 20}} trim {{tt 5}}}]
+    set second [decflash::cpu_times $spec {ramp {{ss_sample_2 20} {ss_sample_1 10}} trim {{tt 5}}}]
+    list $first $second
+} -result {{ramp {printed 1 cpu 600.0} trim {printed 0 cpu 0.0}} {ramp {printed 1 cpu 600.0} trim {printed 0 cpu 0.0}}}
+
+test printed-2.1 {a garbled count fails} -body {
+    decflash::run_cpu [write_log [fresh_spec garbled] offset tt_sample_1 command.log \
+        "offset: 111 clock cycles, ngspice 7x6.5 s of CPU\n"]
+} -returnCodes error -result {tt_sample_1/command.log: CPU time '7x6.5' is not a count of seconds}
+
+test printed-2.2 {a transient time with no number fails} -body {
+    decflash::run_cpu [write_log [fresh_spec blank] ramp tt_sample_1 run.log \
+        "Transient analysis time = \n"]
+} -returnCodes error -result {tt_sample_1/run.log: CPU time '' is not a count of seconds}
+
+test printed-2.3 {a garbled count fails the bench's sum with the bench named} -body {
+    set spec [fresh_spec garbled_bench]
+    write_log $spec ramp tt_sample_1 run.log "Transient analysis time = -5\n"
+    decflash::cpu_times $spec {ramp {{tt_sample_1 10}}}
+} -returnCodes error -result {ramp/tt_sample_1/run.log: CPU time '-5' is not a count of seconds}
+
+# ---------------------------------------------------------------------------
 # CPU time
 # ---------------------------------------------------------------------------
 

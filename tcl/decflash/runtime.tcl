@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 namespace eval ::decflash {
-    namespace export run_times bench_times
+    namespace export run_times bench_times run_cpu cpu_times
 }
 
 # signoff writes run.log.cmd (command.log.cmd for a command bench) as a run
@@ -63,6 +63,63 @@ proc ::decflash::bench_times {times} {
         }
         dict set summary $bench [dict create runs [llength $runs] total $total \
             longest $longest longest_run $longest_run]
+    }
+    return $summary
+}
+
+# ---------------------------------------------------------------------------
+# CPU time that a run printed
+# ---------------------------------------------------------------------------
+
+# The project's command benches end with a line that gives their CPU time
+# as 'N s of CPU' (the agreement bench one a part), and a deck that asks
+# ngspice for rusage prints 'Transient analysis time = N', its transient's
+# CPU time. Returns the sum over the run's logs, or an empty string where
+# the run printed neither; a count that is not a number fails.
+proc ::decflash::run_cpu {run_folder} {
+    variable number
+    set total {}
+    foreach name {run.log command.log post.log} {
+        set path [file join $run_folder $name]
+        if {![file isfile $path]} {
+            continue
+        }
+        set channel [open $path]
+        set lines [split [read $channel] \n]
+        close $channel
+        foreach line $lines {
+            if {![regexp {(\S+) s of CPU} $line -> value]
+                    && ![regexp {^\s*Transient analysis time\s*=\s*(\S*)} $line -> value]} {
+                continue
+            }
+            if {![regexp "^$number\$" $value] || $value < 0} {
+                return -code error -errorcode {DECFLASH RUNTIME CPU} \
+                    "[file tail $run_folder]/$name: CPU time '$value' is not a count of seconds"
+            }
+            set total [expr {($total eq "" ? 0 : $total) + $value}]
+        }
+    }
+    return $total
+}
+
+# Per bench: the CPU seconds that its runs printed added up, with the count
+# of runs that printed them, from the same folders as run_times.
+proc ::decflash::cpu_times {spec_folder times} {
+    set summary [dict create]
+    dict for {bench runs} $times {
+        set total 0.0
+        set printed 0
+        foreach pair $runs {
+            set run [lindex $pair 0]
+            if {[catch {run_cpu [file join $spec_folder $bench $run]} cpu]} {
+                return -code error -errorcode {DECFLASH RUNTIME CPU} "$bench/$cpu"
+            }
+            if {$cpu ne ""} {
+                set total [expr {$total + $cpu}]
+                incr printed
+            }
+        }
+        dict set summary $bench [dict create printed $printed cpu $total]
     }
     return $summary
 }
