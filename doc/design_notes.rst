@@ -595,3 +595,13 @@ in sample 1 one code apart at slice 6, which moved node 4 from +0.09 to
 -0.09 mV. In the CI run of 6db59b6 the fifteen offset runs took 524 s to
 657 s of CPU each (107 to 109 cycles), against 688 s to 964 s in that of
 52918ff, and the worst residual came out at 2.28 mV (tt, sample 5).
+
+The clean-clone CI run of cd7414b, with both changes, passed in 48.2
+minutes: the runs printed 359 minutes of CPU, the six ramps 1589 s to
+2018 s of transient time each, the fifteen offset runs 125.7 minutes
+together, and the agreement bench's two pieces 1161 s (doc/ci_time.rst).
+The agreement bench started after 31 minutes and was the last run to end,
+as before. Every figure of the specification came within a ramp sample
+(0.105 LSB) or a bisection step (0.06 mV) of the run of 516a70e, power
+within 0.2 %, and model_agreement was 0.2153 LSB again. CI stays over the 30 minutes that the specification aims
+at.

@@ -19,17 +19,17 @@ The design is not signed off. signoff/pending lists every row, cell and fault th
 
 ## 1 Results
 
-The figures below come from the clean-clone CI run of commit 516a70e (`signoff run signoff/decflash.toml`). Every slice is simulated as its extracted layout (capacitance only), with the ladder, bias and link on their schematics. Ramp and offset figures are the worst of the locked mismatch samples (2 for the ramp, 5 for the offset bench). The model rows come from the real-number model, whose parameters are block simulations run in the same bench at the same corner and sample. The datasheet (doc/datasheet.rst, section 4) gives every row with its corner and source.
+The figures below come from the clean-clone CI run of commit cd7414b (`signoff run signoff/decflash.toml`). Every slice is simulated as its extracted layout (capacitance only), with the ladder, bias and link on their schematics. Ramp and offset figures are the worst of the locked mismatch samples (2 for the ramp, 5 for the offset bench). The model rows come from the real-number model, whose parameters are block simulations run in the same bench at the same corner and sample. The datasheet (doc/datasheet.rst, section 4) gives every row with its corner and source.
 
 | Row | Corner | Figure | Limit |
 |---|---|---|---|
 | Missing codes, whole converter | tt, ss, ff | 0 | 0 |
-| DNL, whole converter | tt | 0.38 LSB | 0.5 |
+| DNL, whole converter | tt | 0.28 LSB | 0.5 |
 | INL, whole converter | tt | 0.34 LSB | 0.5 |
-| DNL, whole converter | every corner (worst ff) | 0.57 LSB | 0.7 |
+| DNL, whole converter | every corner (worst ff) | 0.49 LSB | 0.7 |
 | Calibration, cycles from reset release to DONE | tt, ss, ff | 58 | 64 |
-| Power at 50 MS/s, converter (ramp) plus logic (flow) | tt | 3.369 + 0.008 mW | 3.5 |
-| Residual offset after calibration, nodes 0, 2 and 4 | tt / ss / ff | 2.34 / 2.28 / 1.41 mV | 3 |
+| Power at 50 MS/s, converter (ramp) plus logic (flow) | tt | 3.363 + 0.008 mW | 3.5 |
+| Residual offset after calibration, nodes 0, 2 and 4 | tt / ss / ff | 2.28 / 2.28 / 1.34 mV | 3 |
 | Offset before calibration, node 4 | worst (ff) | 13 mV | printed |
 | Trim range, each direction | worst (ss) | 26.5 mV | 24 |
 | Preamp gain with latch and string loads | ss, 85 C | 4.06 V/V | 3.5 |
@@ -41,7 +41,7 @@ The figures below come from the clean-clone CI run of commit 516a70e (`signoff r
 | Routing and antenna violations | flow | 0 | 0 |
 | Input gate-node pole (the project's own row) | ss, 1.7 V, -40 C | 927 MHz | 1000 |
 
-Every row of the specification is met. The input gate-node pole (the project's own row, 927 MHz on the extracted slice) is not, and stays in signoff/pending with the offset bench's run without mismatch (2.16 mV at node 0 against the review's 0.3 mV), the corner crossings, which were run before the latch wiring changed, and CI's time. The residual offset meets the stretch row of 1.5 mV at ff only. The CI run took 66.0 minutes on 8 cores (doc/ci_time.rst), over the 60 allowed; the next one, of commit 52918ff, failed when a ramp at ss passed its 45-minute time-out, which is now 60 minutes (design notes, 1.22). decflash has no feedback amplifier and no self-biased block (IBIAS from outside feeds the mirror tree), so no stability or start-up row applies.
+Every row of the specification is met. The input gate-node pole (the project's own row, 927 MHz on the extracted slice) is not, and stays in signoff/pending with the offset bench's run without mismatch (2.16 mV at node 0 against the review's 0.3 mV), the corner crossings, which were run before the latch wiring changed, and CI's time. The residual offset meets the stretch row of 1.5 mV at ff only. The CI run took 48.2 minutes on 8 cores (doc/ci_time.rst), under the 60 allowed and over the 30 the specification aims at; the offset deck now integrates by the trapezoidal rule with device bypass and the ramp deck by Gear with bypass (design notes, 1.23). decflash has no feedback amplifier and no self-biased block (IBIAS from outside feeds the mirror tree), so no stability or start-up row applies.
 
 ## 2 Tools
 
