@@ -549,7 +549,8 @@ The runs of the CI run of 52918ff took about 517 minutes of CPU between
 them, more than eight cores give in 60 minutes, so no order of the
 runs could bring CI under 60. The six ramps (34 to 43 minutes each) and the
 fifteen offset runs (11.5 to 16 minutes each) took 445 of them. A profile
-of the first 1430 ns of the ramp deck at tt, sample 1 (``rusage all``)
+of the first 1430 ns of the ramp deck at tt, sample 1 (extracted slices,
+``rusage all``)
 put 77 % of the transient time in loading the devices, 5.2 Newton
 iterations a time point, and 58 of the 75 time points of each cycle within
 3 ns of a clock edge, where the 36 latches regenerate. Looser tolerances
@@ -580,7 +581,8 @@ of Gear's (0.105 LSB). The ramps at ff with bypass gave a DNL of 0.49 and
 of 52918ff, sample 1's worst code one ramp sample narrower.
 
 The offset deck needs a finer tolerance, so the method was tried at three.
-Node 0 and node 4 searched at fixed codes (tt, sample 1) gave +0.969 and
+Node 0 and node 4 searched at fixed codes in scratch copies of the bench
+(tt, sample 1, extracted slices, sample 1's calibrated codes) gave +0.969 and
 +0.094 mV with Gear at reltol 1e-4, and +0.906 and +0.094 mV with Gear at
 3e-4 (274 s), the bench's setting until now. The trapezoidal rule with
 bypass gave +0.781 and +0.094 mV at 3e-4 (159 s), +0.844 and +0.031 mV at
