@@ -10,13 +10,20 @@ package require decflash
 # Bench constants
 # ---------------------------------------------------------------------------
 
-# Preamp i compares with (i - 4) x 100 mV. The whole core is simulated, so
-# node 0 sees the end link and every node its real neighbours. Node 2 reads
-# two different ladder taps, node 4 one tap twice.
+# Preamp i compares with (i - 4) / 4 of the span between the reference pins
+# (tap i against tap 8 - i), nominally (i - 4) x 100 mV. The whole core is
+# simulated, so node 0 sees the end link and every node its real neighbours.
+# The nodes are measured in turn, so the input moves 100 mV from one to the
+# next.
 set slices         {0 1 2 3 4 5 6 7 8}
-set measured_nodes {0 2 4}
+set measured_nodes {0 1 2 3 4 5 6 7 8}
 set prefix         xcore.
-set reference_step 0.1
+
+# Each threshold is referred to the taps that the run's own pin voltages
+# set. The 10 Ohm source resistors against the 8 kOhm ladder compress the
+# span between the pins by about 0.25 %, so a span further than this from
+# its nominal means a pin misread or miswired.
+set reference_tolerance 0.02
 
 # The offsets before calibration are printed only, so one node stands for
 # them, to keep CI's offset runs within their time.
@@ -31,8 +38,10 @@ set read_delay 11e-9
 set stop_time  10e-6
 set time_step  1e-9
 
-# threshold search, differential volts
-set search_step  2e-3
+# Threshold search after calibration, differential volts. The residuals lie
+# within a few millivolts, so the first bracket is +-0.75 mV: a node within
+# 1.5 mV takes 8 decisions, one within 3 mV 10.
+set search_step  0.75e-3
 set search_limit 64e-3
 set resolution   0.1e-3
 
@@ -49,14 +58,16 @@ set resolution_before  2e-3
 # 1.17), so the bracket is checked this far out.
 set repeat_margin 0.5e-3
 
-# After CAL falls, or after the input moves by hundreds of millivolts to the
-# next node, a saturated preamp's bias node recovers over about 150 ns
-# (ff, schematic) and the end nodes move with it; on the extracted slice the
-# measured node's output was within 0.1 mV of its final value 120 ns after
-# either (CI run, ss, sample 2). Each node's search therefore starts after
-# the input has sat at that node's ideal threshold for this many cycles;
-# before calibration, with its coarser resolution, for fewer.
-set idle_cycles        6
+# Each node's search starts after the input has sat at its ideal threshold
+# for this many cycles. After CAL falls a saturated preamp's bias node
+# recovers over about 150 ns, and the input then moves 400 mV to node 0, so
+# node 0 keeps six cycles (its output lay 0.08 mV from its final value at
+# 100 ns, tt and ss without mismatch). A 100 mV move to the next node had
+# settled within 0.23 mV at 20 ns and 0.03 mV at 80 ns. Two cycles left
+# every threshold within 0.094 mV of a run with six; with one, nodes 3 and 7
+# moved by 0.19 mV. Before calibration, with its coarser resolution, three.
+set idle_cycles_cal    6
+set idle_cycles_next   2
 set idle_cycles_before 3
 
 # A latch input this far from zero must give its sign as the decision.
@@ -119,7 +130,8 @@ proc every_slice {code} {
 # ---------------------------------------------------------------------------
 
 # Sends the pending alters and runs to the next pause. Returns the node
-# latches' decisions and the preamp outputs (OUTP - OUTN), by slice.
+# latches' decisions and the preamp outputs (OUTP - OUTN), by slice, and the
+# reference pin voltages.
 proc run_cycle {} {
     global spice cycle pending slices period first_edge read_delay vdd prefix
     incr cycle
@@ -128,7 +140,8 @@ proc run_cycle {} {
     set commands [list {*}$pending "delete all" [format "stop when time > %.6e" $pause] \
         $start "let n = length(time)" "let now = time\[n-1\]"]
     set pending {}
-    set names now
+    lappend commands "let pinp = v(vrefp)\[n-1\]" "let pinn = v(vrefn)\[n-1\]"
+    set names {now pinp pinn}
     foreach slice $slices {
         lappend commands "let d$slice = v(q${slice}0)\[n-1\]" \
             "let o$slice = v(${prefix}outp$slice)\[n-1\] - v(${prefix}outn$slice)\[n-1\]"
@@ -143,7 +156,8 @@ proc run_cycle {} {
         error [format "cycle %d paused at %.4g ns, not just after %.4g ns" \
             $cycle [expr {1e9 * $now}] [expr {1e9 * $pause}]]
     }
-    set result [dict create]
+    set result [dict create pins [dict create vrefp [dict get $values pinp] \
+        vrefn [dict get $values pinn]]]
     foreach slice $slices {
         if {[catch {decflash::logic_level [dict get $values d$slice] $vdd} level]} {
             error [format "node %d, cycle %d at %.4g ns: %s" $slice $cycle [expr {1e9 * $now}] $level]
@@ -170,18 +184,30 @@ proc idle {cycles} {
     }
 }
 
-proc ideal_threshold {node} {
-    expr {($node - 4) * $::reference_step}
+# The span between the reference pins read in a cycle's result, checked
+# against the nominal span.
+proc read_reference {result} {
+    global vrefp vrefn reference_tolerance
+    set pins [dict get $result pins]
+    set reference [decflash::reference_span $pins $vrefp $vrefn $reference_tolerance]
+    puts $::log [format "cycle %d: VREFP %.6f V, VREFN %.6f V, gain error %+.4f %%" \
+        $::cycle [dict get $pins vrefp] [dict get $pins vrefn] \
+        [expr {100.0 * [dict get $reference gain_error]}]]
+    return $reference
 }
 
-# Signed threshold errors of nodes.
-proc threshold_errors {nodes idle_cycles step resolution} {
+# Signed threshold errors of nodes, against the ideal thresholds of span.
+# The input sits at the first node's ideal threshold for idle_first cycles
+# before its search, and at each later node's for idle_next.
+proc threshold_errors {nodes span idle_first idle_next step resolution} {
     global search_limit repeat_margin
     set errors [dict create]
+    set idle_cycles $idle_first
     foreach node $nodes {
-        set ideal [ideal_threshold $node]
+        set ideal [decflash::ideal_threshold $node $span]
         set_input $ideal
         idle $idle_cycles
+        set idle_cycles $idle_next
         if {[catch {decflash::find_threshold [list decide $node] $ideal $step \
                 $search_limit $resolution $repeat_margin} found]} {
             error "threshold of node $node: $found"
@@ -201,9 +227,9 @@ proc threshold_errors {nodes idle_cycles step resolution} {
 # search_limit above the highest, so every preamp output must leave the
 # polarity margin on the input's side and every latch decide its sign.
 proc check_latches {} {
-    global slices search_limit polarity_margin
-    set lowest [ideal_threshold [lindex $slices 0]]
-    set highest [ideal_threshold [lindex $slices end]]
+    global slices search_limit polarity_margin nominal_span
+    set lowest [decflash::ideal_threshold [lindex $slices 0] $nominal_span]
+    set highest [decflash::ideal_threshold [lindex $slices end] $nominal_span]
     foreach input [list [expr {$lowest - $search_limit}] [expr {$highest + $search_limit}]] {
         set_input $input
         set result [run_cycle]
@@ -282,11 +308,13 @@ proc calibrate {} {
 # ---------------------------------------------------------------------------
 
 # One ngspice session: check the latches and the trim, measure the thresholds
-# at the reset code, calibrate, and measure them again.
+# at the reset code, calibrate, and measure them again. Each search refers
+# its thresholds to the reference pins read in a cycle before it.
 proc measure {} {
     global env bench_folder folder slices measured_nodes before_nodes spice log cycle \
-        split_votes prefix \
-        idle_cycles search_step resolution idle_cycles_before search_step_before resolution_before
+        split_votes prefix nominal_span \
+        idle_cycles_cal idle_cycles_next search_step resolution \
+        idle_cycles_before search_step_before resolution_before
     set deck [file join $folder offset_core.sp]
     set channel [open $deck w]
     puts $channel "* offset bench, the whole converter core"
@@ -307,26 +335,32 @@ proc measure {} {
         foreach slice $slices {
             lappend saved v(q${slice}0) v(${prefix}outp$slice) v(${prefix}outn$slice)
         }
+        lappend saved v(vrefp) v(vrefn)
         decflash::spice_send $spice [list "save [join $saved]"]
 
         # The first strobes settle the SR latches, which start undecided.
         set_cal 0
         set_codes [every_slice $decflash::cal_start_code]
-        set_input [ideal_threshold [lindex $measured_nodes 0]]
+        set_input [decflash::ideal_threshold [lindex $measured_nodes 0] $nominal_span]
         run_cycle
-        run_cycle
+        set reference [read_reference [run_cycle]]
         check_latches
         check_trim
 
         set_cal 0
         set_codes [every_slice $decflash::cal_start_code]
-        set before [threshold_errors $before_nodes $idle_cycles_before $search_step_before $resolution_before]
+        set before [threshold_errors $before_nodes [dict get $reference span] \
+            $idle_cycles_before $idle_cycles_before $search_step_before $resolution_before]
         puts $log "before: $before, cycle $cycle"
 
+        # The references are static, so the pins read in the cycle in which
+        # CAL falls set every threshold after calibration and the gain error.
         set codes [calibrate]
         set_cal 0
         set_codes $codes
-        set after [threshold_errors $measured_nodes $idle_cycles $search_step $resolution]
+        set reference [read_reference [run_cycle]]
+        set after [threshold_errors $measured_nodes [dict get $reference span] \
+            $idle_cycles_cal $idle_cycles_next $search_step $resolution]
         puts $log "after: $after, cycle $cycle"
 
         set cpu [decflash::cpu_seconds [pid $spice] self]
@@ -339,7 +373,8 @@ proc measure {} {
     if {$result} {
         return -options $options $message
     }
-    dict create codes $codes before $before after $after cycles [expr {$cycle + 1}] \
+    dict create codes $codes before $before after $after \
+        gain_error [dict get $reference gain_error] cycles [expr {$cycle + 1}] \
         split_votes $split_votes cpu $cpu
 }
 
@@ -347,18 +382,25 @@ proc measure {} {
 # Run
 # ---------------------------------------------------------------------------
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VCM} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VCM \
+        SIGNOFF_VREFP SIGNOFF_VREFN} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set"
     }
 }
-foreach name {SIGNOFF_VDD SIGNOFF_VCM} {
+foreach name {SIGNOFF_VDD SIGNOFF_VCM SIGNOFF_VREFP SIGNOFF_VREFN} {
     if {![string is double -strict $env($name)] || !($env($name) > 0 && $env($name) < 10)} {
         fail "$name '$env($name)' is not a voltage"
     }
 }
-set vdd $env(SIGNOFF_VDD)
-set vcm $env(SIGNOFF_VCM)
+set vdd   $env(SIGNOFF_VDD)
+set vcm   $env(SIGNOFF_VCM)
+set vrefp $env(SIGNOFF_VREFP)
+set vrefn $env(SIGNOFF_VREFN)
+if {!($vrefp > $vrefn)} {
+    fail "SIGNOFF_VREFP $vrefp V is not above SIGNOFF_VREFN $vrefn V"
+}
+set nominal_span [expr {$vrefp - $vrefn}]
 set folder $env(SIGNOFF_DIR)
 foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [file join $bench_folder offset.inc] \
         [file join $bench_folder offset_core.inc] [file join $bench_folder .. spice core.spice]] {

@@ -488,11 +488,103 @@ test worst_node-1.4 {no node fails} -body {
 } -returnCodes error -result {worst of no nodes}
 
 # ---------------------------------------------------------------------------
+# Reference pins
+# ---------------------------------------------------------------------------
+
+# span in volts to 0.1 uV and gain error in percent to 0.0001 %
+proc span_of {vrefp vrefn {tolerance 0.02}} {
+    set reference [decflash::reference_span [dict create vrefp $vrefp vrefn $vrefn] \
+        1.1 0.7 $tolerance]
+    list [format %.7f [dict get $reference span]] \
+        [format %.4f [expr {100.0 * [dict get $reference gain_error]}]]
+}
+
+test reference_span-1.1 {pins compressed by 0.5 %} -body {
+    span_of 1.099 0.701
+} -result {0.3980000 -0.5000}
+
+test reference_span-1.2 {pins spread by 1 %, a gain error of the other sign} -body {
+    span_of 1.102 0.698
+} -result {0.4040000 1.0000}
+
+test reference_span-1.3 {pins shifted together keep their span} -body {
+    set reference [decflash::reference_span {vrefp 1.15 vrefn 0.75} 1.1 0.7 0.02]
+    list [format %.7f [dict get $reference span]] \
+        [expr {abs([dict get $reference gain_error]) < 1e-12}]
+} -result {0.4000000 1}
+
+test reference_span-1.4 {gain error just inside and just outside the tolerance} -body {
+    list [span_of 1.1076 0.7] [span_of 1.1 0.7076] [catch {span_of 1.1084 0.7}] \
+        [catch {span_of 1.1 0.7084}]
+} -result {{0.4076000 1.9000} {0.3924000 -1.9000} 1 1}
+
+test reference_span-1.5 {a tolerance set wider lets a larger gain error pass} -body {
+    span_of 1.11 0.7 0.05
+} -result {0.4100000 2.5000}
+
+test reference_span-2.1 {swapped pins fail} -body {
+    span_of 0.7 1.1
+} -returnCodes error -result {pins -0.4 V apart, -200 % off their nominal 0.4 V}
+
+test reference_span-2.2 {a span 3 % off its nominal fails} -body {
+    span_of 1.112 0.7
+} -returnCodes error -result {pins 0.412 V apart, 3 % off their nominal 0.4 V}
+
+test reference_span-2.3 {no VREFN voltage fails} -body {
+    decflash::reference_span {vrefp 1.1} 1.1 0.7 0.02
+} -returnCodes error -result {no vrefn voltage}
+
+test reference_span-2.4 {pins that are not a dict fail} -body {
+    decflash::reference_span 1.1 1.1 0.7 0.02
+} -returnCodes error -result {no vrefp voltage}
+
+test reference_span-2.5 {a pin voltage that is not a number fails} -body {
+    list [catch {span_of 1.1x 0.7} one] $one [catch {span_of 1.1 nan} two] $two
+} -result {1 {vrefp voltage '1.1x' is not a number} 1 {vrefn voltage 'nan' is not a number}}
+
+test reference_span-2.6 {a nominal pin that is not a number fails} -body {
+    decflash::reference_span {vrefp 1.1 vrefn 0.7} 1.1 {} 0.02
+} -returnCodes error -result {nominal_vrefn '' is not a number}
+
+test reference_span-2.7 {nominal pins in the wrong order, or no tolerance, fail} -body {
+    list [catch {decflash::reference_span {vrefp 1.1 vrefn 0.7} 0.7 1.1 0.02} one] $one \
+        [catch {decflash::reference_span {vrefp 1.1 vrefn 0.7} 1.1 0.7 0} two] $two
+} -result {1 {need nominal_vrefp > nominal_vrefn and tolerance > 0}\
+ 1 {need nominal_vrefp > nominal_vrefn and tolerance > 0}}
+
+test ideal_threshold-1.1 {every node against a span of 398 mV, in millivolts} -body {
+    lmap node {0 1 2 3 4 5 6 7 8} {
+        format %.2f [expr {1e3 * [decflash::ideal_threshold $node 0.398]}]
+    }
+} -result {-398.00 -298.50 -199.00 -99.50 0.00 99.50 199.00 298.50 398.00}
+
+# A threshold found 2.16 mV above node 0's nominal -400 mV lies 1.18 mV
+# above the tap that pins 0.2439 % closer together set.
+test ideal_threshold-1.2 {a threshold referred to the pins} -body {
+    set reference [decflash::reference_span {vrefp 1.099539 vrefn 0.700515} 1.1 0.7 0.02]
+    set ideal [decflash::ideal_threshold 0 [dict get $reference span]]
+    format %.3f [expr {1e3 * (-0.40 + 2.16e-3 - $ideal)}]
+} -result 1.184
+
+test ideal_threshold-2.1 {a missing node or one outside 0 .. 8 fails} -body {
+    list [catch {decflash::ideal_threshold {} 0.4} one] $one \
+        [catch {decflash::ideal_threshold 9 0.4} two] $two \
+        [catch {decflash::ideal_threshold 4.0 0.4} three] $three
+} -result {1 {node '' outside 0 .. 8} 1 {node '9' outside 0 .. 8} 1 {node '4.0' outside 0 .. 8}}
+
+test ideal_threshold-2.2 {a span that is not a positive voltage fails} -body {
+    list [catch {decflash::ideal_threshold 0 {}} one] $one \
+        [catch {decflash::ideal_threshold 0 -0.4} two] $two \
+        [catch {decflash::ideal_threshold 0 0.4V} three] $three
+} -result {1 {span '' is not a positive voltage} 1 {span '-0.4' is not a positive voltage}\
+ 1 {span '0.4V' is not a positive voltage}}
+
+# ---------------------------------------------------------------------------
 # Offset figures
 # ---------------------------------------------------------------------------
 
-proc measured {codes before after} {
-    dict create codes $codes before $before after $after
+proc measured {codes before after {gain_error 0}} {
+    dict create codes $codes before $before after $after gain_error $gain_error
 }
 
 proc worst_pair {before after} {
@@ -502,7 +594,7 @@ proc worst_pair {before after} {
 
 test offset_figures-1.1 {codes, node figures and the worst, in millivolts} -body {
     decflash::offset_figures [measured {8 17 0 14 4 16} {0 -3.6e-3 4 1.5e-3} {0 1.25e-3 4 -0.5e-3}]
-} -result {code_node8 17 code_node0 14 code_node4 16\
+} -result {code_node8 17 code_node0 14 code_node4 16 code_mean 15.67 reference_gain_error_pct 0.000\
  threshold_before_mv_node0 -3.6000 before_mv_node0 3.6000 threshold_mv_node0 1.2500\
  residual_mv_node0 1.2500 threshold_before_mv_node4 1.5000 before_mv_node4 1.5000\
  threshold_mv_node4 -0.5000 residual_mv_node4 0.5000 before_mv 3.6000 residual_mv 1.2500}
@@ -540,8 +632,8 @@ test offset_figures-2.5 {a code outside 0 .. 31 fails} -body {
 
 test offset_figures-1.4 {fewer nodes before calibration than after} -body {
     decflash::offset_figures [measured {0 16 4 15} {4 -2.5e-3} {0 1.25e-3 4 -0.5e-3}]
-} -result {code_node0 16 code_node4 15 threshold_mv_node0 1.2500 residual_mv_node0 1.2500\
- threshold_before_mv_node4 -2.5000 before_mv_node4 2.5000 threshold_mv_node4 -0.5000\
+} -result {code_node0 16 code_node4 15 code_mean 15.50 reference_gain_error_pct 0.000\
+ threshold_mv_node0 1.2500 residual_mv_node0 1.2500 threshold_before_mv_node4 -2.5000 before_mv_node4 2.5000 threshold_mv_node4 -0.5000\
  residual_mv_node4 0.5000 before_mv 2.5000 residual_mv 1.2500}
 
 test offset_figures-2.6 {a node measured before calibration alone fails} -body {
@@ -555,6 +647,61 @@ test offset_figures-2.8 {no nodes before calibration fails} -body {
 test offset_figures-2.7 {no nodes fails} -body {
     decflash::offset_figures [measured {0 16} {} {}]
 } -returnCodes error -result {no nodes measured}
+
+# nine nodes, codes 14 but node 0's 13, node 8 the worst
+set nine_codes {0 13 1 14 2 14 3 14 4 14 5 14 6 14 7 14 8 14}
+set nine_after {0 1.18e-3 1 0.97e-3 2 0.03e-3 3 -0.4e-3 4 -0.34e-3 5 -0.16e-3 6 -0.35e-3
+    7 -0.72e-3 8 -2.47e-3}
+
+proc reversed {dictionary} {
+    set result [dict create]
+    foreach key [lreverse [dict keys $dictionary]] {
+        dict set result $key [dict get $dictionary $key]
+    }
+    return $result
+}
+
+test offset_figures-3.1 {mean code of nine, and the gain error in percent} -body {
+    set figures [decflash::offset_figures [measured $nine_codes {4 -2.3e-3} $nine_after -0.002439]]
+    list [dict get $figures code_mean] [dict get $figures reference_gain_error_pct] \
+        [dict get $figures code_node0] [dict get $figures threshold_mv_node8] \
+        [dict get $figures residual_mv_node8]
+} -result {13.89 -0.244 13 -2.4700 2.4700}
+
+test offset_figures-3.2 {mean code and gain error of other values and signs} -body {
+    set figures [decflash::offset_figures [measured {0 31 4 0 8 2} {4 1e-3} \
+        {0 1e-3 4 1e-3 8 1e-3} 0.0125]]
+    list [dict get $figures code_mean] [dict get $figures reference_gain_error_pct]
+} -result {11.00 1.250}
+
+test offset_figures-3.3 {figures in their order, the mean and gain error after the codes} -body {
+    lrange [decflash::offset_figures [measured {0 13 1 14} {0 1e-3} {0 1e-3 1 2e-3} 0.001]] 0 8
+} -result {code_node0 13 code_node1 14 code_mean 13.50 reference_gain_error_pct 0.100 threshold_before_mv_node0}
+
+test offset_figures-3.4 {worst of nine nodes in either order, either sign} -body {
+    set opposite [dict replace $nine_after 8 1.9e-3 1 -2.1e-3]
+    lmap after [list $nine_after [reversed $nine_after] $opposite [reversed $opposite]] {
+        set figures [decflash::offset_figures [measured $nine_codes {4 -2.3e-3} $after]]
+        dict get $figures residual_mv
+    }
+} -result {2.4700 2.4700 2.1000 2.1000}
+
+test offset_figures-4.1 {no gain error fails} -body {
+    decflash::offset_figures [dict create codes {0 16} before {0 1e-3} after {0 1e-3}]
+} -returnCodes error -result {no gain_error}
+
+test offset_figures-4.2 {a garbled gain error fails} -body {
+    list [catch {decflash::offset_figures [measured {0 16} {0 1e-3} {0 1e-3} -0.2%]} one] $one \
+        [catch {decflash::offset_figures [measured {0 16} {0 1e-3} {0 1e-3} {}]} two] $two
+} -result {1 {gain error '-0.2%' is not a number} 1 {gain error '' is not a number}}
+
+test offset_figures-4.3 {a node measured without its code fails} -body {
+    decflash::offset_figures [measured [dict remove $nine_codes 5] {4 -2.3e-3} $nine_after]
+} -returnCodes error -result {node 5 measured without its code}
+
+test offset_figures-4.4 {no codes at all fails} -body {
+    decflash::offset_figures [measured {} {4 -2.3e-3} {4 1e-3}]
+} -returnCodes error -result {node 4 measured without its code}
 
 # ---------------------------------------------------------------------------
 # Offset decks
@@ -729,7 +876,8 @@ test spice-1.5 {a missing run folder fails} -body {
 
 # Runs benches/offset.tcl with the given SIGNOFF_ variables, others unset.
 proc run_bench {settings} {
-    set names {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VCM}
+    set names {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VCM \
+        SIGNOFF_VREFP SIGNOFF_VREFN}
     foreach name $names {
         unset -nocomplain ::env($name)
     }
@@ -751,7 +899,8 @@ set bench_folder [file join $scratch bench]
 file mkdir $bench_folder
 set bench_settings [dict create SIGNOFF_DIR $bench_folder \
     SIGNOFF_HEADER [file join $cases offset_header.spice] \
-    SIGNOFF_NETLIST [file join $cases offset_no_cells.spice] SIGNOFF_VDD 1.8 SIGNOFF_VCM 0.9]
+    SIGNOFF_NETLIST [file join $cases offset_no_cells.spice] SIGNOFF_VDD 1.8 SIGNOFF_VCM 0.9 \
+    SIGNOFF_VREFP 1.1 SIGNOFF_VREFN 0.7]
 
 test bench-1.1 {unset SIGNOFF_NETLIST fails} -body {
     run_bench [dict remove $bench_settings SIGNOFF_NETLIST]
@@ -764,6 +913,18 @@ test bench-1.2 {missing netlist fails} -body {
 test bench-1.3 {supply that is not a voltage fails} -body {
     run_bench [dict replace $bench_settings SIGNOFF_VDD 1.8V]
 } -match glob -result {1 {offset: SIGNOFF_VDD '1.8V' is not a voltage*}}
+
+test bench-1.6 {unset SIGNOFF_VREFN fails} -body {
+    run_bench [dict remove $bench_settings SIGNOFF_VREFN]
+} -match glob -result {1 {offset: SIGNOFF_VREFN is not set*}}
+
+test bench-1.7 {a reference that is not a voltage fails} -body {
+    run_bench [dict replace $bench_settings SIGNOFF_VREFP 1.1x]
+} -match glob -result {1 {offset: SIGNOFF_VREFP '1.1x' is not a voltage*}}
+
+test bench-1.8 {references in the wrong order fail} -body {
+    run_bench [dict replace $bench_settings SIGNOFF_VREFP 0.7 SIGNOFF_VREFN 1.1]
+} -match glob -result {1 {offset: SIGNOFF_VREFP 0.7 V is not above SIGNOFF_VREFN 1.1 V*}}
 
 # The deck loads, but its cells are missing, so ngspice stops at the first.
 test bench-1.4 {an ngspice error fails the bench} -body {

@@ -4,8 +4,8 @@
 
 namespace eval ::decflash {
     namespace export cal_next_code cal_step_count cal_active majority logic_level \
-        find_threshold worst_node offset_figures parse_print spice_open spice_send \
-        spice_close
+        find_threshold worst_node reference_span ideal_threshold offset_figures \
+        parse_print spice_open spice_send spice_close
 
     # as next_code, move_size and active in rtl/decflash_cal.sv, held to its
     # code trace by tests/offset.test
@@ -210,27 +210,84 @@ proc ::decflash::worst_node {errors} {
 }
 
 # ---------------------------------------------------------------------------
+# Reference pins
+# ---------------------------------------------------------------------------
+
+# Takes the reference pin voltages read in a run (a dict of vrefp and vrefn,
+# in volts), the nominal ones, and the largest plausible gain error, a
+# fraction. Returns the span between the pins and its gain error against the
+# nominal span, a fraction. A pin not read, a value that is not a number, or
+# a span further off its nominal than tolerance fails.
+proc ::decflash::reference_span {pins nominal_vrefp nominal_vrefn tolerance} {
+    variable number
+    foreach {name value} [list nominal_vrefp $nominal_vrefp nominal_vrefn $nominal_vrefn \
+            tolerance $tolerance] {
+        if {![regexp "^$number\$" $value]} {
+            return -code error "$name '$value' is not a number"
+        }
+    }
+    if {!($nominal_vrefp > $nominal_vrefn && $tolerance > 0)} {
+        return -code error "need nominal_vrefp > nominal_vrefn and tolerance > 0"
+    }
+    foreach pin {vrefp vrefn} {
+        if {[catch {dict get $pins $pin} value]} {
+            return -code error "no $pin voltage"
+        }
+        if {![regexp "^$number\$" $value]} {
+            return -code error "$pin voltage '$value' is not a number"
+        }
+        set $pin $value
+    }
+    set nominal_span [expr {$nominal_vrefp - $nominal_vrefn}]
+    set span [expr {$vrefp - $vrefn}]
+    set gain_error [expr {$span / $nominal_span - 1.0}]
+    if {!(abs($gain_error) <= $tolerance)} {
+        return -code error [format "pins %.6g V apart, %.4g %% off their nominal %.6g V" \
+            $span [expr {100.0 * $gain_error}] $nominal_span]
+    }
+    dict create span $span gain_error $gain_error
+}
+
+# The ladder divides the span between the reference pins into eight, and
+# node i compares tap i with tap 8 - i, so its ideal threshold is (i - 4) / 4
+# of the span.
+proc ::decflash::ideal_threshold {node span} {
+    variable number
+    if {![string is integer -strict $node] || $node < 0 || $node > 8} {
+        return -code error "node '$node' outside 0 .. 8"
+    }
+    if {![regexp "^$number\$" $span] || !($span > 0)} {
+        return -code error "span '$span' is not a positive voltage"
+    }
+    expr {($node - 4) * $span / 4.0}
+}
+
+# ---------------------------------------------------------------------------
 # Offset figures
 # ---------------------------------------------------------------------------
 
-# Takes a dict of codes (by slice), and signed threshold errors before and
-# after calibration (by node, in volts); the nodes before calibration may be
-# a few of those after. Returns figure names and values: each preamp's code,
-# each node's thresholds, and the worst node.
+# Takes a dict of codes (by slice), signed threshold errors before and after
+# calibration (by node, in volts), and the gain error of the reference pins
+# (a fraction); the nodes before calibration may be a few of those after,
+# and each node after calibration needs its slice's code. Returns figure
+# names and values: each preamp's code and their mean, the gain error in
+# percent, each node's thresholds, and the worst node.
 proc ::decflash::offset_figures {result} {
     variable number
     variable cal_top_code
-    foreach key {codes before after} {
+    foreach key {codes before after gain_error} {
         if {[catch {dict exists $result $key} present] || !$present} {
             return -code error "no $key"
         }
     }
     set figures {}
+    set code_sum 0
     dict for {slice code} [dict get $result codes] {
         if {![string is integer -strict $code] || $code < 0 || $code > $cal_top_code} {
             return -code error "code '$code' of slice $slice outside 0 .. $cal_top_code"
         }
         lappend figures code_node$slice $code
+        incr code_sum $code
     }
     set before [dict get $result before]
     set after [dict get $result after]
@@ -242,6 +299,18 @@ proc ::decflash::offset_figures {result} {
             return -code error "node $node measured before calibration alone"
         }
     }
+    foreach node [dict keys $after] {
+        if {![dict exists $result codes $node]} {
+            return -code error "node $node measured without its code"
+        }
+    }
+    set gain_error [dict get $result gain_error]
+    if {![regexp "^$number\$" $gain_error]} {
+        return -code error "gain error '$gain_error' is not a number"
+    }
+    lappend figures code_mean \
+        [format %.2f [expr {double($code_sum) / [dict size [dict get $result codes]]}]] \
+        reference_gain_error_pct [format %.3f [expr {100.0 * $gain_error}]]
     foreach errors [list $before $after] {
         dict for {node error} $errors {
             if {![regexp "^$number\$" $error]} {
