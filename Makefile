@@ -57,11 +57,12 @@ layout-gds:
 
 # Magic writes every finger and dummy as its own instance, which doubled the
 # ramp's run time, so the converter's benches read the extraction with its
-# parallel fingers merged and its dummies left out.
+# parallel fingers merged and its dummies left out. The link's dummy latches
+# take the drawn tap latches' wiring from the same netlist.
 layout: layout-gds
 	signoff extract signoff/slice.toml decflash_slice
 	tclsh layout/merge_extracted.tcl build/extracted/decflash_slice.spice \
-	    build/layout/decflash_slice_merged.spice
+	    build/layout/decflash_slice_merged.spice build/layout/decflash_link_latches.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render_png.py build/layout/decflash_slice.gds doc/slice_layout.png

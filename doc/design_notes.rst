@@ -607,3 +607,134 @@ as before. Every figure of the specification came within a ramp sample
 (0.105 LSB) or a bisection step (0.06 mV) of the run of 516a70e, power
 within 0.2 %, and model_agreement was 0.2153 LSB again. CI stays over the 30 minutes that the specification aims
 at.
+
+1.24 End nodes pulled by the link's dummy latches
+-------------------------------------------------
+
+With every node measured (``signoff sim signoff/decflash.toml offset
+--corner tt --samples 0``, extracted slices) the calibrated thresholds of
+nodes 0 to 8, against the taps set by the reference pins, were +1.17,
++0.98, -0.21, -0.53, -0.34, -0.03, -0.10, -0.73 and -2.49 mV at tt, with
+node 0 on code 13 and every other node on 14. The same bench at ss gave
++0.70 and -2.58 mV at the two ends. Referring each threshold to the pins
+takes out the 0.25 % that the 10 Ω source resistors take from the span
+between them (about 1 mV at the ends), which is a gain error of the
+reference and not an offset. On the schematic slice the ends had mirrored
+each other within 0.1 mV. The terms were split by runs without mismatch at
+tt (scratch copies of the bench and the core, all nine nodes), given in
+the following table as the thresholds of nodes 0 and 8 against the pins.
+
+==============================================  =====================  ===========
+Run                                             Node 0 / node 8 (mV)   Codes 0, 8
+==============================================  =====================  ===========
+As landed                                       +1.17 / -2.49          13, 14
+Node 0 forced one code up, node 8 one down      -1.14 / -0.30          14, 13
+Link segment 2.5 kΩ instead of 4.0 kΩ           +0.67 / -2.36          13, 14
+Link segment 6.9 kΩ                             +2.17 / -3.55          13, 14
+Every coupling capacitor of the slice grounded  +1.18 / -2.30          14, 15
+Groups finishing in the order 2, 1, 0           +0.92 / -0.36          13, 13
+Link dummy latches left out                     -2.26 / +0.13          14, 14
+==============================================  =====================  ===========
+
+One code moves an end node by 2.2 mV to 2.5 mV and its neighbour by 0.3 mV
+to 0.4 mV. Node 0's +1.17 mV is rounding, half a code. Node 8 sat a full
+code from its null, and finished on 13 when its group finished first,
+because its decision in calibration fell at code 14 within a neighbour's
+code. The link segment moves the ends by only 0.3 mV a kilohm, so no
+length of it removes a pull of 2.5 mV. Grounding the slice's coupling
+capacitors moved every code up by one and left the end pull as it was.
+The largest term was the link's three dummy latches: without them node 8
+sat 2.6 mV further out and node 0 1.1 mV, and node 0 calibrated on the
+same code as the others.
+
+The dummies were schematic latches, while every other latch is the drawn
+one, whose wiring is not mirror-symmetric (its inner clock couples 1.14 fF
+to one output and 0.31 fF to the other). Its kickback onto its inputs then
+has a part that follows the latch's own polarity. Every node between two
+slices gets that part from tap latches of its own polarity on both sides.
+The link crossed over at node 0's end, so its dummies sat in node 8's
+polarity, a part that node 0 received inverted. The dummies now carry
+the drawn tap latches' own devices and the capacitors on their inner nets,
+read from the slice's extraction by layout/merge_extracted.tcl (tap k takes
+latch k). A capacitor from an inner net to another slice net goes to
+ground, and the clock trunk's coupling onto the string has no counterpart
+in the link, so about 40 % of the clock-driven differential coupling that a
+drawn slice puts on its string is missing there. The link crosses over in
+its segment, so the link string and its dummies sit in node 0's polarity as
+slice 8's string and its dummies sit in node 8's. The DC network is the
+same. With the drawn wiring alone, the crossing left at node 0's end, the
+ends came to -1.14 and +0.07 mV at tt and -2.94 and +1.76 mV at ff. With
+both, the same bench without mismatch gave the thresholds in the following
+table (mV, against the pins).
+
+======  ============================================================  ==========================
+Corner  Nodes 0 to 8                                                  Codes
+======  ============================================================  ==========================
+tt      -0.14 -0.01 -0.33 -0.40 -0.28 +0.09 -0.10 -0.61 -0.11        all 14
+ss      +0.83 +1.06 -0.79 +0.44 -0.78 -0.44 +0.79 -1.06 -0.40        15 14 15 14 15 15 14 15 14
+ff      -1.76 -1.55 -0.21 -1.69 +0.28 +0.44 -1.42 -0.01 +1.76        13 14 13 14 13 13 14 13 13
+======  ============================================================  ==========================
+
+The ends now mirror each other. Against the inner nodes on the same code,
+the end pull is about 0 at tt, 1.2 mV to 1.6 mV inward at ss, -40 C and
+1.6 mV to 1.9 mV outward at ff, 85 C. That spread is the one of note 1.13:
+the preamp beyond the link is saturated at an end threshold while the
+inner neighbour is only compressed, and the compression follows the input
+pair's thermal voltage. A link of fixed resistance centres it, and the
+segment already puts its middle at tt, so the 1 mV that the architecture
+budgets for the end pull at every corner is not met. A termination whose
+far neighbour compresses as the inner one does (a preamp beyond each end,
+one spacing out) would remove it, at the cost of two preamps' current,
+which the 3.5 mW power row cannot carry (3.37 mW today).
+
+The runs do not isolate why the crossing helps. A kickback that is the
+same in calibration and in conversion is trimmed out with the rest of the
+node's offset, and with the crossing moved node 0 calibrated one code
+higher at tt and ss, so part of the mirror at tt is rounding. Read against
+the inner nodes on the same code, and with each end's code forced one step
+either way (a review run at ss and ff), the ends are pulled 2.0 mV and
+1.9 mV outward at ff and 1.6 mV and 1.1 mV inward at ss, and calibration
+left both ends one code from their nulls at ff. The trim step at node 0 at
+ff is 2.35 mV to 2.90 mV, above the 2.6 mV of the budget.
+
+Three attempts on the end pull are now recorded: the link's length and
+dummies of note 1.13, the segment's length here, and the dummies' wiring
+with the crossing here. Calibrating each end node with every preamp's
+inputs on the opposite reference pins, so that the far preamp saturates as
+it does at that end's threshold, would take the pull into account. It
+needs a second pair of input switches on every preamp, whose gates add to
+the gate node that already misses the project's 1 GHz pole, and about six
+more calibration cycles, and it is not built. The pull stays listed as
+end_pull in signoff/pending.
+
+1.25 Trim codes below the middle of their range
+-----------------------------------------------
+
+Without mismatch every preamp calibrates to code 14 at tt, 14 or 15 at ss
+and 13 or 14 at ff (the offset bench of note 1.24), where a DC search puts
+the null of calibration at code 16 (the trim bench's thresholds of
++1.05 mV at code 16 and +3.09 mV at code 15, less the half code that the
+half-unit source moves when CAL falls). On the schematic slice every code
+was 15. The offset bench at tt with the slice's 176 capacitors that touch a
+clock net moved to ground (a scratch copy of the extraction) raised every
+code by one, to 15, and grounding all 739 coupling capacitors gave the
+same codes, so one code comes from the drawn latch's clock wiring, whose
+inner clock couples 1.14 fF to one output and 0.31 fF to the other. The
+latch then carries a systematic offset of about one trim step, which
+calibration removes at the nine nodes. The code below that, between the
+schematic's 15 and 16, was not isolated. Redrawing each latch with mirrored
+tracks would remove the first code, and the slice's column and track
+router does not yet do that, so it is not done.
+
+The cost is range on one side. At ss, -40 C the trim bench's mean step is
+1.71 mV and the range 26.5 mV each way about code 15.5. With the null at
+code 14.56 (the mean code without mismatch) 24.9 mV of trim is left below
+it, against at most 9.0 mV of offset before calibration at node 4 in the
+five samples at ss (``signoff sim signoff/decflash.toml offset --corner
+tt,ss,ff``). The interpolated taps keep their place: the nominal ramp at
+tt (``signoff sim signoff/decflash.toml ramp --corner tt --samples 0``,
+extracted slices, the link of note 1.24) puts RANGE_LO at -0.01 LSB,
+THERM0 to THERM2 at +0.15, +0.20 and +0.14 LSB, THERM28 to THERM30 at
++0.07, +0.02 and -0.04 LSB and RANGE_HI at -0.09 LSB, against the 0.25 to
+0.35 LSB that slice 0's taps sat high before. THERM0 is still 0.05 LSB,
+half a ramp sample, outside 0.1 LSB. DNL and INL came to 0.16 and 0.13 LSB.

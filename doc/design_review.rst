@@ -340,8 +340,8 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        clean-clone CI run of commit cd7414b the worst residual over five samples is
        2.28 mV at tt, 2.28 mV at ss and 1.34 mV at ff (extracted
        slices), against 3.16, 3.09 and 2.59 mV before, so residual_offset is
-       met at every corner. The offset bench still measures nodes 0, 2 and 4
-       only.
+       met at every corner. That bench measured nodes 0, 2 and 4 only; it
+       now measures all nine (R24).
    * - R21 DONE before the end preamps settle
      - CAL's fall kicks preamp 8's bias node by 2.3 mV, and node 0 moves
        about 1.5 mV input-referred over 300 ns. DONE rose with CAL, so the
@@ -405,6 +405,94 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        bench's CPU). Under 60 minutes, met; the 30 that the specification
        aims at is not reached and stays listed as ci_time.
 
+   * - R24 Six calibrated thresholds never measured
+     - The offset bench measured nodes 0, 2 and 4, so five samples judged
+       15 of the 45 residuals and node 8 was never read. A nominal ramp put
+       node 1 2 mV to 4 mV high.
+     - Medium
+     - The offset bench measures all nine nodes after calibration, each
+       against the tap that the run's own reference pins set, and prints
+       every node, the reference gain error and the mean code. A first
+       step of 0.75 mV and two idle cycles between nodes keep a run at
+       154 to 160 cycles, as the three-node bench took.
+     - offset bench at tt, ss and ff with the five locked samples
+       (``signoff sim signoff/decflash.toml offset --corner tt,ss,ff``,
+       extracted slices, the link of R30).
+     - Worst residual 2.02 mV at tt and 3.23 mV at ss (sample 3, node 0),
+       2.77 mV at ff. residual_offset is missed at ss and listed. 719 s to
+       901 s of CPU a run. Design notes 1.24.
+   * - R25 Systematic threshold errors that calibration does not see
+     - Trim codes centred near 13.7 instead of 16 in every sample, and
+       THERM0 sat 0.25 to 0.43 LSB high in every ramp while THERM30 sat
+       within 0.04 LSB.
+     - Medium
+     - Runs without mismatch split the terms. One code comes from the
+       drawn latch's asymmetric clock wiring (grounding the 176
+       capacitors on clock nets raised every code by one), which
+       calibration removes at the nodes; it is not redrawn. The end
+       asymmetry came from the link's schematic dummies and is mended
+       with R30.
+     - offset bench without mismatch (mean code), nominal ramp at tt (end
+       transitions).
+     - Codes 14 at tt without mismatch, 24.9 mV of trim left below the
+       null at ss, -40 C against at most 9.0 mV before calibration. Nominal
+       ramp: RANGE_LO -0.01, THERM0 +0.15, THERM30 -0.04, RANGE_HI
+       -0.09 LSB; THERM0 misses 0.1 LSB by half a ramp sample and is
+       listed. Design notes 1.25.
+   * - R30 End nodes pulled at tt and ss even without mismatch
+     - With every node read, node 8 sat at -3.47 mV without mismatch at tt
+       and ss, and missed 3 mV in 9 of 10 runs with the locked samples.
+     - High
+     - Thresholds referred to the pins' own taps (a 0.25 % gain error of
+       the references). The link's dummies carry the drawn tap latches'
+       devices and inner wiring, and the link crosses over in its segment,
+       so both end nodes see latches of their own polarity next to them.
+       The link segment moves the ends only 0.3 mV a kilohm and was kept.
+     - offset bench without mismatch at tt, ss and ff, all nine nodes;
+       runs with each end's code forced a step either way.
+     - Without mismatch, every node within 0.61 mV at tt, 1.06 mV at ss
+       and 1.76 mV at ff. Against the inner nodes on the same code the
+       ends are still pulled 1.1 to 1.6 mV inward at ss and 1.9 to 2.0 mV
+       outward at ff, over the 1 mV budget, after three attempts. Listed
+       as end_pull. Design notes 1.13 and 1.24.
+   * - R31 End pull read through rounding
+     - Review of the R30 change: an end threshold read against zero mixes
+       its own rounding into the pull, so the ss figures of +0.83 and
+       -0.40 mV hid pulls of 1.6 and 1.1 mV.
+     - High
+     - The pull is read against the inner nodes on the same code, and
+       with each end's code forced a step either way.
+     - review runs at ss and ff without mismatch.
+     - The pulls of R30's figure. Calibration leaves both ends one code
+       from their nulls at ff.
+   * - R32 No fixed link holds 1 mV at every corner
+     - The pull spans about 3.6 mV at node 0 between ff and ss, and the
+       segment shifts both ends alike at every corner.
+     - High
+     - Calibrating each end with every preamp's inputs on the opposite
+       reference pins would see the pull. It needs a second pair of input
+       switches and about six cycles, and is not built (design notes
+       1.24).
+     - none; end_pull stays listed.
+     - Not met.
+   * - R33 The link's dummies are not a drawn link
+     - The copied latches leave out the clock trunk's coupling onto the
+       string and ground the latches' coupling to other slice nets, about
+       40 % of the clock-driven differential coupling of a drawn string.
+     - Low
+     - The notes and the configuration say what the dummies hold. Grounding
+       the slice's coupling capacitors moved no end by more than 0.2 mV,
+       so the gap is small.
+     - offset bench with the slice's coupling capacitors grounded (tt).
+     - Ends within 0.2 mV of the run with them.
+   * - R34 Trim step at the ends at ff, 85 C
+     - In conversion the step at node 0 is 2.35 mV to 2.90 mV at ff,
+       above the 2.6 mV of the budget, which raises the ends' rounding.
+     - Low
+     - None; the trim step is set by the inner preamps' range at ss.
+     - review run at ff with node 0's code forced either way.
+     - 2.90 mV between codes 12 and 13.
+
 3 Stability and start-up
 ========================
 
@@ -419,8 +507,8 @@ stability or start-up row applies.
 
 Every run below is a schematic simulation with estimated wire loads, made by
 ``signoff sim`` from the repository root, before the slice was drawn. The
-benches have changed since (the offset bench now measures nodes 0, 2 and 4
-and idles 6 cycles before each search); the figures of the drawn slice are
+benches have changed since (the offset bench now measures all nine nodes
+against the reference pins' own taps); the figures of the drawn slice are
 in the README's results and the design notes. ``make review`` repeats the runs of
 sections 4.1 to 4.3, and each later section names its own command. The crossing corners are defined in ``benches/crossings.toml``, which
 holds the specification's gain and bandwidth limits at those corners.

@@ -36,21 +36,25 @@ XS8       VDD VSS VINP VINN VREFP VREFN CAL TRIM44 TRIM43 TRIM42 TRIM41 TRIM40 I
 + LINKP LINKN OUTP8 OUTN8 DUMMY3 DUMMY2 DUMMY1 RANGE_HI decflash_slice
 
 * end link
-* Preamp 8 drives preamp 0 crossed through its own string, a 4.0 kOhm
-* segment and a string of its own, so each end node sees a neighbour beyond
-* it as the inner nodes do. At zero input in calibration the link carries
-* no current. The far preamp is saturated at an end threshold while an
-* inner neighbour is not, so the end thresholds move outward at ff, 85 C
-* and inward at ss, -40 C; the segment sets where that spread is centred.
-XRLP      LINKP  LINKXP VSS  sky130_fd_pr__res_high_po w=0.35 l=3.0   $ 4.0 kOhm, end pull at ff, 85 C near that at ss, -40 C
-XRLN      LINKN  LINKXN VSS  sky130_fd_pr__res_high_po w=0.35 l=3.0   $ as XRLP
-XLINK     LINKXP LINKXN OUTN0 OUTP0 LTP1 LTP2 LTP3 LTN1 LTN2 LTN3 VSS decflash_string
+* Preamp 8 drives preamp 0 through its own string, a 4.0 kOhm segment a
+* side and a string of its own, so each end node sees a neighbour beyond it
+* as the inner nodes do. At zero input in calibration the link carries no
+* current. The far preamp is saturated at an end threshold while an inner
+* neighbour is not, so the end thresholds move outward at ff, 85 C and
+* inward at ss, -40 C; the segment sets where that spread is centred.
+* The segment crosses over, so the link string and its dummies sit in
+* preamp 0's polarity as slice 8's string sits in preamp 8's. The drawn
+* latch is not mirror-symmetric, and with the cross at preamp 0's end the
+* dummies' kickback reached the two end nodes with opposite signs (design
+* notes, 1.24).
+XRLP      LINKP  LINKXN VSS  sky130_fd_pr__res_high_po w=0.35 l=3.0   $ 4.0 kOhm, end pull centred at tt
+XRLN      LINKN  LINKXP VSS  sky130_fd_pr__res_high_po w=0.35 l=3.0   $ as XRLP
+XLINK     LINKXP LINKXN OUTP0 OUTN0 LTP1 LTP2 LTP3 LTN1 LTN2 LTN3 VSS decflash_string
 
 * link dummies
-* Without latches on its taps, node 0 missed the kickback that every other
-* node gets from both sides, and sat 1.3 mV further out than node 8.
-XLD1      VDD VSS LTP1 LTN1 CLK LQ1 decflash_latch
-XLD2      VDD VSS LTP2 LTN2 CLK LQ2 decflash_latch
-XLD3      VDD VSS LTP3 LTN3 CLK LQ3 decflash_latch
+* Node 0 gets kickback from latches on both sides, as every other node
+* does. The link is not drawn, so its latches carry the drawn tap latches'
+* devices and inner wiring, read from the slice's extraction.
+XLD       VDD VSS LTP1 LTP2 LTP3 LTN1 LTN2 LTN3 CLK LQ1 LQ2 LQ3 decflash_link_latches
 
 .ends decflash_core

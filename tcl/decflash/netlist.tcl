@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 namespace eval ::decflash {
-    namespace export merge_parallel
+    namespace export merge_parallel latch_wiring
 }
 
 # Magic writes every finger of a device as its own instance, and every dummy
@@ -125,6 +125,61 @@ proc ::decflash::merge_parallel {text} {
         }
     }
     list [join $result \n] $dropped
+}
+
+# The link beside preamp 0 is not drawn. Its dummy latches take the wiring of
+# the drawn slice's tap latches: every MOSFET with a terminal on a net named
+# prefix*, and every capacitor that touches one. Nets of the latch are
+# renamed to inner, ports follow the dict ports (slice net to new net), and a
+# capacitor's end on any other slice net goes to ground, and its name takes
+# the latch's tag, since one between two latches is kept by both. A MOSFET that
+# reaches a net outside the latch and its ports is an error.
+proc ::decflash::latch_wiring {text prefix inner ports ground} {
+    set devices {}
+    set capacitors {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        if {[string match -nocase {x*} $name]} {
+            if {[llength $words] < 6 || ![regexp {fet} [lindex $words 5]]} continue
+            set nets [lrange $words 1 4]
+            if {[lsearch -glob $nets $prefix*] < 0} continue
+            set renamed {}
+            foreach net $nets {
+                if {[string match $prefix* $net]} {
+                    lappend renamed $inner[string range $net [string length $prefix] end]
+                } elseif {[dict exists $ports $net]} {
+                    lappend renamed [dict get $ports $net]
+                } else {
+                    return -code error "$name: net $net is neither in the latch nor a port"
+                }
+            }
+            lappend devices [join [list $name {*}$renamed {*}[lrange $words 5 end]]]
+        } elseif {[string match -nocase {c*} $name]} {
+            if {[llength $words] != 4} {
+                return -code error "capacitor line '$line' is not 'name net net value'"
+            }
+            lassign $words name first second value
+            if {![string match $prefix* $first] && ![string match $prefix* $second]} continue
+            set ends {}
+            foreach net [list $first $second] {
+                if {[string match $prefix* $net]} {
+                    lappend ends $inner[string range $net [string length $prefix] end]
+                } elseif {[dict exists $ports $net]} {
+                    lappend ends [dict get $ports $net]
+                } else {
+                    lappend ends $ground
+                }
+            }
+            if {[lindex $ends 0] ne [lindex $ends 1]} {
+                lappend capacitors [join [list ${name}_[string trimright $inner _] {*}$ends $value]]
+            }
+        }
+    }
+    if {[llength $devices] == 0} {
+        return -code error "no MOSFET on a net named $prefix*"
+    }
+    join [concat $devices $capacitors] \n
 }
 
 # SPICE scale suffixes, as Magic writes them (1.28806k).
