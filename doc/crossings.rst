@@ -11,13 +11,12 @@ together: ss is slow transistors with high resistors and capacitors at
 85 C. The crossings below take these apart. Each was run once, without
 mismatch, by ``make -j6 crossings`` (benches/crossings.toml and
 benches/crossings.mk) with the slice extracted and its parallel fingers
-merged. Every figure in this report comes from those runs, on the design of
-the commit that adds this report, and is from the extracted slice with the
-ladder, bias and link on their schematics. A run that was stopped by a
-check of its own is written as stopped, with its reason in section 4.
-Later commits moved the latches' wiring and changed the string's segments
-(design notes, 1.17 and 1.18); the crossings have not been run on that
-design.
+merged, on the design of commit 498e5f2: the latch wiring and string
+segments of design notes 1.17 and 1.18 and the end link that crosses over
+in its segment, with dummy latches that carry the drawn latch's wiring
+(design notes, 1.24). Every figure in this report comes from those runs and
+is from the extracted slice with the ladder, bias and link on their
+schematics.
 
 The crossings are listed in the following table.
 
@@ -47,35 +46,60 @@ The figures are listed in the following table.
 =============  ==========  ========  ==========  ==========  =========
 Crossing       Gain (V/V)  BW (MHz)  Pole (MHz)  Range (mV)  Step (mV)
 =============  ==========  ========  ==========  ==========  =========
-ss_cold        4.16        207       924         26.5        1.71
-ff_low_hot     3.87        180       1119        33.3        2.15
-ss_rlow_cold   3.61        240       928         26.5        1.71
-ss_rlow_hot    3.13        225       993         32.2        2.08
-ff_rhigh_cold  5.09        176       1459        28.3        1.83
-ff_rhigh_hot   4.41        153       1335        34.1        2.20
+ss_cold        4.16        206       921         26.5        1.71
+ff_low_hot     3.87        178       1115        33.3        2.15
+ss_rlow_cold   3.61        239       923         26.5        1.71
+ss_rlow_hot    3.13        224       990         32.2        2.08
+ff_rhigh_cold  5.09        174       1453        28.3        1.83
+ff_rhigh_hot   4.41        151       1331        34.1        2.20
 =============  ==========  ========  ==========  ==========  =========
 
 3 Whole converter
 =================
 
 The ramp bench calibrates the converter and converts a 320-cycle ramp. The
-offset bench calibrates every preamp and measures nodes 0, 2 and 4. The
-rows held at every crossing are no missing code, a DNL of 0.7 LSB, 64
-calibration cycles and a residual offset of 3 mV.
+offset bench calibrates every preamp and measures all nine nodes, each
+against the tap that the run's own reference pins set. The rows held at
+every crossing are no missing code, a DNL of 0.7 LSB, 64 calibration cycles
+and a residual offset of 3 mV.
 
-The figures are listed in the following table, each node as its calibrated
-threshold less its ideal.
+The ramp's figures are listed in the following table, with the first and
+last code transitions as their distance from their ideal places.
 
-=============  =======  =========  =========  ======  ==========  =====================
-Crossing       Missing  DNL (LSB)  INL (LSB)  Cycles  Power (mW)  Nodes 0 / 2 / 4 (mV)
-=============  =======  =========  =========  ======  ==========  =====================
-ss_cold        0        0.17       0.24       27      2.97        1.53 / -0.22 / -0.91
-ff_low_hot     0        0.17       0.22       27      3.04        -0.78 / -0.47 / -0.91
-ss_rlow_cold   0        0.17       0.27       27      2.98        2.03 / -0.03 / -0.16
-ss_rlow_hot    0        0.17       0.20       27      3.02        -2.03 / -0.47 / -1.03
-ff_rhigh_cold  0        0.25       0.28       27      3.46        3.53 / -0.03 / -0.47
-ff_rhigh_hot   0        0.27       0.25       27      3.51        -0.47 / -0.47 / -1.03
-=============  =======  =========  =========  ======  ==========  =====================
+=============  =======  =========  =========  ======  ==========  ===============  ===============
+Crossing       Missing  DNL (LSB)  INL (LSB)  Cycles  Power (mW)  THERM0 (LSB)     THERM30 (LSB)
+=============  =======  =========  =========  ======  ==========  ===============  ===============
+ss_cold        0        0.15       0.14       58      3.00        +0.25            -0.03
+ff_low_hot     0        0.05       0.11       58      3.07        +0.14            +0.07
+ss_rlow_cold   0        0.17       0.23       58      3.01        +0.36            -0.03
+ss_rlow_hot    0        0.17       0.24       58      3.06        +0.25            -0.04
+ff_rhigh_cold  0        0.06       0.14       58      3.50        +0.22            -0.00
+ff_rhigh_hot   0        0.16       0.16       58      3.56        +0.12            +0.10
+=============  =======  =========  =========  ======  ==========  ===============  ===============
+
+The offset bench's thresholds after calibration are listed in the
+following table, as each node's threshold less its ideal, with the trim
+codes and the offset of node 4 before calibration.
+
+=============  ==============================================  ==========================  ======
+Crossing       Nodes 0 to 8 (mV)                               Codes                       Before
+=============  ==============================================  ==========================  ======
+ss_cold        +2.20 +0.98 +0.33 +0.33 +0.52 +0.61 +0.52       14 at every node            5 mV
+               -0.05 -1.27
+ff_low_hot     -1.27 +0.33 +0.14 +0.14 +0.33 +0.61 +0.52       14 at every node            5 mV
+               +0.23 +2.30
+ss_rlow_cold   +2.95 +0.23 -0.23 +0.98 -0.23 -0.33 -0.52       13 14 14 13 14 14 14 14 13  5 mV
+               -0.98 -0.70
+ss_rlow_hot    -0.33 -0.52 -0.98 +0.70 -0.61 -0.33 +1.27       13 14 14 13 14 14 13 14 13  7 mV
+               -0.52 +2.39
+ff_rhigh_cold  +1.73 +0.61 +0.23 +0.23 +0.33 +0.52 +0.52       14 at every node            5 mV
+               -0.23 -0.98
+ff_rhigh_hot   -1.92 +0.23 +0.05 +0.05 +0.23 +0.52 +0.33       14 at every node            5 mV
+               +0.14 +2.48
+=============  ==============================================  ==========================  ======
+
+The offset runs took 156 to 158 clock cycles and 839 s to 999 s of
+ngspice CPU each; the ramps 1573 s to 1743 s of CPU as timed by make.
 
 4 Misses
 ========
@@ -87,13 +111,21 @@ listed in signoff/pending.
   resistors lower RL and heat raises V*, and the loads were cut for the
   drawn wiring (design note 1.14). Listed as crossing_gain.
 - Gate-node pole at the cold ss crossings and with low passives at 85 C:
-  924, 928 and 993 MHz against 1000 MHz, set by the gate wiring of the
+  921, 923 and 990 MHz against 1000 MHz, set by the gate wiring of the
   drawn slice (design note 1.14). Listed as crossing_gate_pole.
-- Residual offset at ff, 1.9 V, -40 C with high passives: node 0 at
-  +3.53 mV without mismatch, the end pull of design note 1.13 at -40 C
-  added to the rounding of its trim code. Listed as
-  crossing_residual_offset.
 
-No converter row was missed on the ramp at any crossing. Power, which the
-specification judges at tt only, reaches 3.51 mW at ff, 1.9 V, 85 C with
-high passives.
+No converter row was missed at any crossing. The worst residual offset is
+node 0 at ss, 1.7 V, -40 C with low passives, +2.95 mV on code 13 while
+its neighbours sit on 14: the end pull inward at -40 C (design notes, 1.24)
+with the rounding to one code. The ends follow temperature, not the
+passives: at -40 C node 0 sits at +1.73 mV to +2.95 mV and node 8 at
+-0.70 mV to -1.27 mV, and at 85 C node 0 at -0.33 mV to -1.92 mV and node 8
+at +2.30 mV to +2.48 mV, where nodes 1 to 7 stay within 1.3 mV. Node 0's
+crossing miss of the earlier report (+3.53 mV at ff, 1.9 V, -40 C with
+high passives) is now +1.73 mV.
+
+THERM0 sits 0.12 LSB to 0.36 LSB above its place at every crossing while
+THERM30 stays within 0.1 LSB, so the first taps of slice 0 keep part of
+their systematic error (design notes, 1.25; listed as systematic_offset).
+Power, which the specification judges at tt only, reaches 3.56 mW at ff,
+1.9 V, 85 C with high passives.

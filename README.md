@@ -1,6 +1,6 @@
 # decflash
 
-decflash is a 5-bit, 50 MS/s interpolating flash ADC hard macro for SKY130. It converts a 0.8 V peak-to-peak differential input at a 0.9 V common mode (LSB 25 mV) into a 31-bit thermometer code. Nine resistor-loaded LVT double-pair preamps with 5-bit trim DACs drive an interpolate-by-four res_high_po string, whose taps feed StrongARM latches. Preamp 8 closes onto preamp 0, crossed, through a link of two strings and a segment, so both end nodes see a neighbour beyond them. One slice (a preamp with its trim, its string and four latches) is drawn in Magic from the kit's device generators, and every bench that holds a slice simulates its extraction. After reset, the calibration logic (rtl/decflash_cal.sv) trims every preamp against its own references: all nine take the common moves together and then finish in three groups with no two string neighbours in one group. CAL falls 45 cycles after reset is released, DONE rises 12 cycles later, and the logic's clock then stops behind a kit clock gate. The datasheet is doc/datasheet.rst.
+decflash is a 5-bit, 50 MS/s interpolating flash ADC hard macro for SKY130. It converts a 0.8 V peak-to-peak differential input at a 0.9 V common mode (LSB 25 mV) into a 31-bit thermometer code. Nine resistor-loaded LVT double-pair preamps with 5-bit trim DACs drive an interpolate-by-four res_high_po string, whose taps feed StrongARM latches. Preamp 8 closes onto preamp 0 through a link of two strings and a segment that crosses over, so both end nodes see a neighbour beyond them; the link's string carries three dummy latches with the drawn latches' devices and inner wiring. One slice (a preamp with its trim, its string and four latches) is drawn in Magic from the kit's device generators, and every bench that holds a slice simulates its extraction. After reset, the calibration logic (rtl/decflash_cal.sv) trims every preamp against its own references: all nine take the common moves together and then finish in three groups with no two string neighbours in one group. CAL falls 45 cycles after reset is released, DONE rises 12 cycles later, and the logic's clock then stops behind a kit clock gate. The datasheet is doc/datasheet.rst.
 
 The design is not signed off. signoff/pending lists every row, cell and fault that is not met or not built, and CI prints it.
 
