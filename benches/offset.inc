@@ -10,15 +10,17 @@
 * (design notes, 1.17).
 *
 * The bench integrates by the trapezoidal rule with device bypass, at reltol
-* 2e-4. Node 0 and node 4 searched at fixed codes (tt, sample 1, 34 cycles)
+* 3e-4. Node 0 and node 4 searched at fixed codes (tt, sample 1, 34 cycles)
 * gave, against Gear at 1e-4 (+0.969 and +0.094 mV, 374 s of CPU):
 *   Gear at 3e-4                      +0.906  +0.094 mV   274 s
 *   trapezoidal, bypass, at 3e-4      +0.781  +0.094 mV   159 s
 *   trapezoidal, bypass, at 2e-4      +0.844  +0.031 mV   208 s
 *   trapezoidal, bypass, at 1e-4      +0.906  +0.094 mV   244 s
-* so the thresholds carry an error of about 0.1 mV, as at Gear and 3e-4,
-* for a quarter less CPU (design notes, 1.23).
-.options reltol=2e-4
+* The whole nine-node bench at tt and ss, samples 1 and 2, calibrated every
+* preamp to the same code at 3e-4 as at 2e-4, and every threshold came
+* within 0.19 mV of its value at 2e-4, for 6 % to 10 % less CPU (design
+* notes, 1.26). The thresholds carry an error of about 0.1 mV to 0.2 mV.
+.options reltol=3e-4
 
 * KLU halves the CPU time of the whole core.
 .options klu method=trap bypass=1

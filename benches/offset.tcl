@@ -39,11 +39,13 @@ set stop_time  10e-6
 set time_step  1e-9
 
 # Threshold search after calibration, differential volts. The residuals lie
-# within a few millivolts, so the first bracket is +-0.75 mV: a node within
-# 1.5 mV takes 8 decisions, one within 3 mV 10.
+# within a few millivolts, so the first bracket is +-0.75 mV. The search
+# stops at a bracket of 0.1875 mV, whose middle lies within 0.094 mV of the
+# threshold, the size of the integration error (offset.inc): a node within
+# 1.5 mV takes 7 decisions, one within 3 mV 9, with the two checks.
 set search_step  0.75e-3
 set search_limit 64e-3
-set resolution   0.1e-3
+set resolution   0.2e-3
 
 # Offsets before calibration are printed only, so they start wider and stop
 # coarser.
