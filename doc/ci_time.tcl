@@ -47,7 +47,7 @@ dict for {bench figures} $summary {
         } else {
             set cpu_cell "[minutes $cpu] ($printed of $runs runs)"
         }
-        lappend rows [list $bench $runs [minutes $total] [minutes $longest] $longest_run $cpu_cell]
+        lappend rows [list $bench $runs [minutes $total] [minutes $longest] "``$longest_run``" $cpu_cell]
         incr core_seconds $total
         set cpu_seconds [expr {$cpu_seconds + $cpu}]
     }

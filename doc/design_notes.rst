@@ -667,13 +667,13 @@ ends came to -1.14 and +0.07 mV at tt and -2.94 and +1.76 mV at ff. With
 both, the same bench without mismatch gave the thresholds in the following
 table (mV, against the pins).
 
-======  ============================================================  ==========================
-Corner  Nodes 0 to 8                                                  Codes
-======  ============================================================  ==========================
-tt      -0.14 -0.01 -0.33 -0.40 -0.28 +0.09 -0.10 -0.61 -0.11        all 14
-ss      +0.83 +1.06 -0.79 +0.44 -0.78 -0.44 +0.79 -1.06 -0.40        15 14 15 14 15 15 14 15 14
-ff      -1.76 -1.55 -0.21 -1.69 +0.28 +0.44 -1.42 -0.01 +1.76        13 14 13 14 13 13 14 13 13
-======  ============================================================  ==========================
+======  =====================================================  ==========================
+Corner  Nodes 0 to 8                                           Codes
+======  =====================================================  ==========================
+tt      -0.14 -0.01 -0.33 -0.40 -0.28 +0.09 -0.10 -0.61 -0.11  all 14
+ss      +0.83 +1.06 -0.79 +0.44 -0.78 -0.44 +0.79 -1.06 -0.40  15 14 15 14 15 15 14 15 14
+ff      -1.76 -1.55 -0.21 -1.69 +0.28 +0.44 -1.42 -0.01 +1.76  13 14 13 14 13 13 14 13 13
+======  =====================================================  ==========================
 
 The ends now mirror each other. Against the inner nodes on the same code,
 the end pull is about 0 at tt, 1.2 mV to 1.6 mV inward at ss, -40 C and
@@ -738,3 +738,133 @@ THERM0 to THERM2 at +0.15, +0.20 and +0.14 LSB, THERM28 to THERM30 at
 +0.07, +0.02 and -0.04 LSB and RANGE_HI at -0.09 LSB, against the 0.25 to
 0.35 LSB that slice 0's taps sat high before. THERM0 is still 0.05 LSB,
 half a ramp sample, outside 0.1 LSB. DNL and INL came to 0.16 and 0.13 LSB.
+
+1.26 Offset runs past CI's time with nine nodes
+-----------------------------------------------
+
+With every node measured the offset bench takes 154 to 160 cycles, against
+107 to 109 for three nodes, and in a clean-clone CI run of 0a113f4 each
+offset run printed 1085 s to 1261 s of ngspice CPU (tt, samples 1 to 5, and
+ss, sample 1), against 524 s to 657 s in the CI run of 6db59b6. The runs
+took 27 to 32 minutes of wall time each, and ss, sample 1, passed the 30
+minutes that signoff gives a run by default. signoff starts the runs in the
+order of the specification's rows, so the six ramps and six offset runs
+start together, and the last three offset runs, the model, the agreement
+and the logic benches wait for a ramp to end, after about 35 minutes. That
+run was stopped at 34 minutes, when it could no longer end within 60.
+
+The benches were first listed longest first in the configuration, which
+changed nothing: the folders of that run show the ramps and offset runs
+started at once and the agreement bench not started after 34 minutes. The
+list is back in its order. The offset runs may now take 45 minutes.
+
+Two changes then cut the offset runs' CPU. The searches after calibration
+stop at a bracket of 0.1875 mV instead of 0.094 mV, one decision fewer a
+node, so a threshold's middle lies within 0.094 mV of it, the size of the
+integration error. The deck integrates at reltol 3e-4 instead of 2e-4.
+Scratch copies of the bench (``signoff sim signoff/decflash.toml offset
+--corner tt`` and ``--corner ss``, samples 1 and 2, extracted slices, eight
+runs side by side) gave, with the new bracket, the figures in the
+following table. The CI run of 0a113f4 had measured tt, samples 1 and 2,
+and ss, sample 1, with the old bracket at 2e-4.
+
+=================  =========  ============  =====================================
+Run                Cycles     CPU (s)       Against the CI run of 0a113f4
+=================  =========  ============  =====================================
+reltol 2e-4        145 - 149  963 - 1086    same codes, thresholds within 0.24 mV
+reltol 3e-4        145 - 149  900 - 985     same codes, thresholds within 0.24 mV
+=================  =========  ============  =====================================
+
+The largest difference, node 7 at tt, sample 2 (-1.22 mV against
+-0.98 mV), is the same at both tolerances: a search that takes other steps
+decides at other inputs, and a decision still depends on the ones before by
+about 0.2 mV. At 3e-4 the four runs calibrated to the same codes as at
+2e-4, and every threshold came within 0.19 mV of its value at 2e-4 (node 1
+at tt, sample 1, +1.22 against +1.41 mV, nodes 3 and 6 likewise), for 6 %
+to 10 % less CPU. The repeat checks at 0.5 mV beyond each bracket and the
+two idle cycles between nodes are kept. A single check on the side opposite
+the last decision, tried on a scratch copy of the search, missed a
+decision that depends on the one before with the other sign, and the
+bench's own trial with one idle cycle moved nodes 3 and 7 by 0.19 mV.
+
+The clean-clone CI run of f33749a, with both changes, passed with
+SIGNOFF OPEN in 87.8 minutes, over the 60 allowed (doc/ci_time.rst). Its
+spec check took 74 minutes and its faults check 12. The fifteen offset runs
+printed 250 minutes of CPU (737 s to 1172 s each, 145 to 151 cycles). The
+benches whose decks did not change printed 1.5 to 2.2 times the CPU of the
+CI run of cd7414b: the ramps 313.9 minutes against 184.5, the model bench
+38.5 against 17.6, the flow 10.7 against 5.7. The same ramps took 1573 s to
+1743 s each in the corner crossings, six runs on eight cores, so twelve
+runs on eight cores cost each run far more than its share of the cores.
+Counted at the crossings' rate, the runs of one CI need about 420 minutes
+of CPU, 52 minutes of eight cores before the faults check, so no order or
+job count brings CI under 60 minutes while the offset runs take half of
+it. The offset bench needs a search that takes fewer cycles or a deck that
+takes less CPU a cycle. Three looser settings of integration were tried
+on scratch copies of the bench at tt, samples 1 and 2 (eight runs side by
+side, the setting of f33749a beside them at 950 s and 941 s of CPU):
+
+=================================  ==========  ==================================
+Setting beside reltol 3e-4         CPU (s)     Against the setting of f33749a
+=================================  ==========  ==================================
+vntol 1e-5, abstol 1e-10           926, 932    same codes and thresholds
+trtol 14                           878         codes moved at three slices,
+                                               thresholds by up to 1.9 mV
+reltol 5e-4 in place of 3e-4       836         codes moved at two slices,
+                                               thresholds by up to 1.5 mV
+=================================  ==========  ==================================
+
+The two that save CPU move the calibration itself, so the deck's settings
+stay; the CPU has to come from fewer cycles. A run spends 66 of its
+145 to 151 cycles on the checks, the search before calibration, the
+calibration, which the logic fixes, and the settling after it, and 9 to
+10 on each node. CI's time
+stays listed as ci_time.
+
+1.27 Residual offset against the 3 mV row and the 1.5 mV stretch row
+--------------------------------------------------------------------
+
+The clean-clone CI run of f33749a measured all nine nodes of the five
+locked samples at tt, ss and ff (extracted slices, thresholds against the
+taps of the run's own reference pins). The following table gives the
+worst magnitude of each node over the five samples, the mean of its signed
+residuals, and how many of the 45 readings of each corner lie beyond 3 mV
+and beyond 1.5 mV.
+
+======  =====================  ==================================================  =====  ======
+Corner  Figure (mV)            Nodes 0 to 8                                        > 3    > 1.5
+======  =====================  ==================================================  =====  ======
+tt      worst                  1.97 1.41 1.22 1.78 1.03 1.59 1.22 1.41 1.78        0      4
+tt      mean                   +0.09 +0.32 -0.36 -0.13 -0.06 -0.32 +0.09 -0.96
+                               -0.43
+ss      worst                  3.28 1.59 1.78 1.22 0.66 1.78 1.03 1.22 1.78        1      8
+ss      mean                   +1.52 +0.84 -0.17 +0.28 -0.17 -0.43 -0.09 -0.36
+                               -1.22
+ff      worst                  2.53 1.97 1.03 0.47 0.66 1.22 1.22 1.41 2.53        0      7
+ff      mean                   -1.93 -0.28 -0.06 +0.09 +0.09 -0.55 -0.73 -0.58
+                               +1.67
+======  =====================  ==================================================  =====  ======
+
+The 3 mV row is met at every node of every sample at tt and ff, and at ss
+in 44 of 45 readings: node 0 of sample 3 sits at +3.28 mV on code 15. The
+means carry the end pull of note 1.24 with the samples' spread around it:
+inward at ss, -40 C (node 0 +1.52 mV, node 8 -1.22 mV) and outward at ff,
+85 C (-1.93 and +1.67 mV), where the inner nodes' means stay within
+0.96 mV. Beyond the pull, each reading carries the rounding to one trim
+code, up to half a step (0.86 mV at ss, where the mean step is 1.71 mV, and
+1.1 mV at ff), and the moves of its neighbours' codes after it finished
+(R20 of the review). The stretch row of 1.5 mV is met by 41, 37 and 38 of
+the 45 readings at tt, ss and ff; at ss and ff the end nodes alone take
+the pull's 1.2 mV to 1.9 mV of it.
+
+One attempt at the rounding was analysed and not built: a sixth trim bit
+at half the present unit. With the range kept, the step halves to about
+0.86 mV at ss and the rounding to 0.43 mV. The calibration would take one
+more common move, four cycles (a settling cycle and three votes), 62 of the
+64 allowed, and each preamp one more switched source on its load. At the
+inner nodes the worst reading (1.78 mV) would fall by at most the 0.43 mV
+that the rounding loses, to 1.35 mV if its rounding were at its largest,
+inside the stretch row; at the ends the mean pull alone (up to
+1.93 mV at ff) is beyond it, so the stretch row at the ends waits for the
+end pull (end_pull in signoff/pending, note 1.24), and the sixth bit is not
+worth its cycles and load until then.

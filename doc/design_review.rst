@@ -413,14 +413,16 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - The offset bench measures all nine nodes after calibration, each
        against the tap that the run's own reference pins set, and prints
        every node, the reference gain error and the mean code. A first
-       step of 0.75 mV and two idle cycles between nodes keep a run at
-       154 to 160 cycles, as the three-node bench took.
-     - offset bench at tt, ss and ff with the five locked samples
-       (``signoff sim signoff/decflash.toml offset --corner tt,ss,ff``,
-       extracted slices, the link of R30).
-     - Worst residual 2.02 mV at tt and 3.23 mV at ss (sample 3, node 0),
-       2.77 mV at ff. residual_offset is missed at ss and listed. 719 s to
-       901 s of CPU a run. Design notes 1.24.
+       step of 0.75 mV, two idle cycles between nodes and a final bracket
+       of 0.1875 mV keep a run at 145 to 151 cycles, against 205 with the
+       three-node bench's settings and 107 to 109 for three nodes.
+     - offset bench at tt, ss and ff with the five locked samples, in the
+       clean-clone CI run of f33749a (extracted slices, the link of R30).
+     - Worst residual 1.97 mV at tt, 3.28 mV at ss (sample 3, node 0) and
+       2.53 mV at ff; residual_offset is missed at ss in 1 of 45 readings
+       and listed. 737 s to 1172 s of CPU a run, and CI took 87.8 minutes,
+       over the 60 allowed (ci_time listed). Design notes 1.24, 1.26 and
+       1.27.
    * - R25 Systematic threshold errors that calibration does not see
      - Trim codes centred near 13.7 instead of 16 in every sample, and
        THERM0 sat 0.25 to 0.43 LSB high in every ramp while THERM30 sat
@@ -438,7 +440,10 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        null at ss, -40 C against at most 9.0 mV before calibration. Nominal
        ramp: RANGE_LO -0.01, THERM0 +0.15, THERM30 -0.04, RANGE_HI
        -0.09 LSB; THERM0 misses 0.1 LSB by half a ramp sample and is
-       listed. Design notes 1.25.
+       listed. At the six corner crossings THERM0 sits 0.12 to 0.36 LSB
+       high and THERM30 within 0.1 LSB (crossings report), and in CI's
+       ramps with mismatch (f33749a) 0.15 to 0.36 LSB and within 0.1 LSB.
+       Design notes 1.25.
    * - R30 End nodes pulled at tt and ss even without mismatch
      - With every node read, node 8 sat at -3.47 mV without mismatch at tt
        and ss, and missed 3 mV in 9 of 10 runs with the locked samples.
