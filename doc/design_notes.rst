@@ -818,7 +818,20 @@ The two that save CPU move the calibration itself, so the deck's settings
 stay; the CPU has to come from fewer cycles. A run spends 66 of its
 145 to 151 cycles on the checks, the search before calibration, the
 calibration, which the logic fixes, and the settling after it, and 9 to
-10 on each node. CI's time
+10 on each node. A scratch copy that searched node 4 alone after
+calibration (tt, samples 1 and 2, four runs side by side with two of the
+nine-node bench) took 73 and 75 cycles and 390 s and 375 s of CPU, where
+the nine-node runs took 695 s and 712 s: the eight further searches are
+about 45 % of a run, so even a search of no cost would not halve it.
+
+The same runs show the cost of sharing the machine. The nine-node run at
+tt, sample 1, printed 695 s of CPU with four runs on the eight cores, 950 s
+with eight, and 1023 s in CI with twelve, where it also had two thirds of
+a core. Twelve such runs on eight cores end after about 1550 s, eight
+after about 950 s, so twelve job slots finish about 8 % fewer runs an hour
+than eight, and they hold the ramps, which start first, at two thirds of a core for their
+whole length. A CI with as many job slots as cores, and a shorter search,
+is the next trial; it needs a CI run that did not fit here. CI's time
 stays listed as ci_time.
 
 1.27 Residual offset against the 3 mV row and the 1.5 mV stretch row
