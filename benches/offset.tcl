@@ -270,11 +270,27 @@ proc check_trim {} {
 # Calibration
 # ---------------------------------------------------------------------------
 
+# Whether two decisions taken so far differ in any of the slices.
+proc split_in {votes slices} {
+    foreach slice $slices {
+        if {[llength [lsort -unique [dict get $votes $slice]]] > 1} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # As rtl/decflash_cal.sv: set the trial codes, let one cycle settle, take
 # three decisions and keep the majority. Every preamp takes the common moves,
 # then each group finishes in turn while the others hold. The logic counts
 # no settling cycle in step 0, but its first strobe after reset release is
 # not counted either, so the bench keeps one cycle there after cal rises.
+#
+# Where the first two decisions of every active slice agree, the third
+# cannot change the majority, so the bench does not run its cycle: the
+# logic's third strobe only holds the codes one cycle longer before the
+# next step's settling cycle. A split in any active slice takes the third
+# decision, as the logic does.
 proc calibrate {} {
     global slices
     set codes [every_slice $decflash::cal_start_code]
@@ -282,20 +298,25 @@ proc calibrate {} {
     for {set step 0} {$step < [decflash::cal_step_count]} {incr step} {
         set_codes $codes
         run_cycle
+        set active [lmap slice $slices {
+            expr {[decflash::cal_active $slice $step] ? $slice : [continue]}
+        }]
         set votes [dict create]
         for {set vote 0} {$vote < 3} {incr vote} {
+            if {$vote == 2 && ![split_in $votes $active]} {
+                break
+            }
             set levels [dict get [run_cycle] level]
-            foreach slice $slices {
+            foreach slice $active {
                 dict lappend votes $slice [dict get $levels $slice]
             }
         }
-        foreach slice $slices {
-            if {![decflash::cal_active $slice $step]} {
-                continue
-            }
+        foreach slice $active {
             set slice_votes [dict get $votes $slice]
-            if {[llength [lsort -unique $slice_votes]] > 1} {
-                incr ::split_votes
+            if {[llength $slice_votes] == 2} {
+                lappend slice_votes [lindex $slice_votes 0]
+            } else {
+                incr ::split_votes [expr {[llength [lsort -unique $slice_votes]] > 1}]
             }
             dict set codes $slice [decflash::cal_next_code [dict get $codes $slice] \
                 [decflash::majority $slice_votes] $step $slice]
