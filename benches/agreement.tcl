@@ -28,6 +28,12 @@ set core_deck  [file join $root spice core.spice]
 # 0.525 LSB above zero, half way between two ideal transitions.
 set split_cycles 165
 
+# The model's ramp is run this many times, each moved up by a further
+# fraction of one sample, so that its transitions are found to an eighth of
+# the transistor ramp's sample. The model runs without its tap noise, as the
+# transistors run without noise.
+set model_shifts 8
+
 # transition offsets printed for both halves, as the ramp prints them
 set end_latches {range_lo therm0 therm1 therm2 therm3 therm27 therm28 therm29 therm30 range_hi}
 
@@ -74,6 +80,8 @@ proc start_transistors {folder deck} {
     open |[list sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $folder $path $log] r
 }
 
+# Returns the piece's conversions and the trim codes that its calibration
+# left.
 proc finish_transistors {pipe folder vdd} {
     set log [file join $folder agreement_ramp.log]
     read $pipe
@@ -81,9 +89,13 @@ proc finish_transistors {pipe folder vdd} {
         error "ngspice failed ($message), see $log"
     }
     decflash::spice_log_errors $log
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set codes [decflash::ramp_log_codes $text]
     set table [decflash::read_table [file join $folder ramp.dat] \
         [list time clk rst_n done vin {*}[decflash::latch_names]]]
-    decflash::ramp_latch_samples $table $vdd
+    list [decflash::ramp_latch_samples $table $vdd] $codes
 }
 
 proc stop_transistors {pipe} {
@@ -95,13 +107,25 @@ proc stop_transistors {pipe} {
 # Model
 # ---------------------------------------------------------------------------
 
-proc run_model {folder stimulus} {
+# Characterises the model, then runs its shifted ramps, each in its own
+# folder, from one build. Returns their conversions together and the CPU.
+proc run_model {folder stimulus shifts} {
     file mkdir $folder
     set before [decflash::cpu_seconds [pid] children]
     set params [decflash::model::characterise $folder]
-    set record [decflash::model::simulate $params $stimulus $folder]
+    set quiet [decflash::quiet_parameters $params [file join $folder model_parameters_quiet.txt]]
+    set binary [decflash::model::compile $folder]
+    set runs {}
+    set index 0
+    foreach ramp [decflash::shifted_ramps $stimulus $shifts] {
+        set run_folder [file join $folder shift_$index]
+        file mkdir $run_folder
+        lappend runs [decflash::read_model_record \
+            [decflash::model::simulate $quiet $ramp $run_folder $binary]]
+        incr index
+    }
     set cpu [expr {[decflash::cpu_seconds [pid] children] - $before}]
-    list [decflash::read_model_record $record] $cpu
+    list [decflash::join_samples $runs] $cpu
 }
 
 # ---------------------------------------------------------------------------
@@ -160,7 +184,7 @@ foreach piece {lower upper} {
     }
     lappend pipes $pipe
 }
-if {[catch {run_model [file join $folder model] $stimulus} result]} {
+if {[catch {run_model [file join $folder model] $stimulus $model_shifts} result]} {
     foreach pipe $pipes {
         stop_transistors $pipe
     }
@@ -169,15 +193,23 @@ if {[catch {run_model [file join $folder model] $stimulus} result]} {
 lassign $result model_samples model_cpu
 set before [decflash::cpu_seconds [pid] children]
 set found {}
+set piece_codes {}
 foreach piece {lower upper} pipe $pipes {
-    if {[catch {finish_transistors $pipe [file join $folder $piece] $vdd} samples]} {
+    if {[catch {finish_transistors $pipe [file join $folder $piece] $vdd} finished]} {
         foreach other $pipes {
             stop_transistors $other
         }
-        fail "transistors, $piece piece: $samples"
+        fail "transistors, $piece piece: $finished"
     }
-    lappend found $samples
+    lappend found [lindex $finished 0]
+    lappend piece_codes [lindex $finished 1]
 }
+# The two pieces are one ramp only if both calibrated alike.
+if {[lindex $piece_codes 0] ne [lindex $piece_codes 1]} {
+    fail "the lower piece calibrated to codes [lindex $piece_codes 0] and the upper to\
+        [lindex $piece_codes 1]"
+}
+puts "agreement: both transistor pieces calibrated to codes [lindex $piece_codes 0]"
 if {[catch {decflash::merge_ramp_samples {*}$found} transistor_samples]} {
     fail "transistors: $transistor_samples"
 }
@@ -210,8 +242,19 @@ proc fixed {value} {
     format %.4f [expr {round($value * 1e4) / 1e4}]
 }
 
-puts "transition_error_lsb = [fixed [expr {abs([dict get $comparison worst])}]]"
-puts "agreement: worst transition [dict get $comparison worst_name]"
+# A transistor transition is read to within half a ramp sample, and a model
+# transition to within half of the model's finer sample, so the figure is
+# the worst difference with both bounds added.
+set sample_lsb [expr {([dict get $stimulus high] - [dict get $stimulus low]) \
+    / double([dict get $stimulus cycles]) / $lsb}]
+set bound [expr {0.5 * $sample_lsb + 0.5 * $sample_lsb / $model_shifts}]
+puts "transition_error_lsb = [fixed [expr {abs([dict get $comparison worst]) + $bound}]]"
+puts "difference_worst_lsb = [fixed [expr {abs([dict get $comparison worst])}]]"
+puts "readout_bound_lsb = [fixed $bound]"
+puts [format "agreement: worst transition %s, %.4f LSB apart, read to within %.4f LSB\
+    (half a transistor sample of %.4f LSB and half a model sample of %.4f LSB)" \
+    [dict get $comparison worst_name] [expr {abs([dict get $comparison worst])}] $bound \
+    $sample_lsb [expr {$sample_lsb / $model_shifts}]]
 foreach name [decflash::latch_names] difference [dict get $comparison differences] {
     puts "difference_${name}_lsb = [fixed $difference]"
 }

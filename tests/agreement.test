@@ -339,4 +339,124 @@ test merge-ramp-missing {a piece with no conversions} -body {
     decflash::merge_ramp_samples [dict create inputs {} bits {}] [piece {1e-3} {0}]
 } -returnCodes error -result {the lower piece has no conversions}
 
+# ---------------------------------------------------------------------------
+# Model transitions finer than one ramp sample
+# ---------------------------------------------------------------------------
+
+test shifted-known "shifted ramps move up by a fraction of one sample" -body {
+    lmap ramp [decflash::shifted_ramps {kind ramp cycles 4 low 0 high 0.4} 2] {
+        list [dict get $ramp low] [dict get $ramp high] [dict get $ramp cycles]
+    }
+} -result {{0 0.4 4} {0.05 0.45 4}}
+
+test shifted-one "one shifted ramp is the ramp itself" -body {
+    lmap ramp [decflash::shifted_ramps {kind ramp cycles 320 low -0.42 high 0.42} 1] {
+        list [dict get $ramp low] [dict get $ramp high]
+    }
+} -result {{-0.42 0.42}}
+
+foreach {name stimulus count message} {
+    sine     {kind sine cycles 4 low 0 high 1}  2  "the stimulus is a sine, not a ramp"
+    falling  {kind ramp cycles 4 low 1 high 0}  2  "ramp of 4 cycles from '1' to '0'"
+    no_count {kind ramp cycles 4 low 0 high 1}  0  "count '0' is not a whole number of ramps"
+    no_low   {kind ramp cycles 4 high 1}        2  "the stimulus has no low"
+} {
+    test shifted-$name "a bad ramp or count fails ($name)" -body {
+        decflash::shifted_ramps $stimulus $count
+    } -returnCodes error -result $message
+}
+
+# One latch at 12.3 mV on a ramp stepping 10 mV, alone and with a second
+# ramp moved up by half a step: the joined conversions put the transition at
+# 12.5 mV, half way between 10 and 15 mV, where the first ramp alone can
+# only say 15 mV.
+proc step_run {first} {
+    set inputs {}
+    set bits {}
+    for {set k 0} {$k < 8} {incr k} {
+        set input [expr {$first + 0.01 * $k}]
+        lappend inputs $input
+        lappend bits [expr {$input > 0.0123}]
+    }
+    dict create inputs $inputs bits [dict create therm0 $bits]
+}
+
+test join-finer "joined ramps find the transition to half a step" -body {
+    set alone [step_run 0.0]
+    set joined [decflash::join_samples [list [step_run 0.0] [step_run 0.005]]]
+    list [format %.4f [decflash::latch_transition [dict get $alone inputs] \
+            [dict get $alone bits therm0] 0.025]] \
+        [format %.4f [decflash::latch_transition [dict get $joined inputs] \
+            [dict get $joined bits therm0] 0.025]] \
+        [llength [dict get $joined inputs]]
+} -result {0.0150 0.0125 16}
+
+test join-order "the order of the runs does not move the transition" -body {
+    set joined [decflash::join_samples [list [step_run 0.005] [step_run 0.0]]]
+    format %.4f [decflash::latch_transition [dict get $joined inputs] \
+        [dict get $joined bits therm0] 0.025]
+} -result 0.0125
+
+test join-latches "runs with other latches fail" -body {
+    decflash::join_samples [list [step_run 0.0] {inputs {0 0.01} bits {therm1 {0 1}}}]
+} -returnCodes error -result "run 1 has other latches than run 0"
+
+test join-length "a latch with too few outputs fails" -body {
+    decflash::join_samples [list {inputs {0 0.01} bits {therm0 {0}}}]
+} -returnCodes error -result "run 0: therm0 has 1 outputs for 2 inputs"
+
+test join-empty "no runs fail" -body {
+    decflash::join_samples {}
+} -returnCodes error -result "no runs to join"
+
+proc codes_text {codes} {
+    set lines {"Transient analysis time = 1.0"}
+    set channel 0
+    foreach code $codes {
+        lappend lines "code_ch$channel = $code"
+        incr channel
+    }
+    join $lines \n
+}
+
+test codes-known "a ramp log gives its nine codes by channel" -body {
+    decflash::ramp_log_codes [codes_text {14 13 12 11 10 9 8 7 31}]
+} -result {14 13 12 11 10 9 8 7 31}
+
+foreach {name text message} [list \
+    missing  [codes_text {14 13 12 11 10 9 8 7}]                  "the log gives code_ch8 0 times" \
+    twice    "[codes_text {1 2 3 4 5 6 7 8 9}]\ncode_ch4 = 5"       "the log gives code_ch4 2 times" \
+    wide     [codes_text {14 13 12 11 10 9 8 7 32}]               "code_ch8 '32' is not a 5-bit code" \
+    garbled  [codes_text {14 13 x 11 10 9 8 7 6}]                 "code_ch2 'x' is not a 5-bit code" \
+] {
+    test codes-$name "a log without nine clean codes fails ($name)" -body {
+        decflash::ramp_log_codes $text
+    } -returnCodes error -result $message
+}
+
+test quiet-known "tap noise is zeroed and the rest kept" -body {
+    set in [file join $scratch params_in.txt]
+    set out [file join $scratch params_out.txt]
+    set channel [open $in w]
+    puts $channel "tap_voltage            0 0.7\ntap_noise              0 0.0011\ntap_noise              1 0.00107\nlatch_delay            0 8.8e-10"
+    close $channel
+    decflash::quiet_parameters $in $out
+    set channel [open $out r]
+    set text [read $channel]
+    close $channel
+    lmap line [split [string trim $text] \n] {regexp -all -inline {\S+} $line}
+} -result {{tap_voltage 0 0.7} {tap_noise 0 0} {tap_noise 1 0} {latch_delay 0 8.8e-10}}
+
+test quiet-none "a file without tap noise fails" -body {
+    set in [file join $scratch params_none.txt]
+    set channel [open $in w]
+    puts $channel "tap_voltage            0 0.7"
+    close $channel
+    decflash::quiet_parameters $in [file join $scratch params_none_out.txt]
+} -returnCodes error -match glob -result "*has no tap_noise"
+
+test quiet-missing "a missing file fails" -body {
+    decflash::quiet_parameters [file join $scratch nothing.txt] [file join $scratch out.txt]
+} -returnCodes error -match glob -result "*nothing.txt: no such file"
+
 cleanupTests

@@ -427,4 +427,17 @@ test edge-times-supply-garbled {a supply that is not positive} -body {
     decflash::edge_times $times $values 0 0.0
 } -returnCodes error -result {supply '0' is not positive}
 
+test read_text-1.1 {a file's whole text comes back} -body {
+    set text [decflash::read_text [file join $cases wrdata_rc.dat]]
+    list [string length $text] [regexp -all -inline {\S+} [lindex [split $text \n] 0]]
+} -result {910 {time clk v(out) vin}}
+
+test read_text-1.2 {a path that is not a file fails, naming what was asked for} -body {
+    decflash::read_text [file join $cases nokit.rec] record
+} -returnCodes error -match glob -result {*nokit.rec: no such record}
+
+test read_text-1.3 {a folder is not a file} -body {
+    decflash::read_text $cases
+} -returnCodes error -match glob -result {*: no such file}
+
 cleanupTests

@@ -4,7 +4,8 @@
 
 namespace eval ::decflash {
     namespace export latch_names latch_transition ramp_latch_samples \
-        read_model_record ramp_transitions compare_transitions split_ramp merge_ramp_samples
+        read_model_record ramp_transitions compare_transitions split_ramp merge_ramp_samples \
+        shifted_ramps join_samples ramp_log_codes quiet_parameters
 }
 
 # range_lo, therm0 .. therm30, range_hi: ideal transition k at (k - 16) LSB
@@ -127,12 +128,7 @@ proc ::decflash::ramp_latch_samples {table vdd} {
 # latch_names order, cal, done. Lines that start with # are comments. Only
 # conversions with done high and cal low count.
 proc ::decflash::read_model_record {path} {
-    if {![file isfile $path]} {
-        return -code error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::decflash::read_text $path]
 
     set names [latch_names]
     set width [expr {[llength $names] + 4}]
@@ -288,4 +284,115 @@ proc ::decflash::merge_ramp_samples {lower upper} {
         dict set merged bits $name [concat [dict get $lower bits $name] [lmap k $keep {lindex $bits $k}]]
     }
     return $merged
+}
+
+# ---------------------------------------------------------------------------
+# Model transitions finer than one ramp sample
+# ---------------------------------------------------------------------------
+
+# A ramp stimulus (kind ramp, cycles, low, high) as count ramps of the same
+# slope, the k-th moved up by k / count of one sample, so that their
+# conversions together step count times finer.
+proc ::decflash::shifted_ramps {stimulus count} {
+    foreach key {kind cycles low high} {
+        if {![dict exists $stimulus $key]} {
+            return -code error "the stimulus has no $key"
+        }
+    }
+    if {[dict get $stimulus kind] ne "ramp"} {
+        return -code error "the stimulus is a [dict get $stimulus kind], not a ramp"
+    }
+    set cycles [dict get $stimulus cycles]
+    set low [dict get $stimulus low]
+    set high [dict get $stimulus high]
+    if {![string is integer -strict $cycles] || $cycles <= 0
+            || ![string is double -strict $low] || ![string is double -strict $high]
+            || !($high > $low)} {
+        return -code error "ramp of $cycles cycles from '$low' to '$high'"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        return -code error "count '$count' is not a whole number of ramps"
+    }
+    set sample [expr {($high - $low) / double($cycles)}]
+    set ramps {}
+    for {set k 0} {$k < $count} {incr k} {
+        set shift [expr {$k * $sample / double($count)}]
+        lappend ramps [dict merge $stimulus [dict create \
+            low [format %.9g [expr {$low + $shift}]] high [format %.9g [expr {$high + $shift}]]]]
+    }
+    return $ramps
+}
+
+# Conversions of several runs as one set, in the order given. The
+# transitions count the low outputs, so the order does not matter to them.
+proc ::decflash::join_samples {runs} {
+    if {[llength $runs] == 0} {
+        return -code error "no runs to join"
+    }
+    set names {}
+    set joined [dict create inputs {}]
+    set index 0
+    foreach run $runs {
+        if {![dict exists $run inputs] || ![dict exists $run bits]
+                || [llength [dict get $run inputs]] == 0} {
+            return -code error "run $index has no conversions"
+        }
+        set run_names [lsort [dict keys [dict get $run bits]]]
+        if {$index == 0} {
+            set names $run_names
+        } elseif {$run_names ne $names} {
+            return -code error "run $index has other latches than run 0"
+        }
+        dict set joined inputs [concat [dict get $joined inputs] [dict get $run inputs]]
+        foreach name $names {
+            set bits [dict get $run bits $name]
+            if {[llength $bits] != [llength [dict get $run inputs]]} {
+                return -code error "run $index: $name has [llength $bits] outputs for\
+                    [llength [dict get $run inputs]] inputs"
+            }
+            dict set joined bits $name [concat \
+                [expr {[dict exists $joined bits $name] ? [dict get $joined bits $name] : {}}] $bits]
+        }
+        incr index
+    }
+    return $joined
+}
+
+# Trim codes printed by a ramp deck's log (code_ch0 .. code_ch8), by channel.
+proc ::decflash::ramp_log_codes {text} {
+    set codes {}
+    for {set channel 0} {$channel < 9} {incr channel} {
+        set found [regexp -all -inline -line "^code_ch$channel = (\\S+)\\s*\$" $text]
+        if {[llength $found] != 2} {
+            return -code error "the log gives code_ch$channel [expr {[llength $found] / 2}] times"
+        }
+        set code [lindex $found 1]
+        if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+            return -code error "code_ch$channel '$code' is not a 5-bit code"
+        }
+        lappend codes $code
+    }
+    return $codes
+}
+
+# A model parameter file with every tap_noise value set to zero, written to
+# out: the transistor ramp has no noise.
+proc ::decflash::quiet_parameters {in out} {
+    set text [::decflash::read_text $in]
+    set lines {}
+    set quieted 0
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp {^tap_noise\s+(\d+)\s+\S+\s*$} $line -> index]} {
+            set line [format "%-20s %3d %.9g" tap_noise $index 0.0]
+            incr quieted
+        }
+        lappend lines $line
+    }
+    if {$quieted == 0} {
+        return -code error "$in has no tap_noise"
+    }
+    set channel [open $out w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $out
 }

@@ -63,12 +63,7 @@ namespace eval ::decflash::model {
 # One line per conversion: index, vin, range_lo, therm0..therm30, range_hi,
 # cal, done. Returns a list of dicts. Any other line fails.
 proc ::decflash::model::read_record {path} {
-    if {![file isfile $path]} {
-        return -code error "$path: no such record"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [::decflash::read_text $path record]
     set rows {}
     set number 0
     set previous {}
@@ -453,12 +448,7 @@ proc ::decflash::model::PreampDeck {folder environment} {
 # wrdata with one scale: a header line, then the scale and the vectors.
 # Returns a list of columns.
 proc ::decflash::model::ReadColumns {path count} {
-    if {![file isfile $path]} {
-        return -code error "$path: no such file"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [::decflash::read_text $path]] \n]
     set columns [lrepeat $count {}]
     foreach line [lrange $lines 1 end] {
         set fields [regexp -all -inline {\S+} $line]
@@ -1313,7 +1303,7 @@ proc ::decflash::model::characterise {folder} {
     for {set k 0} {$k < $latches} {incr k} {
         lappend noise [dict get $slices noise_[expr {$k % 4}]]
     }
-    dict set parameters latch_noise $noise
+    dict set parameters tap_noise $noise
 
     # worst latch at each overdrive
     set worst {}
@@ -1328,7 +1318,7 @@ proc ::decflash::model::characterise {folder} {
         tap_delays [lrange [dict get $parameters tap_delay] 1 end] \
         latch_common_mode $common latch_delays $worst \
         latch_delay [dict get $fit delay] latch_regeneration [dict get $fit regeneration] \
-        latch_noise [lrange $noise 0 3] latch_apertures $apertures \
+        tap_noise [lrange $noise 0 3] latch_apertures $apertures \
         schematic_apertures [dict get $latch apertures] drawn_aperture [dict get $drawn aperture] \
         drawn_clock_rise [dict get $drawn clock_rise] node_tau $tau \
         clock_pin_delays [dict get $latch pin_delays] clock_rise [dict get $latch clock_rise] \

@@ -23,16 +23,23 @@ proc ::decflash::column_name {name} {
 # Reader
 # ---------------------------------------------------------------------------
 
-proc ::decflash::read_table {path {required {}}} {
-    variable row_pattern
-    variable number_pattern
-
+# The whole text of a file; a path that is not a file fails with
+# "PATH: no such WHAT".
+proc ::decflash::read_text {path {what file}} {
     if {![file isfile $path]} {
-        return -code error -errorcode {DECFLASH TABLE FILE} "$path: no such file"
+        return -code error -errorcode {DECFLASH FILE} "$path: no such $what"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc ::decflash::read_table {path {required {}}} {
+    variable row_pattern
+    variable number_pattern
+
+    set text [::decflash::read_text $path]
 
     set names {}
     set rows {}
