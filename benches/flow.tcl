@@ -66,17 +66,26 @@ foreach file {6_final.odb 6_final.spef 6_final.gds} {
     }
 }
 
-# Liberty lists as the config sets them
-run_logged [file join $work libraries.log] {*}$make print-SLOW_LIB_FILES \
-    print-FAST_LIB_FILES print-TYPICAL_LIB_FILES
+# Corners and Liberty lists as the config sets them
+run_logged [file join $work corners.log] {*}$make print-CORNERS
+if {![regexp -line {^CORNERS: (.+)$} [read_text [file join $work corners.log]] -> corners]
+        || [llength $corners] == 0} {
+    fail "the config gives no CORNERS"
+}
+set env(CORNERS) [string trim $corners]
+set libraries [lmap corner [concat $env(CORNERS) typical] {
+    string toupper $corner
+}]
+run_logged [file join $work libraries.log] {*}$make \
+    {*}[lmap name $libraries {string cat print- $name _LIB_FILES}]
 foreach line [split [read_text [file join $work libraries.log]] \n] {
-    if {[regexp {^(SLOW|FAST|TYPICAL)_LIB_FILES: (.+)$} $line -> corner files]} {
-        set env(${corner}_LIB_FILES) [string trim $files]
+    if {[regexp {^(\w+)_LIB_FILES: (.+)$} $line -> name files] && $name in $libraries} {
+        set env(${name}_LIB_FILES) [string trim $files]
     }
 }
-foreach corner {SLOW FAST TYPICAL} {
-    if {![info exists env(${corner}_LIB_FILES)] || $env(${corner}_LIB_FILES) eq ""} {
-        fail "the config gives no ${corner}_LIB_FILES"
+foreach name $libraries {
+    if {![info exists env(${name}_LIB_FILES)] || $env(${name}_LIB_FILES) eq ""} {
+        fail "the config gives no ${name}_LIB_FILES"
     }
 }
 set env(RESULTS_DIR)  $results
@@ -84,25 +93,30 @@ set env(SDC_PATH)     [file join $root flow constraint.sdc]
 set env(POWER_REPORT) [file join $work power.rpt]
 
 # ---------------------------------------------------------------------------
-# Timing and antennas, both corners
+# Timing and antennas, every corner
 # ---------------------------------------------------------------------------
 
 set timing_log [file join $work timing.log]
 run_logged $timing_log openroad -no_init -exit [file join $root flow timing.tcl]
-set names {setup_slack_ns_slow hold_slack_ns_slow setup_slack_ns_fast hold_slack_ns_fast
-    timing_check_lines antenna_nets}
+set corners $env(CORNERS)
+set names {timing_check_lines antenna_nets}
+foreach corner $corners {
+    lappend names setup_slack_ns_$corner hold_slack_ns_$corner
+}
 if {[catch {decflash::parse_print [read_text $timing_log] $names} timing]} {
     fail "timing report: $timing"
 }
 if {[dict get $timing timing_check_lines] != 0} {
     fail "check_setup found unconstrained or unclocked paths ([file join $results decflash_check_setup.txt])"
 }
-lassign [flow_figures::worst_slack [dict create \
-    slow [dict get $timing setup_slack_ns_slow] fast [dict get $timing setup_slack_ns_fast]]] \
-    setup_corner setup_slack
-lassign [flow_figures::worst_slack [dict create \
-    slow [dict get $timing hold_slack_ns_slow] fast [dict get $timing hold_slack_ns_fast]]] \
-    hold_corner hold_slack
+set setups [dict create]
+set holds [dict create]
+foreach corner $corners {
+    dict set setups $corner [dict get $timing setup_slack_ns_$corner]
+    dict set holds $corner [dict get $timing hold_slack_ns_$corner]
+}
+lassign [flow_figures::worst_slack $setups] setup_corner setup_slack
+lassign [flow_figures::worst_slack $holds] hold_corner hold_slack
 
 if {[catch {flow_figures::route_drc_count [read_text [file join $logs 5_2_route.json]]} drc]} {
     fail $drc
@@ -122,19 +136,22 @@ if {[catch {flow_figures::power_total_mw [read_text $env(POWER_REPORT)]} power]}
 # Figures
 # ---------------------------------------------------------------------------
 
+set per_corner {}
+foreach corner $corners {
+    lappend per_corner setup_slack_ns_$corner [dict get $setups $corner] \
+        hold_slack_ns_$corner [dict get $holds $corner]
+}
 foreach {name value} [list \
         setup_slack_ns      $setup_slack \
         hold_slack_ns       $hold_slack \
-        setup_slack_ns_slow [dict get $timing setup_slack_ns_slow] \
-        setup_slack_ns_fast [dict get $timing setup_slack_ns_fast] \
-        hold_slack_ns_slow  [dict get $timing hold_slack_ns_slow] \
-        hold_slack_ns_fast  [dict get $timing hold_slack_ns_fast] \
+        {*}$per_corner \
         route_drc           $drc \
         antenna_nets        $antenna \
         violations          [expr {$drc + $antenna}] \
         logic_power_mw      [format %.4f $power]] {
     puts "$name = $value"
 }
+puts "flow: worst setup slack at $setup_corner, worst hold slack at $hold_corner"
 # The flow's tools are this bench's children, each waited for.
 puts [format "flow: tools %.1f s of CPU" [decflash::cpu_seconds [pid] children]]
 exit 0

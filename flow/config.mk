@@ -17,10 +17,13 @@ export SYNTH_ARGS         = -noabc
 # ---------------------------------------------------------------------------
 
 # The lowest kit supply at or under the specification's 1.7 V for the slow
-# corner, the highest for the fast one.
+# corners, the highest for the fast one. The macro's slow corner is cold
+# (-40 C), and at 1.60 V the kit's -40 C Liberty is the slower for some
+# cells, so the slow process is timed hot and cold.
 KIT_LIB                   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS            = slow fast
+export CORNERS            = slow slow_cold fast
 export SLOW_LIB_FILES     = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_COLD_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES     = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 

@@ -1,18 +1,25 @@
 # ---------------------------------------------------------------------------
-# timing.tcl    routed slack at both corners and antenna check
+# timing.tcl    routed slack at every corner and antenna check
 # ---------------------------------------------------------------------------
 
 # Run by benches/flow.tcl in openroad on the flow's results. Every figure is
 # printed as 'name = value' for the bench to read.
-foreach name {RESULTS_DIR SDC_PATH SLOW_LIB_FILES FAST_LIB_FILES} {
+foreach name {RESULTS_DIR SDC_PATH CORNERS} {
     if {![info exists ::env($name)]} {
         puts stderr "timing.tcl: $name is not set"
         exit 1
     }
 }
+set corners $::env(CORNERS)
+foreach corner $corners {
+    if {![info exists ::env([string toupper $corner]_LIB_FILES)]} {
+        puts stderr "timing.tcl: [string toupper $corner]_LIB_FILES is not set"
+        exit 1
+    }
+}
 
-define_corners slow fast
-foreach corner {slow fast} {
+define_corners {*}$corners
+foreach corner $corners {
     foreach path $::env([string toupper $corner]_LIB_FILES) {
         read_liberty -corner $corner $path
     }
@@ -26,7 +33,7 @@ read_spef $::env(RESULTS_DIR)/6_final.spef
 # Slack
 # ---------------------------------------------------------------------------
 
-foreach corner {slow fast} {
+foreach corner $corners {
     puts [format "setup_slack_ns_%s = %.4f" $corner [sta::worst_slack -max -corner $corner]]
     puts [format "hold_slack_ns_%s = %.4f" $corner [sta::worst_slack -min -corner $corner]]
 }
