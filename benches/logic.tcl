@@ -178,6 +178,21 @@ lassign $shipped_distance p90 worst converter_p90 count
 puts [format "distance_p90_codes = %.3f" $p90]
 puts [format "distance_converter_p90_codes = %.3f" $converter_p90]
 puts [format "distance_worst_codes = %.3f" $worst]
+# The groups finish in turn, {0 3 6} first, while the others hold, so a
+# group that finishes early sees its neighbours move after it.
+if {[catch {logic_judge::group_distances [dict get $shipped distances] \
+        $decflash::cal_groups} groups]} {
+    fail "shipped distances by group: $groups"
+}
+set order 0
+foreach group $decflash::cal_groups figures $groups {
+    incr order
+    lassign $figures p90 worst count
+    puts [format "distance_group%d_p90_codes = %.3f" $order $p90]
+    puts [format "distance_group%d_worst_codes = %.3f" $order $worst]
+    puts [format "logic: group %d, channels %s, finishes %s: %d distances" \
+        $order [join $group ,] [lindex {first second third} [expr {$order - 1}]] $count]
+}
 lassign $old_distance p90 worst converter_p90
 puts [format "old_distance_p90_codes = %.3f" $p90]
 puts [format "old_distance_converter_p90_codes = %.3f" $converter_p90]

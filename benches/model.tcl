@@ -107,11 +107,11 @@ puts [format "model blocks: node bandwidth %.1f MHz, tap delays %s ps, latch inp
     [expr {[dict get $summary node_bandwidth] / 1e6}] \
     [lmap delay [dict get $summary tap_delays] {format %.0f [expr {1e12 * $delay}]}] \
     [dict get $summary latch_common_mode]]
-puts [format "model latches: delay %s ps at %s mV, fitted %.0f ps + %.1f ps ln(1 V / overdrive), noise %s mV rms" \
+puts [format "model latches: delay %s ps at %s mV, fitted %.0f ps + %.1f ps ln(1 V / overdrive); preamp and string noise at taps 0 to 3 %s mV rms, the latches' own left out" \
     [lmap delay [dict get $summary latch_delays] {format %.0f [expr {1e12 * $delay}]}] \
     [lmap overdrive $decflash::model::overdrives {format %g [expr {1e3 * $overdrive}]}] \
     [expr {1e12 * [dict get $summary latch_delay]}] [expr {1e12 * [dict get $summary latch_regeneration]}] \
-    [lmap noise [dict get $summary latch_noise] {format %.2f [expr {1e3 * $noise}]}]]
+    [lmap noise [dict get $summary tap_noise] {format %.2f [expr {1e3 * $noise}]}]]
 set apertures [dict get $summary latch_apertures]
 puts [format "model latch apertures after CLK at the pin: %.0f to %.0f ps over %d latches, node 4's %.0f ps, clock pins %s ps after the source" \
     [expr {1e12 * [tcl::mathfunc::min {*}$apertures]}] [expr {1e12 * [tcl::mathfunc::max {*}$apertures]}] \

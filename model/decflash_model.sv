@@ -53,12 +53,14 @@ module decflash_model (
 
     // Latch k = 4i + j sits on tap j of string i (j = 0 is node i). A latch
     // decides 1 when its input latch_aperture after the rising edge exceeds
-    // latch_offset plus noise, and resolves
+    // latch_offset plus a draw of tap_noise, and resolves
     //   latch_delay + latch_regeneration ln(1 V / |overdrive|)
     // after the rising edge. tap_delay[j] is the lag of tap j behind the
-    // network's instant value.
+    // network's instant value. tap_noise is the rms noise of the preamps,
+    // their loads and the string at the latch's tap; the StrongARM's own
+    // noise is not in it and not in the model.
     real latch_offset       [0:35];
-    real latch_noise        [0:35];
+    real tap_noise          [0:35];
     real latch_aperture     [0:35];
     real latch_delay;
     real latch_regeneration;
@@ -68,7 +70,7 @@ module decflash_model (
 
     // Nominal values are the design's: ideal taps, gain 5, both 62 uA tails
     // into 7.1 kOhm loads, the 0.81 uA trim unit, the string and link as
-    // drawn. The design sets no latch timing or noise, so those and the tap
+    // drawn. The design sets no latch timing or tap noise, so those and the tap
     // delays are the model bench's figures at ss, 85 C, first sample.
     initial begin
         for (int k = 0; k <= 8; k++)
@@ -92,7 +94,7 @@ module decflash_model (
         link_resistance = 4.0e3;
         for (int k = 0; k < LATCHES; k++) begin
             latch_offset[k] = 0.0;
-            latch_noise[k]    = 1.1e-3;
+            tap_noise[k]      = 1.1e-3;
             latch_aperture[k] = 0.21e-9;
         end
         latch_delay        = 0.88e-9;
@@ -149,7 +151,7 @@ module decflash_model (
             "trim_step":          limit = 45;
             "segment_resistance": limit = 40;
             "latch_offset",
-            "latch_noise",
+            "tap_noise",
             "latch_aperture":     limit = 36;
             "tap_delay":          limit = 4;
             "link_resistance",
@@ -171,7 +173,7 @@ module decflash_model (
             "segment_resistance": segment_resistance[index] = value;
             "link_resistance":    link_resistance           = value;
             "latch_offset":       latch_offset[index]       = value;
-            "latch_noise":        latch_noise[index]        = value;
+            "tap_noise":        tap_noise[index]        = value;
             "latch_aperture":     latch_aperture[index]     = value;
             "latch_delay":        latch_delay               = value;
             "latch_regeneration": latch_regeneration        = value;
@@ -357,8 +359,9 @@ module decflash_model (
     // step if that is later. A tap lags by tap_delay, taken from the slope
     // of the first-order outputs. A latch that would resolve after the clock
     // falls is reset by precharge first, and its SR latch keeps the previous
-    // decision. Noise is the estimate from .noise, because ngspice has no
-    // periodic noise analysis and its devices are silent in transient.
+    // decision. The tap noise is the estimate from .noise on the slices,
+    // because ngspice has no periodic noise analysis and its devices are
+    // silent in transient; the latch's own noise is left out.
     real   latch_input [0:35];
     real   strobe_time [0:35];
     bit    pending     [0:35];
@@ -429,7 +432,7 @@ module decflash_model (
                             latch_input[k] += weight[k][i] * (state - tap_delay[k % 4] * slope);
                         end
                         overdrive = latch_input[k] - latch_offset[k]
-                                  + latch_noise[k] * $dist_normal(seed, 0, 1000000) * 1e-6;
+                                  + tap_noise[k] * $dist_normal(seed, 0, 1000000) * 1e-6;
                         resolve = latch_delay
                                 + latch_regeneration * $ln(ONE_VOLT / ($abs(overdrive) + 1e-30));
                         if (resolve < latch_delay)

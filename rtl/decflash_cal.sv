@@ -28,9 +28,10 @@ module decflash_cal (
     // finish runs one group at a time while the others hold: a move of 1,
     // then keep the code or drop it by one. No group holds two neighbours
     // (nodes 8 and 0 meet through the end link), so both neighbours of a
-    // channel hold still while it takes its last decisions. Symmetric moves
-    // alone keep the code parity, and the keep-or-drop makes every code
-    // reachable.
+    // channel hold while it takes its last decisions. They still move in
+    // their own group's finish afterwards, which leaves the earlier groups
+    // part of a code from their final nulls. Symmetric moves alone keep the
+    // code parity, and the keep-or-drop makes every code reachable.
     function automatic logic active(input int channel, input logic [3:0] step);
         if (step < 4'(COMMON_STEPS))
             active = 1'b1;

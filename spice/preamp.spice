@@ -10,7 +10,7 @@ XRL1      VDD    OUTP   VSS  sky130_fd_pr__res_high_po w=0.35 l=6.2  $ 7.1 kOhm 
 XRL2      VDD    OUTN   VSS  sky130_fd_pr__res_high_po w=0.35 l=6.2  $ matches XRL1
 
 * input quad
-XM1       OUTN   GP     TAIL1  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ weak inversion, V* near 0.08 V at 22.5 uA, 16 um2 for offset
+XM1       OUTN   GP     TAIL1  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ moderate inversion, V* 0.10 V at 31 uA a device (half of XM6, tt, 27 C), 16 um2 for offset
 XM2       OUTP   REFP   TAIL1  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ matches XM1
 XM3       OUTP   GN     TAIL2  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ matches XM1
 XM4       OUTN   REFN   TAIL2  VSS  sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9  $ matches XM1

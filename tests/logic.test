@@ -107,4 +107,38 @@ test percentile-empty "the percentile of nothing fails" -body {
     logic_judge::percentile {} 0.9
 } -returnCodes error -result "percentile of an empty list"
 
+# ---------------------------------------------------------------------------
+# Distances by group
+# ---------------------------------------------------------------------------
+
+# Ten distances in group 0 besides one beyond the probe, and two in group 1:
+# group 0's 90th percentile is its ninth magnitude of ten, 0.9, and its
+# worst the -1.0 whatever its sign; a swap of the groups or of the two
+# figures shows.
+set group_case {
+    {a 0 0.1 0} {a 3 -0.2 0} {a 6 0.3 0} {b 0 0.4 0} {b 3 0.5 0}
+    {b 6 -0.6 0} {c 0 0.7 0} {c 3 0.8 0} {c 6 -0.9 0} {e 0 -1.0 0}
+    {d 0 5.0 1} {a 1 0.25 0} {b 4 -0.05 0}
+}
+
+test group-known "each group's 90th percentile and worst" -body {
+    logic_judge::group_distances $group_case {{0 3 6} {1 4 7}}
+} -result {{0.9 1.0 10} {0.25 0.25 2}}
+
+test group-order "groups given the other way round" -body {
+    logic_judge::group_distances $group_case {{1 4 7} {0 3 6}}
+} -result {{0.25 0.25 2} {0.9 1.0 10}}
+
+foreach {name distances groups message} {
+    no_group   {{a 2 0.1 0}}            {{0 3 6}}         "channel 2 of a is in no group"
+    two_groups {{a 0 0.1 0}}            {{0 3} {3 6}}     "channel 3 is in two groups"
+    empty      {{a 0 0.1 0}}            {{0} {1}}         "group 1 holds no distance"
+    garbled    {{a 0 x 0}}              {{0}}             "distance 'a 0 x 0' is not {case channel codes beyond}"
+    short      {{a 0 0.1}}              {{0}}             "distance 'a 0 0.1' is not {case channel codes beyond}"
+} {
+    test group-$name "a bad distance list fails ($name)" -body {
+        logic_judge::group_distances $distances $groups
+    } -returnCodes error -result $message
+}
+
 cleanupTests

@@ -407,7 +407,7 @@ proc aperture_half_difference {aperture} {
     set channel [open $parameters w]
     for {set k 0} {$k < 36} {incr k} {
         puts $channel "latch_aperture $k $aperture"
-        puts $channel "latch_noise $k 0"
+        puts $channel "tap_noise $k 0"
     }
     close $channel
     set frequency [expr {50e6 * 471 / 1024.0}]

@@ -140,3 +140,49 @@ proc logic_judge::percentile {values fraction} {
     set rank [expr {int(ceil($fraction * [llength $sorted] - 1e-9))}]
     lindex $sorted [expr {max($rank, 1) - 1}]
 }
+
+# The 90th percentile and worst distance of each group of channels, in the
+# order of groups, each as {p90 worst count}. distances is the log's list of
+# {case channel codes beyond}; a channel beyond the probe is left out. Every
+# channel must belong to exactly one group, and every group must hold a
+# distance.
+proc logic_judge::group_distances {distances groups} {
+    set number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    set owner [dict create]
+    set index 0
+    foreach group $groups {
+        foreach channel $group {
+            if {[dict exists $owner $channel]} {
+                error "channel $channel is in two groups"
+            }
+            dict set owner $channel $index
+        }
+        incr index
+    }
+    set values [dict create]
+    foreach item $distances {
+        if {[llength $item] != 4} {
+            error "distance '$item' is not {case channel codes beyond}"
+        }
+        lassign $item name channel codes beyond
+        if {![regexp $number $codes] || $beyond ni {0 1}} {
+            error "distance '$item' is not {case channel codes beyond}"
+        }
+        if {![dict exists $owner $channel]} {
+            error "channel $channel of $name is in no group"
+        }
+        if {!$beyond} {
+            dict lappend values [dict get $owner $channel] $codes
+        }
+    }
+    set figures {}
+    for {set index 0} {$index < [llength $groups]} {incr index} {
+        if {![dict exists $values $index]} {
+            error "group [lindex $groups $index] holds no distance"
+        }
+        set group_values [dict get $values $index]
+        lappend figures [list [percentile $group_values 0.9] [percentile $group_values 1.0] \
+            [llength $group_values]]
+    }
+    return $figures
+}
