@@ -30,10 +30,11 @@ check-tcl:
 	tclsh tests/all.tcl
 
 # Every configuration is run whole; the d_cosim library must exist first.
-# signoff starts its runs in the order of the rows, which puts the
-# agreement bench's 20-minute ramp after the fifteen offset runs. Half as
-# many runs again as cores lets it start while those still run, and the
-# cores stay busy to the end.
+# signoff starts its runs in the order of the rows, so the six ramps start
+# first. With one job a core they held the offset runs to two cores for
+# their whole length, and a clean-clone CI run was on course for about
+# 100 minutes when it was stopped; half as many jobs again as cores lets
+# six offset runs go beside the ramps (design notes, 1.28).
 SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 check-signoff: cosim layout

@@ -881,3 +881,96 @@ inside the stretch row; at the ends the mean pull alone (up to
 1.93 mV at ff) is beyond it, so the stretch row at the ends waits for the
 end pull (end_pull in signoff/pending, note 1.24), and the sixth bit is not
 worth its cycles and load until then.
+
+1.28 Offset runs' calibration with two votes, and what CI's time is bound by
+-----------------------------------------------------------------------------
+
+A calibration step takes three decisions and keeps the majority. Where the
+first two agree in every active slice, the third cannot change the
+outcome, so the offset bench now runs the third strobe only after a split.
+The logic's third strobe only holds the codes one cycle longer before the
+next step's settling cycle. Scratch runs of the bench
+(``signoff sim signoff/decflash.toml offset``, tt, samples 1 and 2, and ss,
+samples 1 to 3, extracted slices, five runs side by side) calibrated every
+preamp to the same code as the clean-clone CI run of f33749a, and every
+threshold came out the same except three readings one bracket (0.19 mV)
+apart: node 3 and node 6 at tt, sample 1, and node 7 at ss, sample 3.
+A run takes 135 to 140 cycles instead of 145 to 149.
+
+The search after calibration was looked at again, and nothing was cut.
+A node takes 9 cycles: two idle cycles while the input settles from the
+node before (0.23 mV left after one cycle), a first bracket of two
+decisions at 0.75 mV either side, three bisections to the 0.1875 mV
+bracket, and the two repeat checks. A wider first bracket of 1.5 mV made
+in the second idle cycle takes one bisection more and saves nothing. The
+first decision cannot come sooner, since one cycle after the move leaves
+0.19 mV of error (note 1.26), and dropping a repeat check was tried there
+and missed a decision that depends on the one before.
+
+The CPU of the runs at the rate of eight runs on eight cores bounds CI's
+time. A nine-node offset run printed 950 s at that rate (note 1.26), and
+about 880 s is expected with the cycles saved above (scaled by the cycle
+count, not measured). The ramps took 1573 s to 1743 s each in the corner
+crossings, six runs on eight cores. The fifteen offset runs and six ramps
+so need at least about 385 minutes of CPU, and the other benches printed
+about 90 minutes in the CI run of f33749a (model 38.5, agreement 33.9, flow
+10.7 and logic 7.4; slice_ac and trim print none). That is about 60
+minutes of eight cores before the faults check, which took 12 minutes, set
+by the four model runs at ss that the ladder fault reruns. The locked rows
+ask for these six ramps and fifteen offset runs of the whole core on
+transistors, so CI stays over 60 minutes on eight cores unless a cycle of
+the core gets cheaper. A cycle takes about 4.3 s to 6.4 s of CPU, 77 % of
+it in loading the devices (note 1.23), and no integration
+setting that was tried saves CPU without moving the calibration (notes
+1.23 and 1.26).
+
+One job a core was then tried, since note 1.26 found that eight runs on
+the eight cores finish more runs an hour than twelve. In a clean-clone CI
+run of an earlier commit (not kept) the six ramps took six of the eight slots from the
+start, so the offset runs went two at a time; the first two printed
+1048 s and 1053 s of CPU for 135 and 139 cycles, against 1023 s and
+1025 s for 145 and 149 cycles with twelve slots, and took 17.6 minutes
+each. With the ramps at about 45 minutes, eleven offset runs, the model,
+agreement, logic and flow benches would have started after them, so the
+run was stopped at 30 minutes, on course for about 100. signoff keeps
+half as many jobs again as cores.
+
+The clean-clone CI run of an earlier commit with 60-minute ramps (not kept), back at twelve jobs, failed: the
+two ramps at ss passed the 60 minutes that a ramp run was given, where
+they had taken 55 and 57 minutes in the run of f33749a. The other four
+ramps printed 48 to 56 minutes of transient time, and the agreement bench,
+which starts last, ended 77.5 minutes into the spec check. Its fifteen
+offset runs took 135 to 141 cycles and 22 to 29 minutes each. A ramp run
+may now take 90 minutes.
+
+1.29 The clock buffer inside the core, tried and not landed
+-----------------------------------------------------------
+
+The ramp bench drives CLK through a clkbuf_8 on its own supply, so the
+charge into the latches' clock is not in the power figure. A clkbuf_8 on
+VDD inside the core, with the benches driving the pin, was tried in a
+scratch tree. A lumped deck of the buffer into 450 fF (tt, ss and ff)
+draws 76.8, 68.2 and 85.8 uW from VDD and delays the clock by 0.51, 0.76
+and 0.46 ns, so the macro would sit near 3.46 mW to 3.48 mW against 3.5
+once the clock trunk across nine slices is counted.
+
+The offset bench at tt, samples 1 and 2, then calibrated to codes up to
+five apart from the same samples before (sample 2, node 8, code 9 against
+14). The bench's own clkbuf_4 and the ramp's clkbuf_8 sat ahead of the
+core in the decks, and the kit's mismatch is drawn device by device in the
+order of the netlist from one seed, so removing them redraws every device
+of the core: each locked sample becomes another circuit. Every mismatch
+figure on record (the residual offset, the DNL at ff at 0.48 LSB against
+0.5, the pending rows) would then need a whole CI run before the change
+could be judged, which did not fit, so the change was not landed.
+
+A review of the change by a reader given the specification and the plan
+found that it also needs the clkbuf_8 in the offset bench's cell list, a
+kit driver between the pulse source and the pin (the specification asks
+for a real source impedance), an estimated wire load on the inner clock
+net (a trunk of about 0.76 mm, 75 fF to 115 fF), and the model's latch
+apertures and the constraints referred to the pin, 0.46 ns to 0.76 ns
+ahead of the latches' clock. The clkbuf_8 would be near the kit's limits
+at ss, -40 C (0.432 pF of maximum load at 1.60 V), so a clkbuf_16 is the
+fallback if the trunk passes about 0.08 pF. The charge stays listed as
+clock_charge.

@@ -497,6 +497,67 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - None; the trim step is set by the inner preamps' range at ss.
      - review run at ff with node 0's code forced either way.
      - 2.90 mV between codes 12 and 13.
+   * - R26 Agreement read on the ramp's sample grid
+     - Both the transistor and the model transitions were placed half way
+       between two ramp samples (0.105 LSB), so their difference read as a
+       whole number of samples plus the clock skew: the 0.2115 LSB was two
+       samples, and could hide anything from about 0.11 to 0.31 LSB.
+     - Medium
+     - The model's ramp runs eight times, each an eighth of a sample
+       higher, without its tap noise (the transistors have none), and its
+       transitions come from all the conversions together. The figure is
+       the worst difference plus half a transistor sample and half a
+       model sample. The bench fails when its two transistor pieces
+       calibrate to different codes.
+     - agreement bench at tt in the clean-clone CI run of an earlier commit with 60-minute ramps (not kept); tests of the shifted ramps, the
+       joined conversions (a known transition read to half a step), the
+       pieces' codes and the quiet parameters.
+     - 0.2246 LSB: therm22 0.1655 LSB from the transistors, read to within
+       0.0591 LSB (half of 0.105 and half of 0.0131 LSB); both pieces
+       calibrated to code 14 everywhere. The figure met 0.25 LSB without a
+       change to the model.
+   * - R27 Group finish and text
+     - The RTL comment and the datasheet said that no channel decides
+       while a neighbour moves, but groups {0,3,6} and {1,4,7} finish
+       before later groups move. The model's noise parameter holds the
+       preamps' and string's noise at the tap, not the latch's. The preamp
+       netlist gave 22.5 uA for a pair that carries 31 uA a device.
+     - Low
+     - The comment and the datasheet say what the finish does, with the
+       logic bench's distances by group. The parameter is named tap_noise,
+       and the datasheet says that the latches' own noise is left out of
+       the model, with no estimate made. The comment gives 31 uA and a V*
+       of 0.10 V (a scratch operating point at tt).
+     - logic bench in the clean-clone CI run of an earlier commit with 60-minute ramps (not kept) (distances by finishing group; a test of
+       the grouping on a known list in both orders and on bad input).
+     - 90th percentile 0.497, 0.481 and 0.547 codes, worst 0.622, 0.714
+       and 0.822 codes for the groups finishing first to last (20
+       converters on the model's nominal figures).
+   * - R28 Flow's slow corner hot only
+     - The flow timed ss at 100 C and ff at -40 C, while the macro's slow
+       corner is -40 C, where the kit's 1.60 V Liberty is the slower for
+       some registers.
+     - Low
+     - The kit's ss, -40 C, 1.60 V Liberty is a third corner of the flow,
+       in its repairs and in the routed timing, with the same 5 % derate.
+     - flow bench in the clean-clone CI run of an earlier commit with 60-minute ramps (not kept).
+     - Setup slack 3.929, 3.910 and 3.921 ns and hold slack 0.461, 0.251
+       and 0.097 ns at ss 100 C, ss -40 C and ff; worst setup at the new
+       corner.
+   * - R29 Clock charge outside the power row
+     - The ramp bench's clock buffer sits on the bench's own supply, so
+       the charge into the latches' clock (about 0.45 pF) is counted
+       nowhere, about 0.077 mW at tt against a margin of 0.106 mW.
+     - Medium
+     - Not built. A clkbuf_8 on VDD inside the core was tried and not
+       landed: moving the kit cells ahead of the core redraws every
+       mismatch sample. Its review found that the change also needs a kit
+       driver on the pin, a wire load on the inner clock net and the
+       model's apertures referred to the pin (design notes, 1.29).
+     - scratch lumped deck of the buffer at tt, ss and ff; offset bench
+       at tt, samples 1 and 2, on the scratch tree.
+     - 76.8 uW at tt; trim codes up to five apart on the redrawn samples.
+       Listed as clock_charge.
 
 3 Stability and start-up
 ========================
