@@ -60,7 +60,7 @@ proc fail {message} {
 # read at the sources, behind the 100 Ohm, because the model's pole is
 # characterised from there. The strobe is CLK at the slices, which the kit
 # buffer delays by about 0.6 ns at ss, -40 C. The model's clock stands for
-# that net.
+# that net once its apertures lose the core's clock buffer delay.
 proc transistor_deck {path frequency stop} {
     global env bench_folder first_edge period time_step latches
     set channel [open [file join $bench_folder slices.inc] r]
@@ -149,6 +149,14 @@ file mkdir $model_folder
 set start [decflash::cpu_seconds [pid] children]
 if {[catch {decflash::model::characterise $model_folder} parameters]} {
     fail "characterisation: $parameters"
+}
+
+# The model's apertures count from the CLK pin, ahead of the core's clock
+# buffer, while the slices here are clocked straight from the kit buffer.
+set buffer_delay [dict get $decflash::model::summary clock_buffer_delay]
+if {[catch {decflash::map_parameter $parameters [file join $model_folder model_parameters_slices.txt] \
+        latch_aperture [list {value} "expr {\$value - $buffer_delay}"]} parameters]} {
+    fail "apertures at the slices: $parameters"
 }
 set stimulus [dict create kind sine frequency $frequency amplitude $amplitude \
     samples $samples seed $seed]

@@ -117,13 +117,16 @@ puts [format "model latch apertures after CLK at the pin: %.0f to %.0f ps over %
     [expr {1e12 * [tcl::mathfunc::min {*}$apertures]}] [expr {1e12 * [tcl::mathfunc::max {*}$apertures]}] \
     [llength $apertures] [expr {1e12 * [lindex $apertures 16]}] \
     [lmap delay [dict get $summary clock_pin_delays] {format %.0f [expr {1e12 * $delay}]}]]
-puts [format "model drawn latch at node 4: samples %.0f ps after CLK at the slices (10 to 90%% rise %.0f ps), schematic latches %.0f ps on average; node pole %.0f ps from node 4's phase at 23 MHz" \
+puts [format "model drawn latch at node 4: samples %.0f ps after CLK at the slices (10 to 90%% rise %.0f ps), schematic latches %.0f ps after the pin on average; node pole %.0f ps from node 4's phase at 23 MHz" \
     [expr {1e12 * [dict get $summary drawn_aperture]}] [expr {1e12 * [dict get $summary drawn_clock_rise]}] \
     [expr {1e12 * [tcl::mathop::+ {*}[dict get $summary schematic_apertures]] / 36.0}] \
     [expr {1e12 * [dict get $summary node_tau]}]]
-puts [format "model latch clock: %s into 36 latches, 3 dummies and %.1f fF of wiring (nine drawn slices' CLK), 10 to 90%% rise %.0f ps" \
-    $decflash::model::clock_cell [expr {1e15 * $decflash::model::clock_slices * [dict get $summary clock_wiring]}] \
-    [expr {1e12 * [dict get $summary clock_rise]}]]
+set clock [dict get $summary clock_wiring]
+puts [format "model latch clock: %s on the CLK pin, the core's %s into 36 latches, 3 dummies, %.1f fF of wiring (nine drawn slices' CLK) and the core's %.0f fF trunk estimate, 10 to 90%% rise %.0f ps, %.0f ps from the pin's edge" \
+    $decflash::model::pin_driver [dict get $clock cell] \
+    [expr {1e15 * $decflash::model::clock_slices * [dict get $clock slice_wiring]}] \
+    [expr {1e15 * [dict get $clock trunk]}] [expr {1e12 * [dict get $summary clock_rise]}] \
+    [expr {1e12 * [dict get $summary clock_buffer_delay]}]]
 puts "model tap shares of node 4: [lmap share [dict get $summary tap_shares] {format %.4f $share}]"
 puts "model parameters: $parameters"
 puts [format "model: SNDR by a sine fit at %.3f MHz over %d samples, DNL and INL from a sine histogram of %d samples at %.3f MHz" \

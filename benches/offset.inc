@@ -51,7 +51,8 @@ RINN      INNS   VINN   100
 * ---------------------------------------------------------------------------
 * Clock through a kit buffer
 * ---------------------------------------------------------------------------
-* rising edges at 10 ns + 20 ns k
+* rising edges at 10 ns + 20 ns k; the buffer drives the CLK pin, which
+* holds the core's own clock buffer
 VCLK      CLKS   0      PULSE(0 {vdd} 9.9n 100p 100p 9.9n 20n)
 XCLK      CLKS   VSS    VSS    VDD    VDD    CLK    sky130_fd_sc_hd__clkbuf_4
 

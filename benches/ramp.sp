@@ -21,8 +21,10 @@
 * ---------------------------------------------------------------------------
 * Supplies and references
 * ---------------------------------------------------------------------------
-* VDD feeds the macro alone. The clock buffer, the logic's drivers and the
-* output loads sit on VDDB, so the power figure holds the converter only.
+* VDD feeds the macro alone. The clock driver ahead of the CLK pin, the
+* logic's drivers and the output loads sit on VDDB, so the power figure
+* holds the converter only, with the core's own clock buffer and the charge
+* into its latches' clock.
 VDD       VDD    0      {vdd}
 VDDB      VDDB   0      {vdd}
 VSS       VSS    0      0

@@ -943,34 +943,54 @@ which starts last, ended 77.5 minutes into the spec check. Its fifteen
 offset runs took 135 to 141 cycles and 22 to 29 minutes each. A ramp run
 may now take 90 minutes.
 
-1.29 The clock buffer inside the core, tried and not landed
------------------------------------------------------------
+1.29 The clock buffer inside the core
+-------------------------------------
 
-The ramp bench drives CLK through a clkbuf_8 on its own supply, so the
-charge into the latches' clock is not in the power figure. A clkbuf_8 on
-VDD inside the core, with the benches driving the pin, was tried in a
-scratch tree. A lumped deck of the buffer into 450 fF (tt, ss and ff)
-draws 76.8, 68.2 and 85.8 uW from VDD and delays the clock by 0.51, 0.76
-and 0.46 ns, so the macro would sit near 3.46 mW to 3.48 mW against 3.5
-once the clock trunk across nine slices is counted.
+The ramp bench drove CLK through a clkbuf_8 on its own supply, so the
+charge into the latches' clock was not in the power figure. A first try
+put a clkbuf_8 on VDD inside the core and removed the benches' own clock
+cells. The offset bench at tt, samples 1 and 2, then calibrated to codes up
+to five apart from the same samples before (sample 2, node 8, code 9
+against 14). The kit draws mismatch device by device in netlist order from
+one seed, and the bench cells sat ahead of the core, so removing them
+redrew every device of the core and each locked sample became another
+circuit. A review of that try asked for a kit driver on the pin, a wire
+load on the inner clock net and the model's apertures referred to the pin,
+and found the clkbuf_8 past the kit's maximum load at ss, -40 C.
 
-The offset bench at tt, samples 1 and 2, then calibrated to codes up to
-five apart from the same samples before (sample 2, node 8, code 9 against
-14). The bench's own clkbuf_4 and the ramp's clkbuf_8 sat ahead of the
-core in the decks, and the kit's mismatch is drawn device by device in the
-order of the netlist from one seed, so removing them redraws every device
-of the core: each locked sample becomes another circuit. Every mismatch
-figure on record (the residual offset, the DNL at ff at 0.48 LSB against
-0.5, the pending rows) would then need a whole CI run before the change
-could be judged, which did not fit, so the change was not landed.
+The landed buffer is a clkbuf_16 on VDD, the last instance of the core,
+and the benches keep their own cells ahead of the core as the pin's
+driver, so every device of the core keeps its draw. Its output CLKI
+carries the 36 latches, the link's three dummies, the nine slices' drawn
+clock wiring (334 fF) and 100 fF for the undrawn trunk across nine 84 um
+slices. Into a lumped 0.55 pF, driven by a clkbuf_8, it rose in 0.47,
+0.86 and 0.33 ns (tt, ss at -40 C and 1.7 V, ff at 85 C and 1.9 V), where
+a clkbuf_8 took 1.70 ns at ss against the 1.1 ns that the latches were
+timed with, and it costs 4 uW more than the clkbuf_8 at tt. In the model
+bench at tt, -40 C and 85 C (latch deck on schematic latches), the
+latches' clock rose in about 0.53 ns, 0.33 ns after the pin.
 
-A review of the change by a reader given the specification and the plan
-found that it also needs the clkbuf_8 in the offset bench's cell list, a
-kit driver between the pulse source and the pin (the specification asks
-for a real source impedance), an estimated wire load on the inner clock
-net (a trunk of about 0.76 mm, 75 fF to 115 fF), and the model's latch
-apertures and the constraints referred to the pin, 0.46 ns to 0.76 ns
-ahead of the latches' clock. The clkbuf_8 would be near the kit's limits
-at ss, -40 C (0.432 pF of maximum load at 1.60 V), so a clkbuf_16 is the
-fallback if the trunk passes about 0.08 pF. The charge stays listed as
-clock_charge.
+On scratch runs of this tree, the offset bench at tt calibrated samples 1
+and 2 to codes within one of the runs before the change at every node,
+with the worst residual 1.41 and 1.22 mV against 1.41 and 1.78 mV, and the
+mean code rose from 13.67 and 13.78 to 14.00 and 13.89 with the faster
+edge. The ramp at tt put the converter at 3.484 mW (sample 1) and
+3.363 mW (sample 2), with DNL 0.36 and 0.26 LSB, so the macro with its
+logic's 0.008 mW sits about 8 uW under the 3.5 mW row. The clock's share
+is about 0.097 mW. No current was cut, since the row is met and every cut
+left (ladder, bias tree) moves gain and bandwidth at ss.
+
+The model's latch deck places the buffer after its latches for the same
+reason, refers the latch delays and apertures to the pin, and adds the
+buffer's delay to the drawn latch's aperture, which is timed after CLK at
+the slices. The dynamic review bench clocks the slices straight from a kit
+buffer, so it takes that delay off the model's apertures again.
+
+A review of the landed change by a reader given the specification and the
+plan found the latch deck first placing the buffer ahead of its latches,
+the dynamic bench's cell list and apertures, and the docs, all mended. It
+also noted that a lumped trunk hides the skew between the end slices
+(about 0.18 ns for a minimum-width trunk driven from one end), which the
+buffer's place at slice 4 halves, and that the buffer's current pulse on
+VDD at the sampling edge is not seen by benches with an ideal VDD. Neither
+was simulated.

@@ -549,15 +549,20 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        the charge into the latches' clock (about 0.45 pF) is counted
        nowhere, about 0.077 mW at tt against a margin of 0.106 mW.
      - Medium
-     - Not built. A clkbuf_8 on VDD inside the core was tried and not
-       landed: moving the kit cells ahead of the core redraws every
-       mismatch sample. Its review found that the change also needs a kit
-       driver on the pin, a wire load on the inner clock net and the
-       model's apertures referred to the pin (design notes, 1.29).
-     - scratch lumped deck of the buffer at tt, ss and ff; offset bench
-       at tt, samples 1 and 2, on the scratch tree.
-     - 76.8 uW at tt; trim codes up to five apart on the redrawn samples.
-       Listed as clock_charge.
+     - A clkbuf_16 on VDD inside the core, placed as its last instance so
+       that every device of the core keeps its mismatch draw, with 100 fF
+       for the undrawn trunk. The benches keep their kit cells ahead of the
+       core as the pin's driver. The model's latch deck clocks its latches
+       the same way and refers apertures and delays to the pin. A review
+       of the change found the latch deck redrawing its latches, the
+       dynamic bench's cell list and apertures, and stale docs, all
+       mended (design notes, 1.29).
+     - ramp at tt, both samples, and offset at tt, samples 1 and 2, on a
+       scratch run of the change; the whole ramp and offset benches at the
+       three corners in CI.
+     - 3.484 mW for the converter at tt (sample 1) with about 0.097 mW of
+       clock, 3.492 mW with the logic against 3.5; trim codes within one
+       of those before the change.
 
 3 Stability and start-up
 ========================

@@ -23,8 +23,11 @@ set_load 0.02 [all_outputs]
 # Decisions
 # ---------------------------------------------------------------------------
 
-# The latches fire on the rising edge of clk and the falling-edge registers
-# capture their SR latch outputs. A latch near its null regenerates slowly,
+# The latches fire on the rising edge of clk, which reaches them through
+# the converter's own clock buffer about 0.2 to 0.6 ns after the pin; the
+# budgets below count from the pin's edge, so that delay only moves the
+# decisions later inside them. The falling-edge registers capture the SR
+# latch outputs. A latch near its null regenerates slowly,
 # so the latches are given 6 ns from the rising edge to resolve, which
 # leaves about 4 ns of the high phase for the wire and the register's setup.
 # Their outputs cannot move before 0.5 ns, the StrongARM's fastest decision.

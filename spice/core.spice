@@ -16,23 +16,23 @@ XBIAS     VDD VSS IBIAS I0 I1 I2 I3 I4 I5 I6 I7 I8 decflash_bias
 
 * slices
 * Slice i compares with T(i) against T(8-i), so it crosses zero at (4i-16) LSB.
-XS0       VDD VSS VINP VINN VREFN VREFP CAL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 I0 CLK
+XS0       VDD VSS VINP VINN VREFN VREFP CAL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 I0 CLKI
 + OUTP1 OUTN1 OUTP0 OUTN0 THERM2 THERM1 THERM0 RANGE_LO decflash_slice
-XS1       VDD VSS VINP VINN T1 T7 CAL TRIM9 TRIM8 TRIM7 TRIM6 TRIM5 I1 CLK
+XS1       VDD VSS VINP VINN T1 T7 CAL TRIM9 TRIM8 TRIM7 TRIM6 TRIM5 I1 CLKI
 + OUTP2 OUTN2 OUTP1 OUTN1 THERM6 THERM5 THERM4 THERM3 decflash_slice
-XS2       VDD VSS VINP VINN T2 T6 CAL TRIM14 TRIM13 TRIM12 TRIM11 TRIM10 I2 CLK
+XS2       VDD VSS VINP VINN T2 T6 CAL TRIM14 TRIM13 TRIM12 TRIM11 TRIM10 I2 CLKI
 + OUTP3 OUTN3 OUTP2 OUTN2 THERM10 THERM9 THERM8 THERM7 decflash_slice
-XS3       VDD VSS VINP VINN T3 T5 CAL TRIM19 TRIM18 TRIM17 TRIM16 TRIM15 I3 CLK
+XS3       VDD VSS VINP VINN T3 T5 CAL TRIM19 TRIM18 TRIM17 TRIM16 TRIM15 I3 CLKI
 + OUTP4 OUTN4 OUTP3 OUTN3 THERM14 THERM13 THERM12 THERM11 decflash_slice
-XS4       VDD VSS VINP VINN T4 T4 CAL TRIM24 TRIM23 TRIM22 TRIM21 TRIM20 I4 CLK
+XS4       VDD VSS VINP VINN T4 T4 CAL TRIM24 TRIM23 TRIM22 TRIM21 TRIM20 I4 CLKI
 + OUTP5 OUTN5 OUTP4 OUTN4 THERM18 THERM17 THERM16 THERM15 decflash_slice
-XS5       VDD VSS VINP VINN T5 T3 CAL TRIM29 TRIM28 TRIM27 TRIM26 TRIM25 I5 CLK
+XS5       VDD VSS VINP VINN T5 T3 CAL TRIM29 TRIM28 TRIM27 TRIM26 TRIM25 I5 CLKI
 + OUTP6 OUTN6 OUTP5 OUTN5 THERM22 THERM21 THERM20 THERM19 decflash_slice
-XS6       VDD VSS VINP VINN T6 T2 CAL TRIM34 TRIM33 TRIM32 TRIM31 TRIM30 I6 CLK
+XS6       VDD VSS VINP VINN T6 T2 CAL TRIM34 TRIM33 TRIM32 TRIM31 TRIM30 I6 CLKI
 + OUTP7 OUTN7 OUTP6 OUTN6 THERM26 THERM25 THERM24 THERM23 decflash_slice
-XS7       VDD VSS VINP VINN T7 T1 CAL TRIM39 TRIM38 TRIM37 TRIM36 TRIM35 I7 CLK
+XS7       VDD VSS VINP VINN T7 T1 CAL TRIM39 TRIM38 TRIM37 TRIM36 TRIM35 I7 CLKI
 + OUTP8 OUTN8 OUTP7 OUTN7 THERM30 THERM29 THERM28 THERM27 decflash_slice
-XS8       VDD VSS VINP VINN VREFP VREFN CAL TRIM44 TRIM43 TRIM42 TRIM41 TRIM40 I8 CLK
+XS8       VDD VSS VINP VINN VREFP VREFN CAL TRIM44 TRIM43 TRIM42 TRIM41 TRIM40 I8 CLKI
 + LINKP LINKN OUTP8 OUTN8 DUMMY3 DUMMY2 DUMMY1 RANGE_HI decflash_slice
 
 * end link
@@ -55,6 +55,17 @@ XLINK     LINKXP LINKXN OUTP0 OUTN0 LTP1 LTP2 LTP3 LTN1 LTN2 LTN3 VSS decflash_s
 * Node 0 gets kickback from latches on both sides, as every other node
 * does. The link is not drawn, so its latches carry the drawn tap latches'
 * devices and inner wiring, read from the slice's extraction.
-XLD       VDD VSS LTP1 LTP2 LTP3 LTN1 LTN2 LTN3 CLK LQ1 LQ2 LQ3 decflash_link_latches
+XLD       VDD VSS LTP1 LTP2 LTP3 LTN1 LTN2 LTN3 CLKI LQ1 LQ2 LQ3 decflash_link_latches
+
+* clock buffer
+* CLK enters one kit clock buffer on VDD, so the pin presents one cell's
+* input and the charge into the latches' clock is in the macro's VDD
+* current. CLKI carries the 36 tap latches, the link's 3 dummies, the nine
+* slices' drawn clock wiring and the trunk between them. The buffer is
+* placed at slice 4, mid-trunk, so that the end slices lag it alike. It is
+* the last instance of the core: the kit draws mismatch device by device in
+* netlist order from one seed, and every device ahead of it keeps its draw.
+XCKB      CLK    VSS VSS VDD VDD CLKI sky130_fd_sc_hd__clkbuf_16  $ pin driven by a clkbuf_8, lumped 0.55 pF: 10 to 90 % rise 0.47/0.86/0.33 ns (tt/ss -40 C 1.7 V/ff 85 C 1.9 V), nearest the 1.1 ns at ss that the latches were timed with; clkbuf_8 gave 1.70 ns at ss and passes its Liberty maximum load at -40 C below 1.76 V
+CCKT      CLKI   VSS 100f    $ trunk estimate: nine 84 um slices, 0.76 mm of metal at about 0.12 fF/um with fringe and neighbours, not drawn
 
 .ends decflash_core

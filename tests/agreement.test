@@ -459,4 +459,23 @@ test quiet-missing "a missing file fails" -body {
     decflash::quiet_parameters [file join $scratch nothing.txt] [file join $scratch out.txt]
 } -returnCodes error -match glob -result "*nothing.txt: no such file"
 
+test map-shift "every latch aperture moves by the given delay, the rest kept" -body {
+    set in [file join $scratch params_shift.txt]
+    set out [file join $scratch params_shift_out.txt]
+    set channel [open $in w]
+    puts $channel "latch_aperture         0 7.5e-10\nlatch_aperture         1 8.1e-10\nlatch_delay            0 8.8e-10"
+    close $channel
+    decflash::map_parameter $in $out latch_aperture {{value} {expr {$value - 3e-10}}}
+    lmap line [split [string trim [decflash::read_text $out]] \n] {regexp -all -inline {\S+} $line}
+} -result {{latch_aperture 0 4.5e-10} {latch_aperture 1 5.1e-10} {latch_delay 0 8.8e-10}}
+
+test map-garbled "a value that is not a number fails" -body {
+    set in [file join $scratch params_garbled.txt]
+    set channel [open $in w]
+    puts $channel "latch_aperture         0 7.5e-10\nlatch_aperture         1 8.1x"
+    close $channel
+    decflash::map_parameter $in [file join $scratch params_garbled_out.txt] latch_aperture \
+        {{value} {expr {$value - 3e-10}}}
+} -returnCodes error -match glob -result "*latch_aperture 1 has the value '8.1x'"
+
 cleanupTests

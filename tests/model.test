@@ -329,6 +329,29 @@ test clock-wiring-missing {a netlist file that is not there} -body {
     decflash::model::clock_wiring [file join $scratch nofile.spice]
 } -returnCodes error -match glob -result {*no such file*}
 
+test core-clock-known {the core's clock buffer cell and trunk in farads} -body {
+    set text "XS0 VDD VSS CLKI decflash_slice\nXCKB      CLK    VSS VSS VDD VDD CLKI sky130_fd_sc_hd__clkbuf_16  \$ a comment\nCCKT      CLKI   VSS 120f    \$ trunk\n"
+    set clock [decflash::model::core_clock $text]
+    list [dict get $clock cell] [format %.3e [dict get $clock trunk]]
+} -result {sky130_fd_sc_hd__clkbuf_16 1.200e-13}
+
+test core-clock-the-project-core {the committed core has its clock buffer and trunk} -body {
+    set clock [decflash::model::core_clock [decflash::read_text [file join $decflash::model::root spice core.spice]]]
+    list [string match sky130_fd_sc_hd__clkbuf_* [dict get $clock cell]] [expr {[dict get $clock trunk] > 1e-14}]
+} -result {1 1}
+
+test core-clock-no-buffer {a core whose latches hang on the pin} -body {
+    decflash::model::core_clock "XS0 VDD VSS CLK decflash_slice\nCCKT CLKI VSS 100f\n"
+} -returnCodes error -match glob -result {*no XCKB line from CLK to CLKI}
+
+test core-clock-no-trunk {a core without the trunk estimate} -body {
+    decflash::model::core_clock "XCKB CLK VSS VSS VDD VDD CLKI sky130_fd_sc_hd__clkbuf_16\n"
+} -returnCodes error -match glob -result {*no CCKT line on CLKI}
+
+test core-clock-garbled {a trunk value that is not a number} -body {
+    decflash::model::core_clock "XCKB CLK VSS VSS VDD VDD CLKI sky130_fd_sc_hd__clkbuf_16\nCCKT CLKI VSS 1.5x\n"
+} -returnCodes error -match glob -result {*CCKT has the value '1.5x'}
+
 # Taps 150 ps behind an even mix of two equal nodes, and behind 0.7 of
 # node 4 and 0.3 of a different node 5. The mix of the second is 0.45 - 0.05j.
 proc delayed {response delay} {

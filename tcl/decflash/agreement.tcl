@@ -375,24 +375,33 @@ proc ::decflash::ramp_log_codes {text} {
     return $codes
 }
 
-# A model parameter file with every tap_noise value set to zero, written to
-# out: the transistor ramp has no noise.
-proc ::decflash::quiet_parameters {in out} {
+# A model parameter file with every value of one parameter mapped through
+# a lambda of the value, written to out. A file without that parameter, or
+# a value that is not a number, fails.
+proc ::decflash::map_parameter {in out name lambda} {
     set text [::decflash::read_text $in]
     set lines {}
-    set quieted 0
+    set mapped 0
     foreach line [split [string trimright $text \n] \n] {
-        if {[regexp {^tap_noise\s+(\d+)\s+\S+\s*$} $line -> index]} {
-            set line [format "%-20s %3d %.9g" tap_noise $index 0.0]
-            incr quieted
+        if {[regexp {^(\S+)\s+(\d+)\s+(\S+)\s*$} $line -> found index value] && $found eq $name} {
+            if {![string is double -strict $value]} {
+                return -code error "$in: $name $index has the value '$value'"
+            }
+            set line [format "%-20s %3d %.9g" $name $index [apply $lambda $value]]
+            incr mapped
         }
         lappend lines $line
     }
-    if {$quieted == 0} {
-        return -code error "$in has no tap_noise"
+    if {$mapped == 0} {
+        return -code error "$in has no $name"
     }
     set channel [open $out w]
     puts $channel [join $lines \n]
     close $channel
     return $out
+}
+
+# The parameter file without tap noise: the transistor ramp has none.
+proc ::decflash::quiet_parameters {in out} {
+    map_parameter $in $out tap_noise {{value} {expr {0.0}}}
 }

@@ -5,7 +5,7 @@
 namespace eval ::decflash::model {
     namespace export characterise compile simulate read_record read_trim record_codes \
         sine_sndr sine_histogram_transitions write_parameters regeneration_fit \
-        clock_wiring
+        clock_wiring core_clock
 
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
@@ -38,11 +38,13 @@ namespace eval ::decflash::model {
     # frequency of the tap delays, the SNDR row's input
     variable delay_frequency 23e6
 
-    # The latches' clock as the benches give the macro's CLK pin: one kit
-    # clkbuf_8 into the 36 slice latches, the link's 3 dummies and the drawn
-    # clock wiring of nine slices. A latch's sampling instant after the
-    # midpoint of its clock edge grows with the edge's rise time.
-    variable clock_cell    sky130_fd_sc_hd__clkbuf_8
+    # The latches' clock as the converter has it: the benches' kit clkbuf_8
+    # drives the macro's CLK pin, and the core's own clock buffer (read from
+    # spice/core.spice) drives the 36 slice latches, the link's 3 dummies,
+    # the drawn clock wiring of nine slices and the core's trunk estimate.
+    # A latch's sampling instant after the midpoint of its clock edge grows
+    # with the edge's rise time; apertures and delays are referred to the pin.
+    variable pin_driver    sky130_fd_sc_hd__clkbuf_8
     variable clock_dummies 3
     variable clock_slices  9
 
@@ -347,6 +349,23 @@ proc ::decflash::model::LinkSegment {} {
         lappend lines "$name $first $second [string trim $rest]"
     }
     join $lines \n
+}
+
+# The core's clock buffer and trunk: a dict of the kit cell on the XCKB line
+# and the CCKT capacitor in farads, read from the netlist text. A text
+# without either line, or a value that is not a number, fails.
+proc ::decflash::model::core_clock {text} {
+    if {![regexp -line {^XCKB\s+CLK\s+\S+\s+\S+\s+\S+\s+\S+\s+CLKI\s+(\S+)} $text -> cell]} {
+        return -code error "the core has no XCKB line from CLK to CLKI"
+    }
+    if {![regexp -line {^CCKT\s+CLKI\s+\S+\s+([^\s$]+)} $text -> value]} {
+        return -code error "the core has no CCKT line on CLKI"
+    }
+    if {[catch {decflash::SpiceNumber $value} farads] || ![string is double -strict $farads]
+        || $farads <= 0} {
+        return -code error "the core's CCKT has the value '$value'"
+    }
+    dict create cell $cell trunk $farads
 }
 
 # ---------------------------------------------------------------------------
@@ -983,19 +1002,20 @@ proc ::decflash::model::LatchDeck {path environment common} {
     variable latch_source
     variable period
     variable first_edge
-    variable clock_cell
+    variable pin_driver
     variable clock_dummies
     variable clock_slices
+    variable root
     set vdd [dict get $environment vdd]
     set slice_wiring [clock_wiring [dict get $environment netlist]]
-    set wiring [expr {$clock_slices * $slice_wiring}]
+    set core [core_clock [decflash::read_text [file join $root spice core.spice]]]
+    set wiring [expr {$clock_slices * $slice_wiring + [dict get $core trunk]}]
     set lines {}
     lappend lines "VDD VDD 0 {vdd}" "VSS VSS 0 0"
     set rise 100e-12
     lappend lines [format "VCLK CLKS 0 pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" \
         [expr {$first_edge - $rise / 2}] $rise $rise [expr {$period / 2 - $rise}] $period]
-    lappend lines "XCLK CLKS VSS VSS VDD VDD CLK0 $clock_cell" \
-        [format "CWIRE CLK0 0 %.6g" $wiring]
+    lappend lines "XCLK CLKS VSS VSS VDD VDD CLKP $pin_driver"
     for {set k 0} {$k < $latches} {incr k} {
         lappend lines "VLP$k SP$k 0 $common" "VLN$k SN$k 0 $common" \
             "VSTEP$k ST$k SP$k pulse(0 0 0 10p 10p 1 2)" \
@@ -1009,9 +1029,16 @@ proc ::decflash::model::LatchDeck {path environment common} {
     for {set k 0} {$k < $clock_dummies} {incr k} {
         lappend lines "XLDUM$k VDD VSS DP DN CLK0 QDUM$k decflash_latch"
     }
+
+    # The core's buffer goes last, as in the core: mismatch is drawn device
+    # by device in netlist order, and the latches keep the draws they had
+    # when the pin driver clocked them directly.
+    lappend lines "XCKB CLKP VSS VSS VDD VDD CLK0 [dict get $core cell]" \
+        [format "CWIRE CLK0 0 %.6g" $wiring]
     WriteDeck $path "model characterisation, 36 latches on the converter's clock" \
         [list [dict get $environment header] [dict get $environment netlist]] [join $lines \n]
-    return $slice_wiring
+    return [dict create slice_wiring $slice_wiring cell [dict get $core cell] \
+        trunk [dict get $core trunk]]
 }
 
 # Bisects all 36 thresholds at once, one strobe a step, times each latch at
@@ -1037,7 +1064,7 @@ proc ::decflash::model::LatchSession {folder environment common slope} {
         for {set k 0} {$k < $latches} {incr k} {
             lappend saved v(q$k)
         }
-        lappend saved v(clk0)
+        lappend saved v(clk0) v(clkp)
         # At the default reltol the input pair's two nodes near 1.1 V carry
         # about a millivolt of solver error, which showed as a decision that
         # followed the one before by several millivolts at -40 C.
@@ -1097,7 +1124,20 @@ proc ::decflash::model::LatchSession {folder environment common slope} {
 
         set waves [file join $folder model_latches.dat]
         decflash::spice_send $spice [list "set wr_singlescale" "wrdata $waves [join $saved]"]
-        set columns [ReadColumns $waves [expr {$latches + 2}]]
+        set columns [ReadColumns $waves [expr {$latches + 3}]]
+
+        # the CLK pin's edge of the last strobe, its midpoint after the
+        # source's; the latches' clock's 10 to 90% rise
+        set edge [dict get $aperture edge]
+        set pin_marks [decflash::edge_times [lindex $columns 0] [lindex $columns [expr {$latches + 2}]] \
+            $vdd [expr {$edge - $period / 4.0}]]
+        set pin_delay [expr {[dict get $pin_marks middle] - $edge}]
+        set marks [decflash::edge_times [lindex $columns 0] [lindex $columns [expr {$latches + 1}]] \
+            $vdd [expr {$edge - $period / 4.0}]]
+        set clock_rise [expr {[dict get $marks high] - [dict get $marks low]}]
+        set buffer_delay [expr {[dict get $marks middle] - [dict get $pin_marks middle]}]
+
+        # delays after the CLK pin's edge
         set delays [dict create]
         dict for {overdrive entry} $timed {
             lassign $entry edge rising
@@ -1109,7 +1149,7 @@ proc ::decflash::model::LatchSession {folder environment common slope} {
                 set found {}
                 foreach time $crossing {
                     if {$time > $edge && $time < $window_end} {
-                        set found [expr {$time - $edge}]
+                        set found [expr {$time - $edge - $pin_delay}]
                         break
                     }
                 }
@@ -1121,13 +1161,7 @@ proc ::decflash::model::LatchSession {folder environment common slope} {
             dict set delays $overdrive $values
         }
 
-        # the clock pins' edge of the last strobe: its midpoint after the
-        # source's, and its 10 to 90% rise
-        set edge [dict get $aperture edge]
-        set marks [decflash::edge_times [lindex $columns 0] [lindex $columns [expr {$latches + 1}]] \
-            $vdd [expr {$edge - $period / 4.0}]]
-        set pins [list [expr {[dict get $marks middle] - $edge}]]
-        set clock_rise [expr {[dict get $marks high] - [dict get $marks low]}]
+        set pins [list $pin_delay]
         set apertures [Apertures [dict get $aperture crossings] $pins]
         set cpu [decflash::cpu_seconds [pid $spice] self]
     } message options]
@@ -1136,7 +1170,7 @@ proc ::decflash::model::LatchSession {folder environment common slope} {
         return -options $options $message
     }
     dict create thresholds $thresholds delays $delays apertures $apertures pin_delays $pins \
-        clock_rise $clock_rise clock_wiring $wiring cpu $cpu
+        clock_rise $clock_rise buffer_delay $buffer_delay clock_wiring $wiring cpu $cpu
 }
 
 # Each latch gets a rising ramp at slope from aperture_span below its
@@ -1297,7 +1331,10 @@ proc ::decflash::model::characterise {folder} {
     # Noise was taken on slice 4 alone, and every slice gets its figures by
     # tap position.
     dict set parameters latch_offset [dict get $latch thresholds]
-    set apertures [drawn_apertures [dict get $latch apertures] [dict get $drawn aperture]]
+    # The drawn latch is timed after CLK at the slices; the core's clock
+    # buffer puts that edge buffer_delay after the pin's.
+    set apertures [drawn_apertures [dict get $latch apertures] \
+        [expr {[dict get $drawn aperture] + [dict get $latch buffer_delay]}]]
     dict set parameters latch_aperture $apertures
     set noise {}
     for {set k 0} {$k < $latches} {incr k} {
@@ -1322,6 +1359,7 @@ proc ::decflash::model::characterise {folder} {
         schematic_apertures [dict get $latch apertures] drawn_aperture [dict get $drawn aperture] \
         drawn_clock_rise [dict get $drawn clock_rise] node_tau $tau \
         clock_pin_delays [dict get $latch pin_delays] clock_rise [dict get $latch clock_rise] \
+        clock_buffer_delay [dict get $latch buffer_delay] \
         clock_wiring [dict get $latch clock_wiring] tap_shares [list \
             [dict get $slices tap_share_1] [dict get $slices tap_share_2] \
             [dict get $slices tap_share_3]]]

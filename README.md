@@ -43,7 +43,7 @@ The figures below come from the clean-clone CI run of an earlier commit of these
 
 The residual offset is missed at ss: node 0 of sample 3 sits at +3.28 mV, where the end pull of the link at ss, -40 C (node 0 +1.52 mV on average over the five samples) adds to the rounding to one trim code; at tt and ff every node of every sample is within 3 mV. It stays in signoff/pending with its best figure after the attempts of design notes 1.13 and 1.24, with the input gate-node pole (the project's own row, 927 MHz on the extracted slice), the end pull itself, the trim codes' systematic offset, the offset bench without mismatch against the review's 0.3 mV, two corner crossings (doc/crossings.rst) and CI's time. Every other row of the specification is met. The residual offset met the stretch row of 1.5 mV at 41 of the 45 node readings at tt, 37 at ss and 38 at ff in the CI run of f33749a (design notes, 1.27). The CI run took 81.5 minutes on 8 cores (doc/ci_time.rst), over the 60 allowed: the fifteen nine-node offset runs and six ramps of the whole core alone need about 60 minutes of the eight cores (design notes, 1.26 and 1.28). decflash has no feedback amplifier and no self-biased block (IBIAS from outside feeds the mirror tree), so no stability or start-up row applies.
 
-The clean-clone CI run of an earlier commit with 60-minute ramps (not kept) failed when its two ramps at ss passed the 60 minutes then given to a ramp run (now 90, design notes 1.28); that of a later commit (not kept) passed with SIGNOFF OPEN. The model's agreement is read finer than one ramp sample, on eight model ramps an eighth of a sample apart: a worst difference of 0.1655 LSB (therm22) plus 0.0591 LSB of read-out bound. The flow also times the kit's ss Liberty at -40 C, where the worst setup slack lies. The offset runs took 135 to 141 cycles, since a calibration step takes its third vote only after a split. The ramp's power figure still leaves out the clock buffer's charge, about 0.077 mW (clock_charge in signoff/pending, design notes 1.29).
+The clean-clone CI run of an earlier commit with 60-minute ramps (not kept) failed when its two ramps at ss passed the 60 minutes then given to a ramp run (now 90, design notes 1.28); that of a later commit (not kept) passed with SIGNOFF OPEN. The model's agreement is read finer than one ramp sample, on eight model ramps an eighth of a sample apart: a worst difference of 0.1655 LSB (therm22) plus 0.0591 LSB of read-out bound. The flow also times the kit's ss Liberty at -40 C, where the worst setup slack lies. The offset runs took 135 to 141 cycles, since a calibration step takes its third vote only after a split. The converter's power holds the macro's own clock buffer, a clkbuf_16 on VDD inside the core (design notes 1.29).
 
 ## 2 Tools
 
