@@ -89,9 +89,7 @@ proc finish_transistors {pipe folder vdd} {
         error "ngspice failed ($message), see $log"
     }
     decflash::spice_log_errors $log
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [decflash::read_text $log]
     set codes [decflash::ramp_log_codes $text]
     set table [decflash::read_table [file join $folder ramp.dat] \
         [list time clk rst_n done vin {*}[decflash::latch_names]]]
@@ -159,9 +157,7 @@ foreach command {::decflash::model::characterise ::decflash::model::simulate} {
     }
 }
 
-set channel [open $ramp_deck r]
-set ramp_text [read $channel]
-close $channel
+set ramp_text [decflash::read_text $ramp_deck]
 if {[catch {transistor_deck $ramp_text $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)} built]} {
     fail $built
 }

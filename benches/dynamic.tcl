@@ -133,9 +133,7 @@ if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh \
     fail "ngspice failed ($message), see $log"
 }
 set transistor_cpu [expr {[decflash::cpu_seconds [pid] children] - $start}]
-set channel [open $log r]
-set text [read $channel]
-close $channel
+set text [decflash::read_text $log]
 if {[regexp -nocase -line {^.*(error|aborted|timestep too small).*$} $text line]} {
     fail "ngspice: [string trim $line]"
 }

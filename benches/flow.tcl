@@ -13,12 +13,9 @@ proc fail {message} {
 }
 
 proc read_text {path} {
-    if {![file isfile $path]} {
-        fail "missing report $path"
+    if {[catch {decflash::read_text $path report} text]} {
+        fail $text
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     return $text
 }
 

@@ -25,13 +25,6 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # ---------------------------------------------------------------------------
 # RTL file lists
 # ---------------------------------------------------------------------------
@@ -47,13 +40,13 @@ proc run_testbench {folder files arguments} {
     set compile_log [file join $folder iverilog.log]
     if {[catch {exec sh -c {cd "$1" && shift && exec iverilog "$@"} sh $root \
             -g2012 -Wall -Wno-timescale -o $build {*}$files > $compile_log 2>@1}]} {
-        error "iverilog failed: [string range [read_text $compile_log] 0 2000]"
+        error "iverilog failed: [string range [decflash::read_text $compile_log] 0 2000]"
     }
     set log [file join $folder decflash_logic_tb.log]
     if {[catch {exec vvp -n $build {*}$arguments > $log 2>@1} message]} {
         error "vvp failed ($message), see $log"
     }
-    logic_judge::parse_log [read_text $log]
+    logic_judge::parse_log [decflash::read_text $log]
 }
 
 # The testbench's RTL with a patch applied, in a copy under folder.
@@ -120,7 +113,7 @@ foreach path [list $testbench $known_file $old_patch $model] {
         fail "$path: no such file"
     }
 }
-if {[catch {logic_judge::parse_known [read_text $known_file]} known]} {
+if {[catch {logic_judge::parse_known [decflash::read_text $known_file]} known]} {
     fail $known
 }
 if {[catch {decflash::rtl_files $root} lists]} {

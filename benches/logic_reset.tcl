@@ -51,9 +51,7 @@ proc ::logic_reset::count_unknown {sources folder} {
     if {[catch {exec vvp -n $binary > $log 2>@1}]} {
         return -code error "vvp failed, see $log"
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [decflash::read_text $log]
     parse_log $text
 }
 

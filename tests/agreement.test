@@ -441,9 +441,7 @@ test quiet-known "tap noise is zeroed and the rest kept" -body {
     puts $channel "tap_voltage            0 0.7\ntap_noise              0 0.0011\ntap_noise              1 0.00107\nlatch_delay            0 8.8e-10"
     close $channel
     decflash::quiet_parameters $in $out
-    set channel [open $out r]
-    set text [read $channel]
-    close $channel
+    set text [decflash::read_text $out]
     lmap line [split [string trim $text] \n] {regexp -all -inline {\S+} $line}
 } -result {{tap_voltage 0 0.7} {tap_noise 0 0} {tap_noise 1 0} {latch_delay 0 8.8e-10}}
 

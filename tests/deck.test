@@ -80,9 +80,7 @@ test deck-3.1 {a deck that runs leaves its output in the log} -body {
     set deck [write_deck divider "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end"]
     set log [file rootname $deck].log
     decflash::spice_batch [file dirname $deck] $deck $log
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [decflash::read_text $log]
     regexp {v\(b\) = ([-+0-9.e]+)} $text -> value
     format %.4f $value
 } -result 0.7500
@@ -110,6 +108,6 @@ test deck-3.4 {an error line in a log written beside the bench fails} -body {
 
 test deck-3.5 {a log that is not there fails} -body {
     decflash::spice_log_errors [file join [temporaryDirectory] spice_batch nolog.log]
-} -returnCodes error -match glob -result {couldn't open*}
+} -returnCodes error -match glob -result {*nolog.log: no such file}
 
 cleanupTests

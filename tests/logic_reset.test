@@ -19,9 +19,7 @@ source [file join $root benches logic_reset.tcl]
 # in the bench's source list.
 proc planted_sources {name pattern replacement} {
     set source [file join $::root rtl decflash_cal.sv]
-    set channel [open $source r]
-    set text [read $channel]
-    close $channel
+    set text [decflash::read_text $source]
     if {[regsub -line $pattern $text $replacement text] != 1} {
         error "pattern '$pattern' matched no line once"
     }

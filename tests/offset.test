@@ -275,16 +275,12 @@ test cal_next_code-3.4 {slice outside 0 .. 8 fails} -body {
 set trace_path [file join $root build rtl cal_trace.txt]
 
 test cal_trace-1.1 {Tcl schedule matches the RTL code trace} -body {
-    set channel [open $trace_path]
-    set text [read $channel]
-    close $channel
+    set text [decflash::read_text $trace_path]
     list [regexp -all -line {^run } $text] [compare_trace $text]
 } -result {5 {}}
 
 test cal_trace-1.2 {groups in another order differ from the RTL trace} -body {
-    set channel [open $trace_path]
-    set text [read $channel]
-    close $channel
+    set text [decflash::read_text $trace_path]
     set saved $decflash::cal_groups
     set decflash::cal_groups {{1 4 7} {0 3 6} {2 5 8}}
     set result [catch {compare_trace $text} mismatches]
@@ -293,9 +289,7 @@ test cal_trace-1.2 {groups in another order differ from the RTL trace} -body {
 } -result {0 1}
 
 test cal_trace-1.3 {a move of 3 in place of 4 differs from the RTL trace} -body {
-    set channel [open $trace_path]
-    set text [read $channel]
-    close $channel
+    set text [decflash::read_text $trace_path]
     set saved $decflash::cal_moves
     set decflash::cal_moves {6 3 4 2 1}
     set result [catch {compare_trace $text} mismatches]
@@ -304,9 +298,7 @@ test cal_trace-1.3 {a move of 3 in place of 4 differs from the RTL trace} -body 
 } -result {0 1}
 
 test cal_trace-1.4 {the schedule without the common move of 1 fails on the RTL trace} -body {
-    set channel [open $trace_path]
-    set text [read $channel]
-    close $channel
+    set text [decflash::read_text $trace_path]
     set saved $decflash::cal_moves
     set decflash::cal_moves {6 4 4 2}
     set result [catch {compare_trace $text} message]
@@ -707,17 +699,10 @@ test offset_figures-4.4 {no codes at all fails} -body {
 # Offset decks
 # ---------------------------------------------------------------------------
 
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Instances of a SPICE file by name, each a list of its nodes and cell, with
 # continuation lines joined.
 proc instances {path} {
-    set text [read_text $path]
+    set text [decflash::read_text $path]
     regsub -all {\n\+} $text { } text
     set found [dict create]
     foreach line [split $text \n] {
@@ -756,7 +741,7 @@ proc core_pins {path} {
 proc core_differences {path} {
     set pins [core_pins $path]
     set deck [instances $path]
-    set text [string toupper [read_text $path]]
+    set text [string toupper [decflash::read_text $path]]
     set differences {}
     for {set slice 0} {$slice < 9} {incr slice} {
         for {set bit 0} {$bit < 5} {incr bit} {
@@ -792,7 +777,7 @@ test offset_deck-1.2 {two swapped trim bits and a swapped latch are found} -body
     set swapped [file join $scratch swapped.inc]
     set channel [open $swapped w]
     puts -nonewline $channel [string map {"TRIM84 TRIM83" "TRIM83 TRIM84" "Q03 Q02" "Q02 Q03"} \
-        [read_text [file join $root benches offset_core.inc]]]
+        [decflash::read_text [file join $root benches offset_core.inc]]]
     close $channel
     core_differences $swapped
 } -result {{slice 8 bit 3 on TRIM84} {slice 8 bit 4 on TRIM83} {THERM1 on Q03} {THERM2 on Q02}}

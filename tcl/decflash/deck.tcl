@@ -69,9 +69,7 @@ proc ::decflash::spice_batch {folder deck log} {
 # log that is not there.
 proc ::decflash::spice_log_errors {log} {
     variable spice_errors
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [decflash::read_text $log]
     foreach line [split $text \n] {
         if {[regexp -nocase -- $spice_errors $line]} {
             return -code error "ngspice: [string trim $line], see $log"

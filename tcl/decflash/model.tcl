@@ -319,9 +319,7 @@ proc ::decflash::model::RunBatch {folder deck} {
     set status [catch {exec ngspice -b $deck -o $log 2>@1} message]
     set text ""
     if {[file isfile $log]} {
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
+        set text [decflash::read_text $log]
     }
     if {$status} {
         return -code error "ngspice failed on [file tail $deck]: [string range $message 0 300]"
@@ -338,9 +336,7 @@ proc ::decflash::model::RunBatch {folder deck} {
 proc ::decflash::model::LinkSegment {} {
     variable root
     set path [file join $root spice core.spice]
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [decflash::read_text $path]
     set lines {}
     foreach {name first second} {XRLP LINKAP LINKBP XRLN LINKAN LINKBN} {
         if {![regexp -line "^${name}\\s+\\S+\\s+\\S+\\s+(\[^\$\]*)" $text -> rest]} {
@@ -940,9 +936,7 @@ proc ::decflash::model::drawn_apertures {schematic drawn} {
 # slice; the latch deck takes them to ground. A netlist with no drawn slice,
 # no capacitor on CLK or a value that is not a number fails.
 proc ::decflash::model::clock_wiring {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [decflash::read_text $path]
     set lines {}
     foreach line [split $text \n] {
         if {[string match {+*} $line] && [llength $lines] > 0} {

@@ -157,8 +157,6 @@ proc ::decflash::stat_cpu_seconds {text what} {
 }
 
 proc ::decflash::cpu_seconds {process what} {
-    set channel [open /proc/$process/stat]
-    set text [read $channel]
-    close $channel
+    set text [decflash::read_text /proc/$process/stat]
     stat_cpu_seconds $text $what
 }
