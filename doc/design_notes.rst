@@ -994,3 +994,21 @@ also noted that a lumped trunk hides the skew between the end slices
 buffer's place at slice 4 halves, and that the buffer's current pulse on
 VDD at the sampling edge is not seen by benches with an ideal VDD. Neither
 was simulated.
+
+The clean-clone CI run of commit 7dccd9a, the first with the buffer,
+passed every ramp row at the three corners (DNL 0.48 LSB at ff, power
+3.484 mW at tt) and moved the worst residual offset from node 0 at ss
+(3.28 mV in the run of f33749a) to node 8 at ff, sample 4 (3.47 mV). At
+ss the worst is now 2.91 mV and at tt 1.41 mV, and the stretch row of
+1.5 mV holds at 45, 42 and 37 of the 45 node readings at tt, ss and ff.
+Node 8 sits outward at ff, as the end pull of note 1.24 does at 85 C, so
+the miss is the same pull and rounding as before at the other end. At
+tt the mean trim code of samples 1 and 2 rose by 0.33 and 0.11 with the
+faster edge; the other corners' codes from before were not compared.
+
+That run took 58.2 minutes, against 81.5 for the same benches in the run
+before the buffer. The flow and logic benches, which the buffer does not
+reach, printed 8.7 and 4.4 minutes of CPU against 15.9 and 8.7, and the
+offset runs 149 against 219 minutes, so the machine ran about 1.5 to 2
+times faster on that day and the buffer's own share of the change could
+not be told apart.

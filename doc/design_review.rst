@@ -509,13 +509,14 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        the worst difference plus half a transistor sample and half a
        model sample. The bench fails when its two transistor pieces
        calibrate to different codes.
-     - agreement bench at tt in the clean-clone CI run of an earlier commit with 60-minute ramps (not kept); tests of the shifted ramps, the
-       joined conversions (a known transition read to half a step), the
+     - agreement bench at tt in the clean-clone CI run of commit 7dccd9a;
+       tests of the shifted ramps, the joined conversions (a known transition read to half a step), the
        pieces' codes and the quiet parameters.
-     - 0.2246 LSB: therm22 0.1655 LSB from the transistors, read to within
+     - 0.232 LSB: therm24 0.1729 LSB from the transistors, read to within
        0.0591 LSB (half of 0.105 and half of 0.0131 LSB); both pieces
        calibrated to code 14 everywhere. The figure met 0.25 LSB without a
-       change to the model.
+       change to the model (0.2246 LSB in a CI run before the core's clock
+       buffer).
    * - R27 Group finish and text
      - The RTL comment and the datasheet said that no channel decides
        while a neighbour moves, but groups {0,3,6} and {1,4,7} finish
@@ -528,7 +529,8 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        and the datasheet says that the latches' own noise is left out of
        the model, with no estimate made. The comment gives 31 uA and a V*
        of 0.10 V (a scratch operating point at tt).
-     - logic bench in the clean-clone CI run of an earlier commit with 60-minute ramps (not kept) (distances by finishing group; a test of
+     - logic bench in the clean-clone CI run of commit 7dccd9a
+       (distances by finishing group; a test of
        the grouping on a known list in both orders and on bad input).
      - 90th percentile 0.497, 0.481 and 0.547 codes, worst 0.622, 0.714
        and 0.822 codes for the groups finishing first to last (20
@@ -540,7 +542,7 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
      - Low
      - The kit's ss, -40 C, 1.60 V Liberty is a third corner of the flow,
        in its repairs and in the routed timing, with the same 5 % derate.
-     - flow bench in the clean-clone CI run of an earlier commit with 60-minute ramps (not kept).
+     - flow bench in the clean-clone CI run of commit 7dccd9a.
      - Setup slack 3.929, 3.910 and 3.921 ns and hold slack 0.461, 0.251
        and 0.097 ns at ss 100 C, ss -40 C and ff; worst setup at the new
        corner.
@@ -562,7 +564,10 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        three corners in CI.
      - 3.484 mW for the converter at tt (sample 1) with about 0.097 mW of
        clock, 3.492 mW with the logic against 3.5; trim codes within one
-       of those before the change.
+       of those before the change. In the clean-clone CI run of commit
+       7dccd9a every ramp row stayed met at the three corners (DNL 0.48
+       LSB worst, at ff) and the worst residual offset moved to 3.47 mV
+       at ff, node 8.
 
 3 Stability and start-up
 ========================

@@ -19,31 +19,33 @@ The design is not signed off. signoff/pending lists every row, cell and fault th
 
 ## 1 Results
 
-The figures below come from the clean-clone CI run of an earlier commit of these sources (not kept) (`signoff run signoff/decflash.toml`). Every slice is simulated as its extracted layout (capacitance only), with the ladder, bias and link on their schematics. Ramp and offset figures are the worst of the locked mismatch samples (2 for the ramp, 5 for the offset bench, which measures all nine nodes). The model rows come from the real-number model, whose parameters are block simulations run in the same bench at the same corner and sample. The datasheet (doc/datasheet.rst, section 4) gives every row with its corner and source.
+The figures below come from the clean-clone CI run of commit 7dccd9a (`signoff run signoff/decflash.toml`). Every slice is simulated as its extracted layout (capacitance only), with the ladder, bias and link on their schematics. Ramp and offset figures are the worst of the locked mismatch samples (2 for the ramp, 5 for the offset bench, which measures all nine nodes). The model rows come from the real-number model, whose parameters are block simulations run in the same bench at the same corner and sample. The datasheet (doc/datasheet.rst, section 4) gives every row with its corner and source.
 
 | Row | Corner | Figure | Limit |
 |---|---|---|---|
 | Missing codes, whole converter | tt, ss, ff | 0 | 0 |
 | DNL, whole converter | tt | 0.36 LSB | 0.5 |
-| INL, whole converter | tt | 0.41 LSB | 0.5 |
+| INL, whole converter | tt | 0.36 LSB | 0.5 |
 | DNL, whole converter | every corner (worst ff) | 0.48 LSB | 0.7 |
 | Calibration, cycles from reset release to DONE | tt, ss, ff | 58 | 64 |
-| Power at 50 MS/s, converter (ramp) plus logic (flow) | tt | 3.386 + 0.008 mW | 3.5 |
-| Residual offset after calibration, nodes 0 to 8 | tt / ss / ff | 1.78 / 3.28 / 2.53 mV | 3 |
+| Power at 50 MS/s, converter with its clock buffer (ramp) plus logic (flow) | tt | 3.484 + 0.008 mW | 3.5 |
+| Residual offset after calibration, nodes 0 to 8 | tt / ss / ff | 1.41 / 2.91 / 3.47 mV | 3 |
 | Offset before calibration, node 4 | worst (ff) | 13 mV | printed |
 | Trim range, each direction | worst (ss) | 26.5 mV | 24 |
 | Preamp gain with latch and string loads | ss, 85 C | 4.06 V/V | 3.5 |
 | Preamp bandwidth | ss, 85 C | 167 MHz | 150 |
-| SNDR at 23 MHz, model | ss, -40 C and 85 C | 30.84 dB | 28 |
-| Model against transistors, worst code transition, with its read-out bound | tt, nominal | 0.2246 LSB | 0.25 |
+| SNDR at 23 MHz, model | ss, -40 C and 85 C | 30.95 dB | 28 |
+| Model against transistors, worst code transition, with its read-out bound | tt, nominal | 0.232 LSB | 0.25 |
 | Logic bench failures / unknown outputs after reset | one run | 0 / 0 | 0 |
 | Setup / hold slack, slow (100 C and -40 C) and fast Liberty, 5% derate | flow | 3.910 / 0.097 ns | 0 |
 | Routing and antenna violations | flow | 0 | 0 |
 | Input gate-node pole (the project's own row) | ss, 1.7 V, -40 C | 927 MHz | 1000 |
 
-The residual offset is missed at ss: node 0 of sample 3 sits at +3.28 mV, where the end pull of the link at ss, -40 C (node 0 +1.52 mV on average over the five samples) adds to the rounding to one trim code; at tt and ff every node of every sample is within 3 mV. It stays in signoff/pending with its best figure after the attempts of design notes 1.13 and 1.24, with the input gate-node pole (the project's own row, 927 MHz on the extracted slice), the end pull itself, the trim codes' systematic offset, the offset bench without mismatch against the review's 0.3 mV, two corner crossings (doc/crossings.rst) and CI's time. Every other row of the specification is met. The residual offset met the stretch row of 1.5 mV at 41 of the 45 node readings at tt, 37 at ss and 38 at ff in the CI run of f33749a (design notes, 1.27). The CI run took 81.5 minutes on 8 cores (doc/ci_time.rst), over the 60 allowed: the fifteen nine-node offset runs and six ramps of the whole core alone need about 60 minutes of the eight cores (design notes, 1.26 and 1.28). decflash has no feedback amplifier and no self-biased block (IBIAS from outside feeds the mirror tree), so no stability or start-up row applies.
+The residual offset is missed at ff: node 8 of sample 4 sits at +3.47 mV, where the end pull of the link outward at ff, 85 C adds to the rounding to one trim code; at tt and ss every node of every sample is within 3 mV (2.91 mV at ss). It stays in signoff/pending with its best figure after the attempts of design notes 1.13 and 1.24, with the input gate-node pole (the project's own row, 927 MHz on the extracted slice), the end pull itself, the trim codes' systematic offset, the offset bench without mismatch against the review's 0.3 mV, two corner crossings (doc/crossings.rst) and CI's time. Every other row of the specification is met. The residual offset meets the stretch row of 1.5 mV at 45 of the 45 node readings at tt, 42 at ss and 37 at ff. decflash has no feedback amplifier and no self-biased block (IBIAS from outside feeds the mirror tree), so no stability or start-up row applies.
 
-The clean-clone CI run of an earlier commit with 60-minute ramps (not kept) failed when its two ramps at ss passed the 60 minutes then given to a ramp run (now 90, design notes 1.28); that of a later commit (not kept) passed with SIGNOFF OPEN. The model's agreement is read finer than one ramp sample, on eight model ramps an eighth of a sample apart: a worst difference of 0.1655 LSB (therm22) plus 0.0591 LSB of read-out bound. The flow also times the kit's ss Liberty at -40 C, where the worst setup slack lies. The offset runs took 135 to 141 cycles, since a calibration step takes its third vote only after a split. The converter's power holds the macro's own clock buffer, a clkbuf_16 on VDD inside the core (design notes 1.29).
+CLK reaches the latches through the macro's own clock buffer, a clkbuf_16 on VDD inside the core, so the converter's power holds the latch clock's charge, about 0.097 mW at tt (design notes 1.29). The buffer gave the latches a faster edge than the benches' cells did before, which moved each trim code by at most one and the worst residual from node 0 at ss (3.28 mV) to node 8 at ff. The model's agreement is read finer than one ramp sample, on eight model ramps an eighth of a sample apart: a worst difference of 0.1729 LSB (therm24) plus 0.0591 LSB of read-out bound. The flow also times the kit's ss Liberty at -40 C, where the worst setup slack lies (3.910 ns). The offset runs took 135 to 141 cycles, since a calibration step takes its third vote only after a split.
+
+The CI run took 58.2 minutes on 8 cores (doc/ci_time.rst), under the 60 allowed and about twice the 30 aimed at. The flow and logic benches, which this change did not touch, printed about half the CPU of the CI run before it, so most of the gain against that run's 81.5 minutes came from the machine; at that run's pace the same work takes about 80 minutes. ci_time stays in signoff/pending (design notes, 1.26, 1.28 and 1.29).
 
 ## 2 Tools
 
