@@ -11,10 +11,10 @@ together: ss is slow transistors with high resistors and capacitors at
 85 C. The crossings below take these apart. Each was run once, without
 mismatch, by ``make -j6 crossings`` (benches/crossings.toml and
 benches/crossings.mk) with the slice extracted and its parallel fingers
-merged, on the design of commit 498e5f2: the latch wiring and string
-segments of design notes 1.17 and 1.18 and the end link that crosses over
+merged, on the design of commit 3eb218d: the latch wiring and string
+segments of design notes 1.17 and 1.18, the end link that crosses over
 in its segment, with dummy latches that carry the drawn latch's wiring
-(design notes, 1.24). Every figure in this report comes from those runs and
+(design notes, 1.24), and the core's own clock buffer (design notes, 1.29). Every figure in this report comes from those runs and
 is from the extracted slice with the ladder, bias and link on their
 schematics.
 
@@ -69,12 +69,12 @@ last code transitions as their distance from their ideal places.
 =============  =======  =========  =========  ======  ==========  ===============  ===============
 Crossing       Missing  DNL (LSB)  INL (LSB)  Cycles  Power (mW)  THERM0 (LSB)     THERM30 (LSB)
 =============  =======  =========  =========  ======  ==========  ===============  ===============
-ss_cold        0        0.15       0.14       58      3.00        +0.25            -0.03
-ff_low_hot     0        0.05       0.11       58      3.07        +0.14            +0.07
-ss_rlow_cold   0        0.17       0.23       58      3.01        +0.36            -0.03
-ss_rlow_hot    0        0.17       0.24       58      3.06        +0.25            -0.04
-ff_rhigh_cold  0        0.06       0.14       58      3.50        +0.22            -0.00
-ff_rhigh_hot   0        0.16       0.16       58      3.56        +0.12            +0.10
+ss_cold        0        0.17       0.19       58      3.09        +0.25            -0.04
+ff_low_hot     0        0.16       0.16       58      3.15        +0.13            +0.09
+ss_rlow_cold   0        0.17       0.22       58      3.10        +0.25            -0.04
+ss_rlow_hot    0        0.17       0.24       58      3.14        +0.25            -0.04
+ff_rhigh_cold  0        0.17       0.14       58      3.60        +0.20            +0.01
+ff_rhigh_hot   0        0.16       0.16       58      3.65        +0.12            +0.10
 =============  =======  =========  =========  ======  ==========  ===============  ===============
 
 The offset bench's thresholds after calibration are listed in the
@@ -84,22 +84,22 @@ codes and the offset of node 4 before calibration.
 =============  ==============================================  ==========================  ======
 Crossing       Nodes 0 to 8 (mV)                               Codes                       Before
 =============  ==============================================  ==========================  ======
-ss_cold        +2.20 +0.98 +0.33 +0.33 +0.52 +0.61 +0.52       14 at every node            5 mV
-               -0.05 -1.27
-ff_low_hot     -1.27 +0.33 +0.14 +0.14 +0.33 +0.61 +0.52       14 at every node            5 mV
-               +0.23 +2.30
-ss_rlow_cold   +2.95 +0.23 -0.23 +0.98 -0.23 -0.33 -0.52       13 14 14 13 14 14 14 14 13  5 mV
-               -0.98 -0.70
-ss_rlow_hot    -0.33 -0.52 -0.98 +0.70 -0.61 -0.33 +1.27       13 14 14 13 14 14 13 14 13  7 mV
-               -0.52 +2.39
-ff_rhigh_cold  +1.73 +0.61 +0.23 +0.23 +0.33 +0.52 +0.52       14 at every node            5 mV
-               -0.23 -0.98
-ff_rhigh_hot   -1.92 +0.23 +0.05 +0.05 +0.23 +0.52 +0.33       14 at every node            5 mV
-               +0.14 +2.48
+ss_cold        +2.34 +1.03 +0.28 +0.28 +0.66 +1.03 +0.66       14 at every node            5 mV
+               +0.09 -1.22
+ff_low_hot     -1.22 +0.28 +0.09 +0.09 +0.28 +0.66 +0.66       14 at every node            5 mV
+               +0.28 +2.34
+ss_rlow_cold   +3.28 +0.28 -0.28 +1.03 -0.09 +0.09 +1.22       13 14 14 13 14 14 13 14 13  5 mV
+               -0.47 -0.84
+ss_rlow_hot    -0.47 -0.84 -1.22 +0.66 -0.84 -0.47 +1.22       13 14 14 13 14 14 13 14 13  7 mV
+               -0.66 +2.53
+ff_rhigh_cold  +1.97 +0.66 +0.28 +0.28 +0.47 +0.66 +0.66       14 at every node            5 mV
+               +0.09 -0.66
+ff_rhigh_hot   -1.97 +0.28 +0.09 +0.09 +0.28 +0.47 +0.47       14 at every node            5 mV
+               +0.28 +2.72
 =============  ==============================================  ==========================  ======
 
-The offset runs took 156 to 158 clock cycles and 839 s to 999 s of
-ngspice CPU each; the ramps 1573 s to 1743 s of CPU as timed by make.
+The offset runs took 136 to 139 clock cycles and 452 s to 531 s of
+ngspice CPU each; the ramps 1154 s to 1362 s of CPU as timed by make.
 
 4 Misses
 ========
@@ -113,19 +113,21 @@ listed in signoff/pending.
 - Gate-node pole at the cold ss crossings and with low passives at 85 C:
   921, 923 and 990 MHz against 1000 MHz, set by the gate wiring of the
   drawn slice (design note 1.14). Listed as crossing_gate_pole.
+- Residual offset at ss, 1.7 V, -40 C with low passives: node 0 at
+  +3.28 mV on code 13 while its neighbours sit on 14, against 3 mV. This is
+  the end pull inward at -40 C (design notes, 1.24) with the rounding to
+  one code. It was +2.95 mV before the core's clock buffer gave the latches
+  a faster edge. Listed as crossing_residual_offset.
 
-No converter row was missed at any crossing. The worst residual offset is
-node 0 at ss, 1.7 V, -40 C with low passives, +2.95 mV on code 13 while
-its neighbours sit on 14: the end pull inward at -40 C (design notes, 1.24)
-with the rounding to one code. The ends follow temperature, not the
-passives: at -40 C node 0 sits at +1.73 mV to +2.95 mV and node 8 at
--0.70 mV to -1.27 mV, and at 85 C node 0 at -0.33 mV to -1.92 mV and node 8
-at +2.30 mV to +2.48 mV, where nodes 1 to 7 stay within 1.3 mV. Node 0's
-crossing miss of the earlier report (+3.53 mV at ff, 1.9 V, -40 C with
-high passives) is now +1.73 mV.
+Every other converter row was met at every crossing. The ends follow
+temperature, not the passives. At -40 C node 0 sits at +1.97 mV to
++3.28 mV and node 8 at -0.66 mV to -1.22 mV, and at 85 C node 0 sits at
+-0.47 mV to -1.97 mV and node 8 at +2.34 mV to +2.72 mV, where nodes 1 to 7
+stay within 1.3 mV.
 
-THERM0 sits 0.12 LSB to 0.36 LSB above its place at every crossing while
+THERM0 sits 0.12 LSB to 0.25 LSB above its place at every crossing while
 THERM30 stays within 0.1 LSB, so the first taps of slice 0 keep part of
 their systematic error (design notes, 1.25; listed as systematic_offset).
-Power, which the specification judges at tt only, reaches 3.56 mW at ff,
-1.9 V, 85 C with high passives.
+Power, which the specification judges at tt only, reaches 3.65 mW at ff,
+1.9 V, 85 C with high passives, 0.09 mW more than before the core's clock
+buffer.

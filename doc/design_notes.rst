@@ -1012,3 +1012,12 @@ reach, printed 8.7 and 4.4 minutes of CPU against 15.9 and 8.7, and the
 offset runs 149 against 219 minutes, so the machine ran about 1.5 to 2
 times faster on that day and the buffer's own share of the change could
 not be told apart.
+
+The corner crossings were rerun on commit 3eb218d (crossings report).
+Every slice and trim figure came back as before, since those benches hold
+no core. The ramps met every row, and node 0 at ss, 1.7 V, -40 C with low
+passives moved from +2.95 mV to +3.28 mV, on code 13 beside neighbours on
+14, which misses 3 mV. The offset bench without mismatch gave 0.47, 1.22
+and 2.34 mV at tt, ss and ff (0.61, 1.06 and 1.76 mV before), with every
+code at 14 at tt, and the nominal ramp at tt put THERM0 0.13 LSB high
+(0.15 LSB before).

@@ -459,7 +459,9 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        and 1.76 mV at ff. Against the inner nodes on the same code the
        ends are still pulled 1.1 to 1.6 mV inward at ss and 1.9 to 2.0 mV
        outward at ff, over the 1 mV budget, after three attempts. Listed
-       as end_pull. Design notes 1.13 and 1.24.
+       as end_pull. Design notes 1.13 and 1.24. With the core's clock
+       buffer (commit 3eb218d) the same bench gave 0.47, 1.22 and
+       2.34 mV.
    * - R31 End pull read through rounding
      - Review of the R30 change: an end threshold read against zero mixes
        its own rounding into the pull, so the ss figures of +0.83 and
