@@ -970,8 +970,9 @@ timed with, and it costs 4 uW more than the clkbuf_8 at tt. In the model
 bench at tt, -40 C and 85 C (latch deck on schematic latches), the
 latches' clock rose in about 0.53 ns, 0.33 ns after the pin.
 
-On scratch runs of this tree, the offset bench at tt calibrated samples 1
-and 2 to codes within one of the runs before the change at every node,
+On scratch runs of this tree (extracted slices), the offset bench at tt
+calibrated samples 1 and 2 to codes within one of the runs before the
+change at every node,
 with the worst residual 1.41 and 1.22 mV against 1.41 and 1.78 mV, and the
 mean code rose from 13.67 and 13.78 to 14.00 and 13.89 with the faster
 edge. The ramp at tt put the converter at 3.484 mW (sample 1) and
@@ -1017,7 +1018,8 @@ The corner crossings were rerun on commit 3eb218d (crossings report).
 Every slice and trim figure came back as before, since those benches hold
 no core. The ramps met every row, and node 0 at ss, 1.7 V, -40 C with low
 passives moved from +2.95 mV to +3.28 mV, on code 13 beside neighbours on
-14, which misses 3 mV. The offset bench without mismatch gave 0.47, 1.22
+14, which misses 3 mV. The offset bench without mismatch, on the same
+extracted slices, gave 0.47, 1.22
 and 2.34 mV at tt, ss and ff (0.61, 1.06 and 1.76 mV before), with every
 code at 14 at tt, and the nominal ramp at tt put THERM0 0.13 LSB high
 (0.15 LSB before).
