@@ -130,14 +130,8 @@ proc run_model {folder stimulus shifts} {
 # Run
 # ---------------------------------------------------------------------------
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-set vdd $env(SIGNOFF_VDD)
-if {![string is double -strict $vdd] || !($vdd > 0 && $vdd < 10)} {
-    fail "SIGNOFF_VDD '$vdd' is not a supply voltage"
+if {[catch {decflash::converter_supply} vdd]} {
+    fail $vdd
 }
 set folder $env(SIGNOFF_DIR)
 if {![file isdirectory $folder]} {

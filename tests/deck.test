@@ -110,4 +110,43 @@ test deck-3.5 {a log that is not there fails} -body {
     decflash::spice_log_errors [file join [temporaryDirectory] spice_batch nolog.log]
 } -returnCodes error -match glob -result {*nolog.log: no such file}
 
+# Runs converter_supply with the four names set as given; - leaves one out.
+proc supply_with {folder header netlist vdd} {
+    global env
+    set saved [array get env SIGNOFF_*]
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} value \
+            [list $folder $header $netlist $vdd] {
+        unset -nocomplain env($name)
+        if {$value ne "-"} {
+            set env($name) $value
+        }
+    }
+    set code [catch {decflash::converter_supply} result]
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        unset -nocomplain env($name)
+    }
+    array set env $saved
+    return -code $code $result
+}
+
+test supply-1.1 {the supply comes back when all four are set} -body {
+    supply_with /run /h.spice /n.spice 1.7
+} -result 1.7
+
+test supply-1.2 {a name that is not set fails, naming it} -body {
+    supply_with /run - /n.spice 1.7
+} -returnCodes error -result {SIGNOFF_HEADER is not set}
+
+test supply-1.3 {an empty name fails as one not set} -body {
+    supply_with /run /h.spice "" 1.7
+} -returnCodes error -result {SIGNOFF_NETLIST is not set}
+
+test supply-1.4 {a supply that is not a number fails} -body {
+    supply_with /run /h.spice /n.spice 1.7V
+} -returnCodes error -result {SIGNOFF_VDD '1.7V' is not a supply voltage}
+
+test supply-1.5 {a supply of ten volts or more fails} -body {
+    supply_with /run /h.spice /n.spice 18
+} -returnCodes error -result {SIGNOFF_VDD '18' is not a supply voltage}
+
 cleanupTests

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 namespace eval ::decflash {
-    namespace export converter_deck
+    namespace export converter_deck converter_supply
 }
 
 # The ramp deck's body behind the sign-off header and netlist, for a command
@@ -75,4 +75,20 @@ proc ::decflash::spice_log_errors {log} {
             return -code error "ngspice: [string trim $line], see $log"
         }
     }
+}
+
+# The supply of a converter bench's run, once the folder, header, netlist
+# and supply that signoff sets are all there.
+proc ::decflash::converter_supply {} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            return -code error "$name is not set"
+        }
+    }
+    set vdd $env(SIGNOFF_VDD)
+    if {![string is double -strict $vdd] || !($vdd > 0 && $vdd < 10)} {
+        return -code error "SIGNOFF_VDD '$vdd' is not a supply voltage"
+    }
+    return $vdd
 }
