@@ -105,3 +105,19 @@ $(REVIEW_BUILD)/release_%.status: review-force
 	if [ $$? -eq 0 ]; then verdict=ran; else verdict=failed; fi; \
 	echo "release_$* $$verdict cpu_s=$$(tail -n 1 $(REVIEW_BUILD)/release_$*.cpu)" > $@; \
 	head -n 1 $(REVIEW_BUILD)/release_$*.log
+
+# ---------------------------------------------------------------------------
+# Calibration after power-up
+# ---------------------------------------------------------------------------
+
+# The whole core at ss, where the bias tree charges slowest, on both locked
+# mismatch samples: every supply, the references, IBIAS and the input step
+# from zero with no operating point and RST_N is released 2 us later, and a
+# settled start on the same devices gives the codes to compare. signoff runs
+# the two samples side by side, each about 17 minutes of CPU.
+.PHONY: startup
+
+startup:
+	mkdir -p $(REVIEW_BUILD)
+	signoff sim $(REVIEW_CONFIG) startup --corner ss --samples 2 \
+	    --out $(REVIEW_BUILD)/startup_ss

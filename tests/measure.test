@@ -427,6 +427,54 @@ test edge-times-supply-garbled {a supply that is not positive} -body {
     decflash::edge_times $times $values 0 0.0
 } -returnCodes error -result {supply '0' is not positive}
 
+# A 0.5 V step through tau = 100 ns on a 1 ns grid comes within 1 % of the
+# step (5 mV) of its end value at tau ln(100), 460.5 ns, so from the 461 ns
+# point.
+proc charge_curve {sign} {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 1000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        lappend times $time
+        lappend values [expr {0.7 + $sign * 0.5 * (1.0 - exp(-$time / 100e-9))}]
+    }
+    list $times $values
+}
+
+test settle_time-1.1 {rising exponential settles at tau ln(100)} -body {
+    lassign [charge_curve 1] times values
+    format %.1f [expr {1e9 * [decflash::settle_time $times $values 0.005 1000e-9]}]
+} -result 461.0
+
+test settle_time-1.2 {falling exponential settles at the same time} -body {
+    lassign [charge_curve -1] times values
+    format %.1f [expr {1e9 * [decflash::settle_time $times $values 0.005 1000e-9]}]
+} -result 461.0
+
+test settle_time-1.3 {a second excursion moves the time later} -body {
+    decflash::settle_time {0 1 2 3 4 5} {0 1 1 3 1 1} 0.1 5
+} -result 4
+
+test settle_time-1.4 {a curve never outside settles at its first point} -body {
+    decflash::settle_time {0 1 2 3} {1.0 1.05 1.0 1.0} 0.1 3
+} -result 0
+
+test settle_time-1.5 {points after until are not read} -body {
+    decflash::settle_time {0 1 2 3 4} {0 1 1 1 5} 0.1 3
+} -result 1
+
+test settle_time-1.6 {a tolerance that is not positive fails} -body {
+    decflash::settle_time {0 1 2} {0 1 1} 0 2
+} -returnCodes error -result {tolerance '0' is not positive}
+
+test settle_time-1.7 {columns of unequal length fail} -body {
+    decflash::settle_time {0 1 2} {0 1} 0.1 2
+} -returnCodes error -result {times and values differ in length}
+
+test settle_time-1.8 {until outside the table fails} -body {
+    decflash::settle_time {0 1 2} {0 1 1} 0.1 3
+} -returnCodes error -match glob -result {time 3 lies outside*}
+
 test read_text-1.1 {a file's whole text comes back} -body {
     set text [decflash::read_text [file join $cases wrdata_rc.dat]]
     list [string length $text] [regexp -all -inline {\S+} [lindex [split $text \n] 0]]

@@ -5,7 +5,7 @@
 namespace eval ::decflash {
     namespace export crossings median sample_at logic_levels thermometer_code code_histogram \
         conversion_strobes histogram_transitions dnl_inl missing_codes \
-        worst_abs cal_cycles fit_deviation
+        worst_abs cal_cycles fit_deviation settle_time
 }
 
 # ---------------------------------------------------------------------------
@@ -116,6 +116,32 @@ proc ::decflash::sample_at {times values at_times} {
         lappend result [expr {$v0 + double($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
     }
     return $result
+}
+
+# The first time from which every point up to until lies within tolerance
+# of the value at until.
+proc ::decflash::settle_time {times values tolerance until} {
+    if {!($tolerance > 0)} {
+        return -code error "tolerance '$tolerance' is not positive"
+    }
+    set final [lindex [sample_at $times $values [list $until]] 0]
+    set settled [lindex $times 0]
+    set outside 0
+    foreach time $times value $values {
+        if {$time > $until} {
+            break
+        }
+        if {abs($value - $final) > $tolerance} {
+            set outside 1
+        } elseif {$outside} {
+            set settled $time
+            set outside 0
+        }
+    }
+    if {$outside} {
+        return $until
+    }
+    return $settled
 }
 
 proc ::decflash::logic_levels {values threshold} {
