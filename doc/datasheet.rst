@@ -28,6 +28,21 @@ a code from the nulls that the final codes set (section 7). CAL falls 45 cycles 
 later, once the bias nodes kicked by CAL's fall have settled. The logic's
 clock then stops behind a kit clock gate until the next reset.
 
+The mirror tree charges the slices' tail and trim gates from IBIAS alone,
+so RST_N must stay low until VDD, VREFP, VREFN and IBIAS have settled and
+for at least 2 µs after. A release before the tree has charged ends
+calibration on wrong codes, and DONE rises on time all the same. The 2 µs
+were checked at ss, -40 C and 1.7 V, where the gates charge to the highest
+voltage and so take longest, in the start-up run of commit 8173a0e
+(``make startup``, both locked mismatch samples, extracted slices with the
+bias tree and ladder on their schematics). Every supply, both references,
+IBIAS and the input rose from zero in 10 ns with no operating point. The
+slices' bias gates stayed within 1 mV of their values at release from 0.42
+to 0.44 µs after the supplies had risen, and sat within 0.2 mV of a settled
+start's operating point at release. A release 2.015 µs after the supplies
+had risen gave the trim codes of a settled start on every channel of both
+samples, with DONE 58 cycles after release as usual.
+
 CLK reaches the latches through one kit clkbuf_16 on VDD inside the macro,
 so the pin presents one cell's input and the latch clock's charge is in the
 macro's power.
@@ -50,7 +65,9 @@ VREFP, VREFN   input      ladder references, 1.1 V and 0.7 V
 IBIAS          input      10 µA bias current into the mirror tree
 CLK            input      50 MHz conversion clock, one clkbuf_16 input;
                           latches fire on the rise
-RST_N          input      asynchronous reset, starts calibration on release
+RST_N          input      asynchronous reset, starts calibration on
+                          release; held low for 2 µs after VDD, VREFP,
+                          VREFN and IBIAS have settled (section 1)
 THERM[30:0]    output     thermometer code, THERM[k] set above (k - 15) LSB
 RANGE_LO       output     low when the input is below -16 LSB
 RANGE_HI       output     high when the input is above +16 LSB

@@ -570,6 +570,12 @@ gave. The runs of R1, R6, R10, R11 and R19 are detailed in section 4.
        7dccd9a every ramp row stayed met at the three corners (DNL 0.48
        LSB worst, at ff) and the worst residual offset moved to 3.47 mV
        at ff, node 8.
+   * - R35 Release before the bias charges
+     - Release 0.1 µs after power-up at tt: wrong codes, unseen by DONE.
+     - Medium
+     - RST_N low 2 µs after supplies and IBIAS.
+     - ``make startup``, ss, two samples, extracted.
+     - Settled codes; gates settled by 0.44 µs.
 
 3 Stability and start-up
 ========================
@@ -578,7 +584,8 @@ decflash contains no feedback amplifier and no self-biased block. The
 preamps are open-loop, and the latches regenerate only while the clock is
 high and are precharged every cycle. The bias tree is a plain mirror fed by
 IBIAS from outside the macro, so it has no zero-current state to leave. No
-stability or start-up row applies.
+stability or start-up row applies. The time the tree takes to charge from
+IBIAS sets how long RST_N must stay low after power-up (row R35).
 
 4 Review runs
 =============
