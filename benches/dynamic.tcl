@@ -63,9 +63,7 @@ proc fail {message} {
 # that net once its apertures lose the core's clock buffer delay.
 proc transistor_deck {path frequency stop} {
     global env bench_folder first_edge period time_step latches
-    set channel [open [file join $bench_folder slices.inc] r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [decflash::read_text [file join $bench_folder slices.inc]] \n]
     set found [lsearch -all -regexp $lines {^VINP\s}]
     if {[llength $found] != 1} {
         error "slices.inc has [llength $found] VINP lines, not one"

@@ -105,9 +105,7 @@ proc cycles_from_done {table} {
 if {[catch {decflash::converter_supply} vdd]} {
     fail $vdd
 }
-set channel [open [file join $bench_folder ramp.sp]]
-set ramp_text [read $channel]
-close $channel
+set ramp_text [decflash::read_text [file join $bench_folder ramp.sp]]
 
 # staircase, one step a cycle, each applied 1 ns into the precharge phase
 # before the edge that decides it

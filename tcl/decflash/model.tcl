@@ -795,9 +795,7 @@ proc ::decflash::model::DrawnLatch {folder environment slope} {
     }
     set vdd [dict get $environment vdd]
     set vcm [dict get $environment vcm]
-    set channel [open [file join $root benches model_slices.inc] r]
-    set text [read $channel]
-    close $channel
+    set text [::decflash::read_text [file join $root benches model_slices.inc]]
     set deck [file join $folder model_drawn.sp]
     WriteDeck $deck "model characterisation, the drawn latch at node 4" \
         [list [dict get $environment header] [dict get $environment netlist]] \
@@ -1441,13 +1439,11 @@ proc ::decflash::model::simulate {parameters stimulus folder {binary ""}} {
 # Trim codes written beside a record, by preamp.
 proc ::decflash::model::read_trim {record} {
     set path [file join [file dirname $record] model_trim.txt]
-    set channel [open $path r]
     set codes {}
-    foreach line [split [string trim [read $channel]] \n] {
+    foreach line [split [string trim [::decflash::read_text $path]] \n] {
         lassign $line preamp code
         lappend codes $code
     }
-    close $channel
     if {[llength $codes] != 9} {
         return -code error "$path holds [llength $codes] trim codes, not 9"
     }

@@ -84,9 +84,7 @@ proc ::decflash::run_cpu {run_folder} {
         if {![file isfile $path]} {
             continue
         }
-        set channel [open $path]
-        set lines [split [read $channel] \n]
-        close $channel
+        set lines [split [::decflash::read_text $path] \n]
         foreach line $lines {
             if {![regexp {(\S+) s of CPU} $line -> value]
                     && ![regexp {^\s*Transient analysis time\s*=\s*(\S*)} $line -> value]} {
