@@ -41,7 +41,7 @@ The figures below come from the clean-clone CI run of commit 7dccd9a (`signoff r
 | Routing and antenna violations | flow | 0 | 0 |
 | Input gate-node pole (the project's own row) | ss, 1.7 V, -40 C | 927 MHz | 1000 |
 
-The residual offset is missed at ff: node 8 of sample 4 sits at +3.47 mV, where the end pull of the link outward at ff, 85 C adds to the rounding to one trim code; at tt and ss every node of every sample is within 3 mV (2.91 mV at ss). It stays in signoff/pending with its best figure after the attempts of design notes 1.13 and 1.24, with the input gate-node pole (the project's own row, 927 MHz on the extracted slice), the end pull itself, the trim codes' systematic offset, the offset bench without mismatch against the review's 0.3 mV, three corner crossings (doc/crossings.rst: gain and gate pole on the slice, and node 0 at +3.28 mV at ss, -40 C with low passives) and CI's time. Every other row of the specification is met. The residual offset meets the stretch row of 1.5 mV at 45 of the 45 node readings at tt, 42 at ss and 37 at ff. decflash has no feedback amplifier and no self-biased block (IBIAS from outside feeds the mirror tree), so no stability or start-up row applies. The tree charges from IBIAS alone, so RST_N must stay low for 2 µs after VDD, VREFP, VREFN and IBIAS have settled, or calibration ends on wrong codes while DONE still rises on time (datasheet, section 1, from the start-up run at ss).
+The residual offset is missed at ff: node 8 of sample 4 sits at +3.47 mV, where the end pull of the link outward at ff, 85 C adds to the rounding to one trim code; at tt and ss every node of every sample is within 3 mV (2.91 mV at ss). It stays in signoff/pending with its best figure after the attempts of design notes 1.13 and 1.24, with the input gate-node pole (the project's own row, 927 MHz on the extracted slice), the end pull itself, the trim codes' systematic offset, the offset bench without mismatch against the review's 0.3 mV, three corner crossings (doc/crossings.rst: gain and gate pole on the slice, and node 0 at +3.28 mV at ss, -40 C with low passives) and CI's time. Every other row of the specification is met. The residual offset meets the stretch row of 1.5 mV at 45 of the 45 node readings at tt, 42 at ss and 37 at ff. decflash has no feedback amplifier and no self-biased block (IBIAS from outside feeds the mirror tree), so no stability or start-up row applies. The tree charges from IBIAS alone, so RST_N must stay low for 2 µs after VDD, VREFP, VREFN and IBIAS have settled, or calibration ends on wrong codes while DONE still rises on time (datasheet, section 1, from the start-up run of commit 8173a0e at ss on the extracted slices).
 
 CLK reaches the latches through the macro's own clock buffer, a clkbuf_16 on VDD inside the core, so the converter's power holds the latch clock's charge, about 0.097 mW at tt (design notes 1.29). The buffer gave the latches a faster edge than the benches' cells did before, which moved each trim code by at most one and the worst residual from node 0 at ss (3.28 mV) to node 8 at ff. The model's agreement is read finer than one ramp sample, on eight model ramps an eighth of a sample apart: a worst difference of 0.1729 LSB (therm24) plus 0.0591 LSB of read-out bound. The flow also times the kit's ss Liberty at -40 C, where the worst setup slack lies (3.910 ns). The offset runs took 135 to 141 cycles, since a calibration step takes its third vote only after a split.
 
