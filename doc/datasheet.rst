@@ -423,11 +423,10 @@ CI time on 8 cores                            58.2 minutes, under the 60
                                               allowed and about twice the
                                               30 aimed at, CI run of
                                               commit 7dccd9a; 51.8 minutes
-                                              in that of e82b22e; 83.2
-                                              minutes, over the 60, in
-                                              that of 670853d, whose same
-                                              runs printed 1.5 times the
-                                              CPU
+                                              in that of e82b22e; 83.2 and
+                                              64.8 minutes, over the 60,
+                                              in those of 670853d and
+                                              652a087 with the same runs
 ============================================  ==============================
 
 The crossings report holds the crossing runs, and signoff/pending gives

@@ -45,7 +45,7 @@ The residual offset is missed at ff: node 8 of sample 4 sits at +3.47 mV, where 
 
 CLK reaches the latches through the macro's own clock buffer, a clkbuf_16 on VDD inside the core, so the converter's power holds the latch clock's charge, about 0.097 mW at tt (design notes 1.29). The buffer gave the latches a faster edge than the benches' cells did before, which moved each trim code by at most one and the worst residual from node 0 at ss (3.28 mV) to node 8 at ff. The model's agreement is read finer than one ramp sample, on eight model ramps an eighth of a sample apart: a worst difference of 0.1729 LSB (therm24) plus 0.0591 LSB of read-out bound. The flow also times the kit's ss Liberty at -40 C, where the worst setup slack lies (3.910 ns). The offset runs took 135 to 141 cycles, since a calibration step takes its third vote only after a split.
 
-The CI run took 58.2 minutes on 8 cores, and the clean-clone CI run of e82b22e, whose later commits changed documents and signoff/pending only, took 51.8 minutes with the same figures: under the 60 allowed and about twice the 30 aimed at. The flow and logic benches, which 7dccd9a did not touch, printed about half the CPU of the CI run before it, whose same work took 81.5 minutes, so that gain came from the machine. The latest clean-clone CI run, of 670853d, which added the start-up run as a make target that CI does not run, took 83.2 minutes with the same figures, over the 60: its runs printed 616.3 minutes of CPU against 411.4 for the same runs of e82b22e, with the untouched flow and logic benches at 1.6 and 1.4 times theirs, so again the machine set the time (doc/ci_time.rst gives that run's CPU by bench). ci_time stays in signoff/pending (design notes, 1.26, 1.28 and 1.29).
+The CI run took 58.2 minutes on 8 cores, and the clean-clone CI run of e82b22e, whose later commits changed documents and signoff/pending only, took 51.8 minutes with the same figures: under the 60 allowed and about twice the 30 aimed at. The flow and logic benches, which 7dccd9a did not touch, printed about half the CPU of the CI run before it, whose same work took 81.5 minutes, so that gain came from the machine. The two latest clean-clone CI runs, after which no deck changed, took 83.2 minutes (670853d) and 64.8 minutes (652a087) with the same figures, over the 60. The run of 652a087 printed 502.4 minutes of CPU against 411.4 for the same runs of e82b22e: its flow, logic and model benches within 10 % of theirs, its offset, ramp and agreement runs 1.2 to 1.3 times theirs, for a cause not found; in the run of 670853d every bench printed 1.4 to 2.0 times (doc/ci_time.rst gives the CPU by bench of the run of 652a087). ci_time stays in signoff/pending (design notes, 1.26, 1.28 and 1.29).
 
 ## 2 Tools
 
